@@ -1,0 +1,209 @@
+"""Cedaro trim procedure: slope code c, then level code L.
+
+Output model:
+    I_out(T, c, L) = 2 g(L) (I_P(T) + k(c) I_C(T)),  k(c) = c/32,  g(L) = (96 + L)/128
+    with c, L = 0..63.
+
+Slope step, at level L0, from I(T, c) measured at T = -40, 27, 125 C for two
+codes c1 < c2. The output is affine in c at each T:
+    I(T, c) = A(T) + c B(T),  B = (I(c2) - I(c1)) / (c2 - c1),  A = I(c1) - c1 B
+A and B are the quadratics in T through the three points. The real code
+    c_real = argmin_c  pp(c),  pp(c) = max_T - min_T of A(T) + c B(T),  T in -40..125 C
+is solved without bounds: pp is convex in c, and the extremes of a quadratic
+on an interval are at its ends or its vertex, so pp(c) is exact. c_real must
+lie in -0.5..63.5; c* = round(c_real). The predicted drift is
+    pp(c*) / mean_T(A + c* B) * 100 %   (mean over -40..125 C),
+and a part above max_drift_pct is refused.
+
+Level step, from I27 measured at (c*, L0):
+    L* = round(128 g(L0) I_target / I27 - 96),  which must lie in 0..63.
+
+Every rejection raises TrimError (a ValueError) with the reason in its text.
+Rounding is half up.
+"""
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+TEMPS = (-40.0, 27.0, 125.0)   # trim temperatures, C
+T_LO, T_HI = TEMPS[0], TEMPS[-1]
+CODE_MAX = 63                  # 6-bit slope and level codes
+
+
+class TrimError(ValueError):
+    """The part or its data cannot be trimmed; the text says why."""
+
+
+def g(L):
+    """Level gain g(L) = (96 + L)/128: 0.75..1.242, 1.0 at L = 32."""
+    return (96 + L) / 128
+
+
+def k(c):
+    """Slope weight k(c) = c/32 of the CTAT branch: 0..1.97, 1.0 at c = 32."""
+    return c / 32
+
+
+def _round(x):
+    return int(math.floor(x + 0.5))
+
+
+def _extremes(p):
+    """(min, max) of polynomial p (degree <= 2) on T_LO..T_HI: ends or vertex."""
+    ts = [T_LO, T_HI]
+    if len(p) == 3 and p[0] != 0:
+        tv = -p[1] / (2 * p[0])
+        if T_LO < tv < T_HI:
+            ts.append(tv)
+    v = np.polyval(p, ts)
+    return float(v.min()), float(v.max())
+
+
+def _mean(p):
+    """Mean of polynomial p over T_LO..T_HI."""
+    ip = np.polyint(p)
+    return float((np.polyval(ip, T_HI) - np.polyval(ip, T_LO)) / (T_HI - T_LO))
+
+
+@dataclass
+class SlopeFit:
+    c_real: float        # unbounded optimum of the drift over c
+    c_star: int          # code to program
+    drift_pp_pct: float  # predicted p-p drift at c_star, % of mean
+    a_coef: np.ndarray   # A(T) = polyval(a_coef, T), highest power first, A
+    b_coef: np.ndarray   # B(T), A per code
+    temps: tuple         # trim temperatures, C
+
+
+def _current(data, code, temp):
+    try:
+        i = float(data[code][temp])
+    except KeyError:
+        if code not in data:
+            raise TrimError(f"no data for code {code}") from None
+        raise TrimError(f"no data at {temp:g} C for code {code}") from None
+    except (TypeError, ValueError):
+        raise TrimError(f"current at code {code}, {temp:g} C is not a number") from None
+    if not math.isfinite(i) or i <= 0:
+        raise TrimError(f"current at code {code}, {temp:g} C is {i!r}: must be finite and > 0")
+    return i
+
+
+def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
+    """Slope step: data = {code: {temp_C: current_A}} at level L0.
+
+    flat_b_rel is the noise floor on B's slope: |B(125) - B(-40)| must be at
+    least flat_b_rel times the mean of B over -40..125 C, else c only scales
+    the output and its optimum is set by measurement noise.
+    """
+    c1, c2 = sorted((c1, c2))
+    if c1 == c2:
+        raise TrimError(f"the two slope codes are equal ({c1}): need two distinct codes")
+    if not (0 <= c1 and c2 <= CODE_MAX):
+        raise TrimError(f"slope codes {c1}, {c2} outside 0..{CODE_MAX}")
+    i1 = np.array([_current(data, c1, t) for t in TEMPS])
+    i2 = np.array([_current(data, c2, t) for t in TEMPS])
+    b = (i2 - i1) / (c2 - c1)
+    a = i1 - c1 * b
+    a_coef, b_coef = np.polyfit(TEMPS, a, 2), np.polyfit(TEMPS, b, 2)
+
+    b_min, _ = _extremes(b_coef)
+    if b_min <= 0:
+        raise TrimError(f"B(T) = dI/dc falls to {b_min:.3g} A/code on -40..125 C: must be > 0")
+    db, b_mean = np.polyval(b_coef, T_HI) - np.polyval(b_coef, T_LO), _mean(b_coef)
+    if abs(db) < flat_b_rel * b_mean:
+        raise TrimError(f"B(T) is flat: |B(125) - B(-40)| = {abs(db):.3g} A/code is under "
+                        f"{flat_b_rel:g} of its mean {b_mean:.3g}; the slope code has no lever")
+
+    def pp(c):
+        lo, hi = _extremes(a_coef + c * b_coef)
+        return hi - lo
+
+    c_real = float(minimize_scalar(pp, bracket=(c1, c2), method="brent",
+                                   options={"xtol": 1e-10}).x)
+    if not -0.5 <= c_real <= CODE_MAX + 0.5:
+        raise TrimError(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}")
+    c_star = min(max(_round(c_real), 0), CODE_MAX)
+
+    mean = _mean(a_coef + c_star * b_coef)
+    if mean <= 0:
+        raise TrimError(f"mean output at code {c_star} is {mean:.3g} A: must be > 0")
+    drift = pp(c_star) / mean * 100
+    if drift > max_drift_pct:
+        raise TrimError(f"predicted drift {drift:.3f} % p-p at code {c_star} exceeds "
+                        f"{max_drift_pct:g} %: part refused")
+    return SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS)
+
+
+def pick_level(i27, l0=32, target=10e-6):
+    """Level step: L* = round(128 g(L0) target / I27 - 96), which must lie in 0..63."""
+    i27 = float(i27)
+    if not math.isfinite(i27) or i27 <= 0:
+        raise TrimError(f"I(27 C) is {i27!r}: must be finite and > 0")
+    if not 0 <= l0 <= CODE_MAX:
+        raise TrimError(f"level code L0 = {l0} outside 0..{CODE_MAX}")
+    x = 128 * g(l0) * target / i27 - 96
+    if not -0.5 <= x < CODE_MAX + 0.5:
+        raise TrimError(f"level code {x:.2f} for I(27 C) = {i27:.4g} A is outside 0..{CODE_MAX}")
+    return _round(x)
+
+
+def load_curves(path):
+    """Read `code,temp_c,current_a` CSV (# comments allowed) into {code: {temp: current}}."""
+    data, header = {}, None
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            fields = [x.strip() for x in s.split(",")]
+            if header is None:
+                header = fields
+                if header != ["code", "temp_c", "current_a"]:
+                    raise TrimError(f"{path}:{n}: header {s!r}, expected 'code,temp_c,current_a'")
+                continue
+            if len(fields) != 3:
+                raise TrimError(f"{path}:{n}: {len(fields)} columns, expected 3: {s!r}")
+            try:
+                code, temp, cur = (float(x) for x in fields)
+            except ValueError:
+                raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+            if not code.is_integer():
+                raise TrimError(f"{path}:{n}: code {fields[0]!r} is not an integer")
+            row = data.setdefault(int(code), {})
+            if temp in row:
+                raise TrimError(f"{path}:{n}: second point for code {int(code)} at {temp:g} C")
+            row[temp] = cur
+    if not data:
+        raise TrimError(f"{path}: no data")
+    return data
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m cedaro.trim", description="Cedaro trim: slope code, then level code.")
+    ap.add_argument("csv", help="code,temp_c,current_a at -40, 27, 125 C for codes c1, c2 at L0")
+    ap.add_argument("--c1", type=int, default=16)
+    ap.add_argument("--c2", type=int, default=48)
+    ap.add_argument("--l0", type=int, default=32)
+    ap.add_argument("--max-drift", type=float, default=2.0, help="refuse above this predicted p-p drift, %%")
+    ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also pick the level")
+    args = ap.parse_args(argv)
+    try:
+        fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift)
+        print(f"c_star = {fit.c_star}")
+        print(f"c_real = {fit.c_real:.4f}")
+        print(f"predicted_drift_pp_pct = {fit.drift_pp_pct:.4f}")
+        if args.i27 is not None:
+            print(f"l_star = {pick_level(args.i27, args.l0)}")
+    except (TrimError, OSError) as e:
+        print(f"trim: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

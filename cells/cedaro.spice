@@ -1,0 +1,26 @@
+* cedaro: top of the Cedaro current reference (hand-written). It only wires
+* the eight leaves and carries the estimated wire loads (cw_*) of the long
+* nets; benches .include this file, and the sign-off tool supplies the leaves.
+*   I_out = 2*g(L)*(I_P + k(c)*I_C),  k = c/32,  g = (96 + L)/128
+* pins: vdd vss, iout (sinks ~10 uA), s0..s5 slope code, l0..l5 level code
+* (active high, 1.8 V CMOS, static)
+.subckt cedaro vdd vss iout s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5
+xbias  vdd vss vgp vcp vcn ib1 ib2 cedaro_bias
+xstart vdd vss vgp vgc cedaro_startup
+xptat  vdd vss vgp vcp pa pb cedaro_ptat
+xctat  vdd vss vgp vgc vcp ca cb cedaro_ctat
+* OTA1 forces pb = pa (PTAT loop); OTA2 forces cb = ca (CTAT loop). Each has
+* its own compensation (DR1): OTA2's GBW is ~1/15 of OTA1's, through input
+* degeneration (rdl) and a larger Miller capacitor.
+xota1  vdd vss pb pa vgp ib1 cedaro_ota ccw=40 ccl=40 rzl=450 rdl=60
+xota2  vdd vss cb ca vgc ib2 cedaro_ota ccw=70 ccl=70 rzl=300 rdl=1500
+xslope vdd vss vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac
+xlevel vdd vss vgl vcp isnk l0 l1 l2 l3 l4 l5 cedaro_level_dac
+xsink  vdd vss vgp vcp vcn isum vgl isnk iout cedaro_sink
+* estimated wire loads: ~0.1 fF/um of metal 2 over the routes in the plan
+cw_vgp  vgp  vss 60f  ; cores, bias, sink, start-up: ~600 um
+cw_vgc  vgc  vss 40f  ; ctat to the slope array: ~400 um
+cw_isum isum vss 30f  ; slope array to the sink: ~300 um
+cw_vgl  vgl  vss 30f  ; sink to the level array: ~300 um
+cw_vcp  vcp  vss 80f  ; every cascode gate line: ~800 um
+.ends cedaro
