@@ -1,7 +1,13 @@
 """Runs the whole Cedaro circuit in ngspice for the command benches (trim,
-startup). Each deck includes the corner's header ($SIGNOFF_HEADER: models,
-temperature, seed, vdd) and the leaves ($SIGNOFF_NETLIST) that the sign-off
-tool wrote, then the top, cells/cedaro.spice. A failed simulation raises.
+line, outv, startup). Each deck includes the corner's header
+($SIGNOFF_HEADER: models, temperature, seed, vdd) and the leaves
+($SIGNOFF_NETLIST) that the sign-off tool wrote, then the top,
+cells/cedaro.spice. A failed simulation raises.
+
+ngspice runs with the project's start-up file (cedaro/ngspice/.spiceinit):
+one thread, ngspice's own compatibility mode. Under the tool's
+ngbehavior=hsa the temperature sweeps of this circuit took 16x more Newton
+iterations (80,000 against 5,000 for 27..125 C at tt).
 """
 import os
 import re
@@ -13,6 +19,11 @@ from cedaro.measure import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 R_PIN = "1k"      # source impedance of every code pin
 V_OUT = 0.9       # output node, V (the specification's reference point)
+
+# KLU; up to 200 Newton steps a sweep point (the two high-gain loops need more
+# than the default 50 when a sweep moves their VBE levels); reltol 1e-5: at
+# 1e-3 successive sweep points alternated by 0.2-0.5% at ss, -40 C.
+OPTIONS = [".option klu itl2=200 reltol=1e-5"]
 
 
 class SimError(RuntimeError):
@@ -32,10 +43,25 @@ def bits(code):
     return [(int(code) >> b) & 1 for b in range(6)]
 
 
-def dut(c, l):
+def nodeset(t=27.0):
+    """Starting guess for the DC solver: the tt operating point at 27 C moved
+    to temperature t (VBE falls ~1.8 mV/C; the PMOS VSG grows ~1.1 mV/C as it
+    cools). Without it the first operating point of a run can land on an
+    unstable equilibrium of the two loops (a transient from there leaves it
+    in ~50 us: doc/failures.md). It only guides the solver; the start-up
+    bench shows that the circuit reaches this state by itself."""
+    vbe = 0.706 - 1.8e-3 * (t - 27)
+    vsg = 1.1e-3 * (27 - t)
+    return [f".nodeset v(xdut.vgp)={{vdd-{0.565 + vsg:.3f}}} v(xdut.vgc)={{vdd-{0.535 + vsg:.3f}}} "
+            f"v(xdut.vcp)={{vdd-{0.78 + vsg:.3f}}} v(xdut.vcn)=0.79 v(xdut.vgl)={{vdd-{0.53 + vsg:.3f}}} "
+            f"v(xdut.pa)={vbe:.3f} v(xdut.pb)={vbe:.3f} v(xdut.ca)={vbe:.3f} v(xdut.cb)={vbe:.3f} "
+            "v(xdut.isum)=0.583 v(xdut.isnk)=0.583"]
+
+
+def dut(c, l, t=27.0):
     """The whole circuit at slope code c and level code l: supply from {vdd},
     code pins driven to vdd or 0 through 1 k, output held at 0.9 V through
-    1 k (v_out measures the output current, positive when sinking)."""
+    1 k (the output current is -i(vout)); the solver's guess is for t in C."""
     lines = [f".include {ROOT}/cells/cedaro.spice",
              "vdd vdd 0 {vdd}"]
     for name, code in (("s", c), ("l", l)):
@@ -45,23 +71,7 @@ def dut(c, l):
             lines.append(f"r{name}{b} {name}{b}d {name}{b} {R_PIN}")
     lines += [f"vout outd 0 {V_OUT}", "rout outd out 1k",
               "xdut vdd 0 out s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5 cedaro"]
-    return lines + NODESET + OPTIONS
-
-
-# KLU and up to 200 Newton steps a sweep point: the two high-gain loops need
-# more than the default 50 when a temperature sweep moves their VBE levels.
-OPTIONS = [".option klu itl2=200"]
-
-
-# Starting guess for the DC solver (tt, 27 C values, vdd-relative where a node
-# hangs from vdd). Without it the first operating point of a cold or hot sweep
-# can land on an unstable equilibrium of the two loops (a transient from there
-# leaves it in ~50 us: doc/failures.md). It only guides the solver; the
-# start-up bench shows that the circuit reaches this state by itself.
-NODESET = [".nodeset v(xdut.vgp)={vdd-0.565} v(xdut.vgc)={vdd-0.535} "
-           "v(xdut.vcp)={vdd-0.78} v(xdut.vcn)=0.79 v(xdut.vgl)={vdd-0.53} "
-           "v(xdut.pa)=0.706 v(xdut.pb)=0.706 v(xdut.ca)=0.706 v(xdut.cb)=0.706 "
-           "v(xdut.isum)=0.583 v(xdut.isnk)=0.583"]
+    return lines + nodeset(t) + OPTIONS
 
 
 def alter_codes(c, l):

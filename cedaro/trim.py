@@ -207,3 +207,20 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def otp_word(c, l):
+    """The 16-bit OTP word (doc/otp_read_path.md): s in bits 5:0, l in 11:6,
+    check in 15:12 = NOT (W[3:0] ^ W[7:4] ^ W[11:8])."""
+    for name, v in (("slope", c), ("level", l)):
+        if not (isinstance(v, (int, np.integer)) and 0 <= v <= CODE_MAX):
+            raise TrimError(f"{name} code {v!r} is not an integer in 0..{CODE_MAX}")
+    w = int(c) | (int(l) << 6)
+    check = ~((w & 0xF) ^ ((w >> 4) & 0xF) ^ ((w >> 8) & 0xF)) & 0xF
+    return w | (check << 12)
+
+
+def otp_bytes(c, l):
+    """(byte 0, byte 1) = (W[7:0], W[15:8]) of the OTP word."""
+    w = otp_word(c, l)
+    return w & 0xFF, w >> 8

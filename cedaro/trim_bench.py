@@ -5,7 +5,7 @@ chosen codes. Prints, as 'name = value':
   untrim_err27_pct, untrim_drift_pp_pct  at mid codes c = 32, L = 32
   c_real, c_star, pred_drift_pp_pct      the slope step (a prediction)
   l_star                                 the level step
-  iout_m40_ua, iout27_ua, iout125_ua     the final sweep at (c*, L*)
+  iout_m40_ua, iout27_ua, iout_125_ua    the final sweep at (c*, L*)
   err27_pct, drift_pp_pct                the final sweep: error from 10 uA at
                                          27 C and (max - min)/mean, -40..125 C
 
@@ -62,16 +62,33 @@ def read_sweep(tag, at27=False):
     return temps, amps
 
 
+# Where the first operating point lands on an unstable equilibrium (a loop
+# lost), the run is made again with ngspice's optran: the operating point of
+# each sweep's first point then comes from a 300 us transient from zero, in
+# which the start-up circuit brings the loops up as on the chip.
+OPTRAN = ["optran 0 0 0 100n 300u 0"]
+
+
 def sweep(tag_codes, at27=False):
     """One run: a temperature sweep for each (tag, c, l) in turn; the mismatch
     draw is the same for all of them (one sample, kept across reset)."""
-    first = tag_codes[0]
-    control = []
+    try:
+        return _sweep(tag_codes, at27, [])
+    except sim.SimError as e:
+        if "lost its operating point" not in str(e):
+            raise
+        print(f"note: {e}; operating point again by transient", file=sys.stderr)
+        return _sweep(tag_codes, at27, OPTRAN)
+
+
+def _sweep(tag_codes, at27, first):
+    tag0, c0, l0 = tag_codes[0]
+    control = list(first)
     for i, (tag, c, l) in enumerate(tag_codes):
         if i:
             control += sim.alter_codes(c, l)
         control += sweep_lines(tag, at27)
-    sim.run("trim_" + first[0], sim.dut(first[1], first[2]), control)
+    sim.run("trim_" + tag0, sim.dut(c0, l0), control)
     out = {}
     for tag, _, _ in tag_codes:
         temps, amps = read_sweep(tag, at27)
@@ -90,22 +107,29 @@ def at(curve, t):
     return amps[i]
 
 
-def main():
+def trim_part(report=print):
+    """The trim procedure on this corner's transistors: returns (fit, l_star)
+    and reports the untrimmed figures and the procedure's results."""
     runs = sweep([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)])
     mid = runs["mid"]
-    print(f"untrim_err27_pct = {(at(mid, 27) / TARGET - 1) * 100:.4f}")
-    print(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid[1]):.4f}")
+    report(f"untrim_err27_pct = {(at(mid, 27) / TARGET - 1) * 100:.4f}")
+    report(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid[1]):.4f}")
     data = {C1: {t: at(runs['c1'], t) for t in trim.TEMPS},
             C2: {t: at(runs['c2'], t) for t in trim.TEMPS}}
     fit = trim.solve_slope(data, C1, C2)
-    print(f"c_real = {fit.c_real:.4f}")
-    print(f"c_star = {fit.c_star}")
-    print(f"pred_drift_pp_pct = {fit.drift_pp_pct:.4f}")
+    report(f"c_real = {fit.c_real:.4f}")
+    report(f"c_star = {fit.c_star}")
+    report(f"pred_drift_pp_pct = {fit.drift_pp_pct:.4f}")
     lvl = sweep([("level", fit.c_star, L0)], at27=True)["level"]
     l_star = trim.pick_level(at(lvl, 27), L0, TARGET)
-    print(f"l_star = {l_star}")
+    report(f"l_star = {l_star}")
+    return fit, l_star
+
+
+def main():
+    fit, l_star = trim_part()
     fin = sweep([("final", fit.c_star, l_star)])["final"]
-    for t, name in ((-40, "m40"), (27, "27"), (125, "125")):
+    for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
         print(f"iout{name}_ua = {at(fin, t) * 1e6:.5f}")
     print(f"err27_pct = {(at(fin, 27) / TARGET - 1) * 100:.4f}")
     print(f"drift_pp_pct = {peak_to_peak_pct(fin[1]):.4f}")

@@ -77,8 +77,9 @@ xcr_30 cb vcp nr_30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.12
 xmr_31 nr_31 vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xcr_31 cb vcp nr_31 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * end units
-* R_C: VBE3/I_C = 0.706 V/1.8 uA ~ 390 k at 27 C. I_C is set below the plan's
+* R_C: VBE3/I_C = 0.706 V/1.73 uA ~ 410 k at 27 C (5% up with R_P: the ratio,
+* and with it the flat slope code, stays). I_C is set below the plan's
 * 2.3 uA so that the flat slope code sits near 42 (finer slope LSB, 1/3 of the
-* range left above it). res_high_po w = 1 um, 1180 um, drawn as 10 segments.
-xrc cb vss vss sky130_fd_pr__res_high_po w=1 l=1180
+* range left above it). res_high_po w = 1 um, 1239 um, drawn as 10 segments.
+xrc cb vss vss sky130_fd_pr__res_high_po w=1 l=1239
 .ends cedaro_ctat

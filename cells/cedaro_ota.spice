@@ -16,12 +16,14 @@
 *             Miller zero in the left half plane near the output pole
 *   rdl       degeneration resistor length, res_high_po w=1, between the two
 *             split-tail sources: gm_eff = gm/(1 + gm*Rdeg/2)
-* Suggested sets (benches/ota.sp, tt 1.8 V 27 C):
-*   OTA1 (PTAT core, vgp, 3 pF): ccw=40 ccl=40 rzl=450 rdl=60   (3.2 pF, 150 k,
-*        20 k): GBW ~490 kHz, PM ~72 deg, slew >= 0.22 V/us, offset sigma ~0.67 mV
-*   OTA2 (CTAT core, vgc, 5 pF): ccw=70 ccl=70 rzl=300 rdl=1500 (9.8 pF, 100 k,
-*        500 k): GBW ~41 kHz, PM ~86 deg; offset sigma ~2.5 mV (Rdeg amplifies
-*        the tail and fold mismatch)
+* Sets first found on the block bench (benches/ota.sp, tt 1.8 V 27 C, 3/5 pF):
+*   OTA1: ccw=40 ccl=40 rzl=450 rdl=60 (3.2 pF, 150 k, 20 k): GBW ~490 kHz,
+*         PM ~72 deg, slew >= 0.22 V/us, offset sigma ~0.67 mV
+*   OTA2: ccw=70 ccl=70 rzl=300 rdl=1500 (9.8 pF, 100 k, 500 k): GBW ~41 kHz
+* In the loops (bench stab) both needed more: the top now sets OTA1 rzl=1100
+* (367 k: the Miller zero near 140 kHz offsets the lag of the vgp-fed bias)
+* and OTA2 rzl=450 rdl=3000 (150 k, 1 M: crossover below OTA2's second pole);
+* OTA2's offset grows with Rdeg (~2.5 mV at 500 k, more at 1 M).
 .subckt cedaro_ota vdd vss inp inn out ibn ccw=40 ccl=40 rzl=450 rdl=60
 
 * ---- bias: every internal bias derives from ibn ----

@@ -15,9 +15,11 @@ xm2  c2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=6 ad=15.66 as=15.66 pd=10
 * cascodes (DR4): same W/L at L = 2 um; vcp holds the sources' VSD at ~0.2 V
 xm1c pa vcp c1 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; cascode of xm1
 xm2c pb vcp c2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; cascode of xm2
-* R_P: VT*ln8/2.7 uA = 53.8 mV/2.7 uA = 19.9 k at 27 C; res_high_po w = 1 um (DR6),
-* 60 um long (~330 ohm/sq plus heads)
-xrp pb pr vss sky130_fd_pr__res_high_po w=1 l=60
+* R_P: VT*ln8/2.57 uA = 53.8 mV/2.57 uA = 20.9 k at 27 C; res_high_po w = 1 um
+* (DR6), 63 um long (~330 ohm/sq plus heads). 5% above the 2.7 uA design value
+* so that the level code sits mid-range at tt: the untrimmed output at ff with
+* res low was otherwise too high for the lowest level code (bench trim, ff_hot).
+xrp pb pr vss sky130_fd_pr__res_high_po w=1 l=63
 * Q1 and eight Q2: collector and base on vss (substrate pnp as a diode)
 xq1 vss vss pa sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2a vss vss pr sky130_fd_pr__pnp_05v5_W3p40L3p40

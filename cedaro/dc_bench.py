@@ -1,0 +1,64 @@
+"""Benches 'line' and 'outv': DC sweeps of the whole circuit at the corner's
+temperature, at the typical corner's trimmed codes (c = 45, L = 24, from the
+trim bench at tt). They run through cedaro.sim (ngspice's own compatibility
+mode: under the tool's ngbehavior=hsa most sweep points of this circuit fell
+back to gmin stepping, 5-7x slower, and some landed on unstable equilibria).
+
+  line: supply swept 1.8 -> 1.98 V and 1.8 -> 1.62 V (continuation from the
+        operating point at 1.8 V);  dev_pct = (max - min) / i(1.8 V) * 100
+  outv: output node swept 0.9 -> 1.2 V and 0.9 -> 0.4 V;
+        dev_pct = max |i - i(0.9 V)| / i(0.9 V) * 100
+
+Each also prints the output current at the reference point and the largest
+OTA input error over the sweep; a sweep on which a loop lost its operating
+point (error over 5 mV) fails the bench.
+    python3 -m cedaro.dc_bench line|outv
+"""
+import sys
+
+import numpy as np
+
+from cedaro import sim
+
+CODES = (45, 24)
+SWEEPS = {
+    "line": ("vdd", 1.8, [(1.98, 0.02), (1.62, -0.02)]),
+    "outv": ("vout", 0.9, [(1.2, 0.05), (0.4, -0.05)]),
+}
+LOOP_MAX_V = 5e-3
+
+
+def run(name):
+    src, ref, halves = SWEEPS[name]
+    control = []
+    for k, (end, step) in enumerate(halves):
+        control += [f"dc {src} {ref} {end} {step}",
+                    f"wrdata {name}_{k}.txt i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"]
+    sim.run(name, sim.dut(*CODES, t=float(sim.env('SIGNOFF_TEMP'))), control)
+    d = np.vstack([sim.table(f"{name}_{k}.txt") for k in range(len(halves))])
+    x, amps = d[:, 0], -d[:, 1]
+    if abs(x[0] - ref) > 1e-9:
+        raise sim.SimError(f"{name}: the sweep does not start at {ref} V")
+    err = np.abs(d[:, [3, 5]]).max()
+    i_ref = amps[0]
+    if not np.all(np.isfinite(amps)) or i_ref <= 0:
+        raise sim.SimError(f"{name}: no usable output current")
+    print(f"iref_ua = {i_ref * 1e6:.5f}")
+    print(f"loop_err_mv = {err * 1e3:.4f}")
+    if err > LOOP_MAX_V:
+        raise sim.SimError(f"{name}: a loop lost its operating point ({err * 1e3:.1f} mV)")
+    if name == "line":
+        dev = (amps.max() - amps.min()) / i_ref * 100
+    else:
+        dev = np.abs(amps - i_ref).max() / i_ref * 100
+    print(f"dev_pct = {dev:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2 or sys.argv[1] not in SWEEPS:
+            raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
+        run(sys.argv[1])
+    except sim.SimError as e:
+        print(f"{sys.argv[1:]} failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. Runs are schematic
+simulations of the circuit as it then stood, on this machine.
+
+## OTA (cedaro_ota), block bench benches/ota.sp
+- **Offset set by the folded sources.** The first cut had an offset sigma of
+  2.4 mV (tt, 20 seeds). Cause: pfet_01v8_lvt matches poorly and the 4/8 um
+  folded sources sat in moderate inversion. Fix: strong inversion, two 18/20 um
+  devices in series (720 um2 each): 0.67 mV.
+- **Channel length over 20 um** gives "could not find a valid modelname": 20 um
+  is the models' limit. Fix: two L = 20 um devices in series.
+- **Degeneration multiplies offset.** With rdl = 700 on OTA1 the sigma was
+  1.8 mV (tail mismatch current x Rdeg/2, and every first-stage mismatch x
+  (1 + gm Rdeg/2)). Fix: small Rdeg on OTA1 (20 k); OTA2 alone uses 500 k.
+- **Fold node collapsed while slewing.** The bias diode had L = 4 um and the
+  tails L = 12 um, so the tails ran at 0.65 uA each, more than the 1.0 uA
+  sources could absorb. Fix: a bias diode of the tails' geometry; sources at
+  1.2 uA, more than both tails together.
+- **Low gain at ff, 125 C, 1.98 V** (65 dB): the second-stage PMOS (VSG 0.43 V)
+  left the PMOS cascode 50 mV of VSD. Fix: second stage at W/L = 1 and
+  lower-overdrive folded sources.
+- **Offset without mismatch** of 0.6-0.8 mV: the NMOS mirror sat at the edge of
+  triode under nfet_01v8 cascodes. Fix: lvt cascodes (~0.3 V of VDS).
+
+## Whole circuit
+- **Latched high-current state.** With plain (undegenerated) PTAT copies as
+  the OTA bias currents, an operating point started from vgp = 0 stayed there:
+  ib1 ~70 uA made the OTA's output-stage NMOS load sink more than its PMOS
+  common-source device could source, so vgp sat at 0.05 V and the output at
+  650 uA (op with .nodeset vgp = 0, tt, 27 C). The start-up kick pulls vgp low,
+  so this state was reachable. Fix: 200 k source degeneration on the ib1/ib2
+  copies in cedaro_bias (a few uA at most); the same operating point now
+  returns to 10.3 uA.
+- **Narrow units against a wide reference.** The slope and level mirrors gave
+  45% too much current (c = 42, L = 32: iout 18.3 uA against 10.2 uA expected,
+  tt, 27 C): a single 36.5 um reference device and 1.14 um units fall in
+  different width bins of the kit's models. Fix: every mirror reference is
+  built of the same unit instances as its array (cells/gen_dacs.py); iout
+  became 10.36 uA.
+- **Operating points on unstable equilibria.** Started from nothing, the DC
+  solver found states with the CTAT loop open (-35 C: 79 uA; -30 C: 1.7 uA,
+  tt). A transient from the -35 C state left it within 200 us for the normal
+  10.2 uA state, so the state is unstable; the circuit does not rest there.
+  Fix in the benches: a starting guess (.nodeset) near the operating point,
+  continuation sweeps in small steps from 27 C (5-7 C steps sometimes failed
+  Newton, and the fallback landed on such a state), and a check in every
+  bench that both loops hold (OTA input error under 5 mV) before a figure is
+  printed.
+- **Slow DC sweeps under ngbehavior=hsa.** The same temperature sweep took
+  80,000 Newton iterations under the sign-off tool's start-up file against
+  5,000 without its compatibility mode (27..125 C, tt). The command benches
+  run ngspice with the project's own start-up file (cedaro/ngspice/.spiceinit).
+- **Loosely converged sweep points.** At ss, -40 C, successive points of the
+  output sweep alternated by 0.2-0.5% at the default reltol. Fix: reltol 1e-5
+  in the command benches.
+- **Phase margin under 55 deg at every corner** with the OTA block bench's
+  compensation (bench stab, c = 45, L = 24: PTAT/CTAT 33.7/47.0 deg at tt,
+  42.0/44.8 at ss_cold, 22.8/48.7 at ff_hot). Cause: each OTA's bias comes
+  from vgp, so vgp also drives OTA1's output-stage load through ~10 pF of
+  bias gate area, a lag near 200 kHz that the block bench cannot show; and
+  OTA2's loop crossed at ~300 kHz, where its second pole sits, because the
+  CTAT core adds ~19 dB. Fix: OTA1 rzl 450 -> 1100 (zero near 140 kHz);
+  OTA2 rdl 1500 -> 3000 (1 M) and rzl 300 -> 450 (attempts in
+  doc/attempts.md).
+- **A wrong operating point at ss_cold in the plain decks** (stab, noise):
+  0.99 uA with a 730 mV CTAT loop error; the starting guess was far from the
+  slow, cold gate voltages. Fix: where a loop error exceeds 5 mV the deck
+  redoes the operating point by a 300 us transient from zero (`optran`), so
+  the start-up circuit brings the loops up (100 us was not enough); each deck
+  prints `op_by_transient`.
