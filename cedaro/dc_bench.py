@@ -11,7 +11,8 @@ back to gmin stepping, 5-7x slower, and some landed on unstable equilibria).
 
 Each also prints the output current at the reference point and the largest
 OTA input error over the sweep; a sweep on which a loop lost its operating
-point (error over 5 mV) fails the bench.
+point (error over 50 mV) is made again with transient operating points, and
+fails the bench if it is lost again.
     python3 -m cedaro.dc_bench line|outv
 """
 import sys
@@ -25,12 +26,13 @@ SWEEPS = {
     "line": ("vdd", 1.8, [(1.98, 0.02), (1.62, -0.02)]),
     "outv": ("vout", 0.9, [(1.2, 0.05), (0.4, -0.05)]),
 }
-LOOP_MAX_V = 5e-3
-
-
 def run(name):
+    sim.with_retry(lambda first: _run(name, first))
+
+
+def _run(name, first):
     src, ref, halves = SWEEPS[name]
-    control = []
+    control = list(first)
     for k, (end, step) in enumerate(halves):
         control += [f"dc {src} {ref} {end} {step}",
                     f"wrdata {name}_{k}.txt i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"]
@@ -43,10 +45,10 @@ def run(name):
     i_ref = amps[0]
     if not np.all(np.isfinite(amps)) or i_ref <= 0:
         raise sim.SimError(f"{name}: no usable output current")
+    if err > sim.LOOP_LOST_V:
+        raise sim.LoopLost(f"{name}: a loop lost its operating point ({err * 1e3:.1f} mV)")
     print(f"iref_ua = {i_ref * 1e6:.5f}")
     print(f"loop_err_mv = {err * 1e3:.4f}")
-    if err > LOOP_MAX_V:
-        raise sim.SimError(f"{name}: a loop lost its operating point ({err * 1e3:.1f} mV)")
     if name == "line":
         dev = (amps.max() - amps.min()) / i_ref * 100
     else:
@@ -54,11 +56,12 @@ def run(name):
     print(f"dev_pct = {dev:.5f}")
 
 
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in SWEEPS:
+        raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
+    run(sys.argv[1])
+    return 0
+
+
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) != 2 or sys.argv[1] not in SWEEPS:
-            raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
-        run(sys.argv[1])
-    except sim.SimError as e:
-        print(f"{sys.argv[1:]} failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, " ".join(sys.argv[1:]) or "dc_bench")

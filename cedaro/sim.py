@@ -12,6 +12,7 @@ iterations (80,000 against 5,000 for 27..125 C at tt).
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from cedaro.measure import read_wrdata
@@ -26,8 +27,35 @@ V_OUT = 0.9       # output node, V (the specification's reference point)
 OPTIONS = [".option klu itl2=200 reltol=1e-5"]
 
 
+# A loop has lost its operating point when an OTA's input error exceeds this:
+# far above any offset (OTA2's sigma is ~5 mV with its 1 M degeneration, so
+# a mismatch sample can show 10-15 mV), far below the hundreds of mV of an
+# open loop.
+LOOP_LOST_V = 0.05
+
+# Where the first operating point lands on an unstable equilibrium (a loop
+# lost), a run is made again with ngspice's optran: the operating point of
+# each analysis then comes from a 300 us transient from zero, in which the
+# start-up circuit brings the loops up as on the chip.
+OPTRAN = ["optran 0 0 0 100n 300u 0"]
+
+
 class SimError(RuntimeError):
     """ngspice failed or gave no usable data."""
+
+
+class LoopLost(SimError):
+    """A loop of the circuit lost its operating point in a run."""
+
+
+def with_retry(job):
+    """job(first_control_lines) once plainly; once more by optran if a loop
+    was lost."""
+    try:
+        return job([])
+    except LoopLost as e:
+        print(f"note: {e}; operating point again by transient", file=sys.stderr)
+        return job(OPTRAN)
 
 
 def env(name):
@@ -100,6 +128,17 @@ def run(name, body, control):
     if p.returncode != 0 or bad:
         raise SimError(f"{name}: ngspice failed: {bad.group(0) if bad else p.returncode}")
     return log
+
+
+def bench_main(main, name):
+    """Runs a command bench's main(): exit 1 with the reason on any failure of
+    a simulation, a measurement or the trim procedure (all ValueError or
+    SimError), never a figure then."""
+    try:
+        sys.exit(main())
+    except (SimError, ValueError) as e:
+        print(f"{name} failed: {e}", file=sys.stderr)
+        sys.exit(1)
 
 
 def table(name):

@@ -31,14 +31,14 @@ import time
 
 import numpy as np
 
-from cedaro import sim, trim
+from cedaro import sim
 from cedaro.measure import MeasureError, settle_time
 from cedaro.trim_bench import trim_part
 
 TARGET = 10e-6        # A, nominal output
 IDC_TOL = 0.02        # idc must be within this share of TARGET
 BAND = 0.01           # settling band, share of idc
-LOOP_ERR = 5e-3       # V: an OTA input error above this means a lost loop
+LOOP_ERR = sim.LOOP_LOST_V  # V: an OTA input error above this means a lost loop
 T_RAMP = 10e-6        # s, supply ramp 0 -> vdd
 T_AFTER = 40e-6       # s, simulated after the ramp
 T_RELEASE = 40e-6     # s, release run
@@ -179,8 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimError, trim.TrimError, ValueError) as e:
-        print(f"startup failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "startup")

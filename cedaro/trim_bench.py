@@ -12,7 +12,6 @@ chosen codes. Prints, as 'name = value':
 Every trimmed figure comes from the final sweep, never from the prediction.
 Exits non-zero when a simulation or the procedure fails.
 """
-import sys
 
 import numpy as np
 
@@ -57,28 +56,16 @@ def read_sweep(tag, at27=False):
     err = np.abs(d[:, [3, 5]]).max()
     if len(temps) != n or abs(temps[0] - lo) > 1e-6 or abs(temps[-1] - hi) > 1e-6:
         raise sim.SimError(f"{tag}: sweep has {len(temps)} points from {temps[0]} to {temps[-1]} C")
-    if err > 5e-3:
-        raise sim.SimError(f"{tag}: a loop lost its operating point ({err * 1e3:.1f} mV at its OTA input)")
+    if err > sim.LOOP_LOST_V:
+        raise sim.LoopLost(f"{tag}: a loop lost its operating point ({err * 1e3:.1f} mV at its OTA input)")
     return temps, amps
-
-
-# Where the first operating point lands on an unstable equilibrium (a loop
-# lost), the run is made again with ngspice's optran: the operating point of
-# each sweep's first point then comes from a 300 us transient from zero, in
-# which the start-up circuit brings the loops up as on the chip.
-OPTRAN = ["optran 0 0 0 100n 300u 0"]
 
 
 def sweep(tag_codes, at27=False):
     """One run: a temperature sweep for each (tag, c, l) in turn; the mismatch
-    draw is the same for all of them (one sample, kept across reset)."""
-    try:
-        return _sweep(tag_codes, at27, [])
-    except sim.SimError as e:
-        if "lost its operating point" not in str(e):
-            raise
-        print(f"note: {e}; operating point again by transient", file=sys.stderr)
-        return _sweep(tag_codes, at27, OPTRAN)
+    draw is the same for all of them (one sample, kept across reset). Made
+    again by transient operating points if a loop was lost."""
+    return sim.with_retry(lambda first: _sweep(tag_codes, at27, first))
 
 
 def _sweep(tag_codes, at27, first):
@@ -137,8 +124,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimError, trim.TrimError, ValueError) as e:
-        print(f"trim failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "trim")

@@ -10,11 +10,15 @@ The reference of a mirror is made of the same unit instances as its array:
 the kit's models are binned by width, and one wide device carries 20-45% more
 or less current per square than narrow units (seen at tt, 27 C).
 
-Each unit is a cascoded pfet_01v8_lvt source: a main device on the mirror's
-gate line (vgc or vgl) and a cascode whose gate is its bit's switched line:
-vcp (on) or vdd (off). Switching at the cascode gate keeps the load on the
-mirror's gate line the same for every code (DR1, DR7). Every unit is its own
-instance, as drawn, so each has its own mismatch draw and the same edges.
+Each switched unit is a pfet_01v8_lvt source (a main device on the mirror's
+gate line, vgc or vgl) that always conducts, steered by two cascodes: one to
+the output (gate line g: vcp when the bit is on, vdd when off) and one to vss
+(gate line h: the other way round). Switching at the cascode gates keeps the
+load on the mirror's gate line the same for every code (DR1, DR7); steering
+keeps the off cascode's gate 0.2-0.3 V above its source, where a plain
+off-switch (gate at vdd, source risen to vdd) leaked: at ff, 125 C the 59 off
+level units added ~5% to the output (bench trim, ff_hot). Every unit is its
+own instance, as drawn, so each has its own mismatch draw and the same edges.
 """
 
 JUNCTION = 0.29  # um of diffusion beside a gate (as tools/fill_junctions.py)
@@ -28,24 +32,32 @@ def mos(name, d, g, s, b, model, w, l, why=""):
     return line + (f" ; {why}" if why else "")
 
 
-def switch(bit, pin, line):
-    """Drives the cascode gate line of one bit: vcp when the pin is high, vdd
-    when it is low. A minimum inverter makes the complement; a transmission
-    gate passes vcp; a PMOS pulls the line to vdd."""
+def switch(bit, pin, line, dump):
+    """Drives the two cascode gate lines of one bit: line = vcp and dump = vdd
+    when the pin is high, the other way round when it is low. A minimum
+    inverter makes the complement; transmission gates pass vcp; PMOS devices
+    pull the other line to vdd."""
     return [
         mos(f"xinp{bit}", f"{pin}b", pin, "vdd", "vdd", "pfet_01v8", 0.84, 0.15, "inverter, minimum size"),
         mos(f"xinn{bit}", f"{pin}b", pin, "vss", "vss", "nfet_01v8", 0.42, 0.15, "inverter, minimum size"),
-        mos(f"xtgn{bit}", line, pin, "vcp", "vss", "nfet_01v8", 0.42, 0.15, "passes vcp when on (gate line draws no DC)"),
-        mos(f"xtgp{bit}", line, f"{pin}b", "vcp", "vdd", "pfet_01v8", 0.42, 0.15, "passes vcp when on"),
-        mos(f"xoff{bit}", line, pin, "vdd", "vdd", "pfet_01v8", 0.42, 0.15, "holds the cascode off at vdd"),
+        mos(f"xtgn{bit}", line, pin, "vcp", "vss", "nfet_01v8", 0.42, 0.15, "passes vcp to the output cascodes (no DC on a gate line)"),
+        mos(f"xtgp{bit}", line, f"{pin}b", "vcp", "vdd", "pfet_01v8", 0.42, 0.15, "passes vcp to the output cascodes"),
+        mos(f"xoff{bit}", line, pin, "vdd", "vdd", "pfet_01v8", 0.42, 0.15, "holds the output cascodes off at vdd"),
+        mos(f"xdgn{bit}", dump, f"{pin}b", "vcp", "vss", "nfet_01v8", 0.42, 0.15, "passes vcp to the dump cascodes"),
+        mos(f"xdgp{bit}", dump, pin, "vcp", "vdd", "pfet_01v8", 0.42, 0.15, "passes vcp to the dump cascodes"),
+        mos(f"xdof{bit}", dump, f"{pin}b", "vdd", "vdd", "pfet_01v8", 0.42, 0.15, "holds the dump cascodes off at vdd"),
     ]
 
 
-def units(prefix, count, gate, cline, out, w, l, wc, lc):
+def units(prefix, count, gate, cline, out, w, l, wc, lc, dline=None):
+    """count unit sources on gate, each with a cascode on cline into out and,
+    where dline is given, a dump cascode on dline into vss."""
     lines = []
     for u in range(count):
         lines.append(mos(f"xm{prefix}_{u}", f"n{prefix}_{u}", gate, "vdd", "vdd", "pfet_01v8_lvt", w, l))
         lines.append(mos(f"xc{prefix}_{u}", out, cline, f"n{prefix}_{u}", "vdd", "pfet_01v8_lvt", wc, lc))
+        if dline:
+            lines.append(mos(f"xd{prefix}_{u}", "vss", dline, f"n{prefix}_{u}", "vdd", "pfet_01v8_lvt", wc, lc))
     return lines
 
 
@@ -58,9 +70,9 @@ def dac(name, ports, gate, out, pin, fixed, w, l, wc, lc, head):
         body += units("f", fixed, gate, "vcp", out, w, l, wc, lc)
     for bit in range(6):
         n = 1 << bit
-        body.append(f"* bit {bit}: {n} unit(s), cascode gate line g{bit}")
-        body += switch(bit, f"{pin}{bit}", f"g{bit}")
-        body += units(f"b{bit}", n, gate, f"g{bit}", out, w, l, wc, lc)
+        body.append(f"* bit {bit}: {n} unit(s), output cascodes on g{bit}, dump cascodes on h{bit}")
+        body += switch(bit, f"{pin}{bit}", f"g{bit}", f"h{bit}")
+        body += units(f"b{bit}", n, gate, f"g{bit}", out, w, l, wc, lc, f"h{bit}")
     body.append(f".ends {name}")
     return "\n".join(body) + "\n"
 
@@ -68,14 +80,16 @@ def dac(name, ports, gate, out, pin, fixed, w, l, wc, lc, head):
 SLOPE_HEAD = [
     "Slope-trim mirror: 63 units of I_C/32 on vgc, groups 1 2 4 8 16 32 on s0..s5,",
     "k(c) = c/32 of I_C into isum. Unit: main W/L 1.14/6 (57 nA at the 0.3 uA/sq",
-    "density of the vgc reference, 32 units wide, in cedaro_ctat), cascode 0.42/1.",
+    "density of the vgc reference, 32 units wide, in cedaro_ctat), cascodes 0.42/1;",
+    "each unit always conducts and is steered to isum or to vss.",
     "Unit area 6.8 um2 keeps vgc near 5 pF (DR7) with ~4% current sigma per unit.",
 ]
 LEVEL_HEAD = [
     "Level-trim mirror: 96 fixed + 63 switched units of isum/128 on vgl, groups",
     "1 2 4 8 16 32 on l0..l5, g(L) = (96 + L)/128 of isum into isnk. Unit: main",
     "W/L 0.8/6 (40 nA at 0.3 uA/sq; the vgl reference in cedaro_sink is 128 units",
-    "wide), cascode 0.42/1.",
+    "wide), cascodes 0.42/1; each switched unit always conducts and is steered",
+    "to isnk or to vss.",
 ]
 
 def refresh(path, lines):

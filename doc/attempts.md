@@ -15,3 +15,19 @@ row stand unmet at a release.
 | 2026-12-24 | B: OTA1 rzl=750; OTA2 rzl=450 rdl=3000 | 61.5/93.7 tt, 70.7/96.8 ss_cold, 47.0/83.2 ff_hot | signoff sim stab, each corner |
 | 2026-12-24 | C (kept): OTA1 rzl=1100; OTA2 rzl=450 rdl=3000 | 88.7/93.7 tt, 98.0/96.8 ss_cold, 72.3/83.2 ff_hot | signoff sim stab, each corner |
 
+## trimmed_drift (<= 2 %), bench trim (met after attempt 2)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-24 | 1: first cut, R_P 60 um, R_C 1180 um, plain off-switches | ss_cold: refused (level -0.73 at ff_hot; ss_cold refused at 4.0% predicted), ff_hot 5.67% | signoff sim trim --samples 0, schematic |
+| 2026-12-24 | 2: R_P 63 um, R_C 1239 um; steered units in both trim mirrors | tt 0.98%, ss_cold 1.16%, ff_hot 0.61% | signoff sim trim --samples 0, schematic |
+
+## compliance (<= 1 %), bench outv, ss_cold (still missed)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-24 | 1: first cut, as for trimmed_drift attempt 2 | 27.2% (two DC states, 8.4 and 10.66 uA, each flat to 0.1%) | signoff sim outv --corner ss_cold, schematic |
+
+## startup (<= 20 us), bench startup (still missed)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-24 | 1: first cut (static current-sensing start-up, degenerated OTA bias copies) | tt: ramp 26.1 us, release never settles in 40 us (ends at 1.8 uA); ss_cold, ff_hot no figure | signoff run, schematic |
+

@@ -69,3 +69,38 @@ simulations of the circuit as it then stood, on this machine.
   redoes the operating point by a 300 us transient from zero (`optran`), so
   the start-up circuit brings the loops up (100 us was not enough); each deck
   prints `op_by_transient`.
+- **Level trim out of range at ff_hot.** The untrimmed output at ff, res low
+  was too high for the lowest level code (trim refused: L = -0.73, I(27 C) =
+  13.4 uA). Fix: R_P and R_C 5% longer, so that the level code sits near mid
+  range at tt (L* = 30-31) and ff_hot trims at L* = 13 (bench trim).
+- **Off units leaked at ff, 125 C.** The trimmed drift at ff_hot was 5.67%
+  against a predicted 1.18%: the output at 125 C was 10.55 uA at the final
+  codes (c = 53, L = 4). An off unit had its cascode gate at vdd and its
+  source risen to vdd, so the lvt cascode leaked at VGS = 0; with 59 off
+  level units the leakage broke the procedure's g(L) scaling. Fix: every
+  switched unit always conducts and is steered by two cascodes, to the output
+  or to vss, so an off cascode's gate sits 0.2-0.3 V above its source
+  (cells/gen_dacs.py). The drift at ff_hot became 0.61% (bench trim).
+- **A lost loop confused with offset.** The first loop check (5 mV) refused
+  3 of 20 mismatch samples at tt whose OTA2 input error was 7 mV: with its
+  1 M degeneration, OTA2's offset sigma is ~5 mV. Fix: a loop counts as lost
+  above 50 mV (an open loop shows hundreds of mV), and the run is made again
+  with transient operating points before the bench fails.
+- **Start-up misses its 20 us (open).** Bench startup at tt: the ramp run
+  settles 26-32 us after the ramp; the run released from the zero-current
+  state does not settle in 40 us (it ends at 1.8 uA with st low). Seen in the
+  waveforms: (1) after the ramp the output climbs to ~200 uA between 16 and
+  25 us with vgp and vgc at ~0.83 V and vcp collapsed, both loops far out of
+  their input range; the OTA bias follows vgp, so a low vgp strengthens the
+  OTA's output-stage load and holds vgp low; (2) released from zero, each
+  OTA's first-stage output sits near 0 V and its output device holds vgp up
+  against the kicker while the ~10 pF OTA bias nodes charge slowly;
+  (3) at ss_cold the detector lets go while I_C is still near zero (the
+  pull-up chain is weak there). Not fixed yet: the row stands in
+  signoff/pending.
+- **A second DC state at ss_cold (open).** At ss, -40 C the output sweep from
+  its operating point found two states in which both loops hold: 8.4 uA and
+  10.66 uA at the same codes (c = 45, L = 24), each flat to 0.1% over the
+  output range. The compliance row reads their difference (27%). Which
+  parts differ between the two states is not found yet; earlier dumps showed
+  vcp at 0.44 V and vcn at 1.06 V in such a state (bench outv, ss_cold).
