@@ -25,7 +25,7 @@ named in the README.
        and a PTAT-safe one leaves the CTAT loop with ~5 deg.
      - high
      - Same OTA topology, compensation set per instance (``ccw ccl rzl rdl``
-       parameters of ``cedaro_ota``): OTA2 uses input degeneration (500 k
+       parameters of ``cedaro_ota``): OTA2 uses input degeneration (1 M
        between split tails) and a larger Miller capacitor.
      - bench ``stab`` (rows ``pm_ptat``, ``pm_ctat``) and bench ``startup``
        (row ``startup``) at every corner.

@@ -37,7 +37,48 @@ mirrors and the unit blocks of their references are typed out by
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistor-level leaves, estimated wire loads,
+no layout extracted), from `bash .ci/run` (`signoff run signoff/cedaro.toml`)
+in a clean clone of commit 2ee862a on 2026-12-24; verdict SIGNOFF OPEN, the
+planted fault caught. Rows not met or not built stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trimmed output at 27 C, typical corner alone | at least 9.8, at most 10.2 | 9.9674 | uA | tt | 9.9674 | 9.9674 | met on the schematic |
+| After trim, output error from 10 uA at 27 C, every corner | at least -2, at most 2 | -0.3259 | % | tt | -0.3259 | 0.19 | met on the schematic |
+| After trim, output error from 10 uA at 27 C, every mismatch sample | at least -2, at most 2 | -0.6258 | % | tt sample 1 | -0.6258 | 0.3795 | met on the schematic |
+| After trim, peak-to-peak drift from -40 to 125 C, every corner | at most 2 | 1.1606 | % | ss_cold | 0.6102 | 1.1606 | met on the schematic |
+| Stretch: after trim, peak-to-peak drift from -40 to 125 C | at most 1 | 1.1606 | % | ss_cold | 0.6102 | 1.1606 | missed on the schematic (stretch) |
+| Output change over a 1.62 to 1.98 V supply, every corner and temperature | at most 1 | 0.49642 | % | ss_cold temp=125 | 0.04105 | 0.49642 | met on the schematic |
+| Output within 1% of its 0.9 V value for an output node from 0.4 to 1.2 V | at most 1 | 27.163 | % | ss_cold | 27.163 | 27.163 | missed on the schematic |
+| Supply ramped from 0 in 10 us: time after the ramp until the output stays within 1% | at most 20 |  | us |  |  |  | not measured |
+| PTAT loop phase margin, broken at the OTA output | at least 55 | 69.093 | deg | ff_hot | 69.093 | 97.126 | met on the schematic |
+| CTAT loop phase margin, broken at the OTA output | at least 55 | 82.469 | deg | ff_hot | 82.469 | 95.674 | met on the schematic |
+| Supply current, output included | at most 80 | 46.736 | uA | tt | 46.736 | 46.736 | met on the schematic |
+| Stretch: output noise 10 Hz to 100 kHz, rms share of 10 uA, estimated from .noise | at most 0.1 |  | % |  |  |  | not measured (stretch) |
+| Model against transistors, same codes, worst of -40, 27 and 125 C | at most 0.5 |  | % |  |  |  | not measured |
+| Self-checking bench failures around the OTP read path | at most 0 |  |  |  |  |  | not measured |
+| Output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The trim procedure at each corner, same run (bench trim; the trimmed figures
+come from a final temperature sweep at the chosen codes):
+
+| corner | untrimmed error at 27 C (c = L = 32) | untrimmed drift | c* | L* | predicted drift | iout -40 / 27 / 125 C | drift after trim |
+|---|---|---|---|---|---|---|---|
+| tt | -12.72 % | 7.47 % | 44 | 31 | 1.00 % | 9.882 / 9.967 / 9.870 uA | 0.98 % |
+| ss_cold | -22.34 % | 7.22 % | 43 | 49 | 1.18 % | 9.904 / 10.015 / 9.930 uA | 1.16 % |
+| ff_hot | +1.12 % | 8.36 % | 45 | 13 | 0.61 % | 9.958 / 10.019 / 9.969 uA | 0.61 % |
+
+Output noise 10 Hz-100 kHz (bench noise, .noise, same run): 5.77 nA rms at tt
+(0.058 %), 6.81 nA at ff_hot; the ss_cold run of the noise deck failed
+(its noise summary was not made), so that corner has no figure.
+Start-up (bench startup, same run): the ramp alone settles 26.1 us (tt),
+39.0 us (ss_cold), 24.3 us (ff_hot) after the ramp, and the run released from
+the zero-current state does not settle within 40 us at any corner: the row is
+unmet and listed in `signoff/pending`.
 
 ## Commands
 

@@ -24,10 +24,10 @@ row stand unmet at a release.
 ## compliance (<= 1 %), bench outv, ss_cold (still missed)
 | date | change | figure | run |
 |---|---|---|---|
-| 2026-12-24 | 1: first cut, as for trimmed_drift attempt 2 | 27.2% (two DC states, 8.4 and 10.66 uA, each flat to 0.1%) | signoff sim outv --corner ss_cold, schematic |
+| 2026-12-24 | 1: first cut, as for trimmed_drift attempt 2 | 27.2% (two DC states, 8.4 and 10.66 uA, each flat to 0.1%) | signoff sim outv --corner ss_cold; the same in bash .ci/run on a clean clone of 2ee862a, schematic |
 
 ## startup (<= 20 us), bench startup (still missed)
 | date | change | figure | run |
 |---|---|---|---|
-| 2026-12-24 | 1: first cut (static current-sensing start-up, degenerated OTA bias copies) | tt: ramp 26.1 us, release never settles in 40 us (ends at 1.8 uA); ss_cold, ff_hot no figure | signoff run, schematic |
+| 2026-12-24 | 1: first cut (static current-sensing start-up, degenerated OTA bias copies) | ramp alone 26.1 us (tt), 39.0 us (ss_cold), 24.3 us (ff_hot); the release run never settles in 40 us (ends at 2.8, 0.2, 5.2 uA) | bash .ci/run on a clean clone of 2ee862a, schematic |
 
