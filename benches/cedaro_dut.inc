@@ -1,6 +1,6 @@
 * cedaro_dut.inc: the whole circuit as the plain benches drive it (hand-written).
-* Codes: the trimmed codes of the typical corner (trim bench at tt: c* = 45,
-* L* = 24); each code pin is driven to 0 or {vdd} through 1 k. The output node
+* Codes: c = 45, L = 24, the trim bench's codes at tt for the first cut (the
+* circuit as it now stands trims to c* = 44, L* = 31 at tt, README); each code pin is driven to 0 or {vdd} through 1 k. The output node
 * is held at 0.9 V through 1 k by vout; the output current is -i(vout).
 * The .nodeset is only the DC solver's starting guess (tt, 27 C values): without
 * it the first operating point can land on an unstable equilibrium of the two

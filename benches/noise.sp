@@ -10,7 +10,7 @@
 *   inoise_na  = rms output current noise, nA
 *   inoise_pct = inoise / 10 uA * 100
 *   inoise_poly_pct_of_power = share of the noise power from the res_high_po
-* No KLU in this deck: it breaks .noise. Codes c = 45, L = 24 (tt trim).
+* No KLU in this deck: it breaks .noise. Codes c = 45, L = 24 (tt trim of the first cut; now 44/31).
 * The sign-off tool supplies the leaves, the models, .temp and .param vdd.
 .include ../cells/cedaro.spice
 

@@ -15,7 +15,7 @@
 * The sign-off tool supplies the leaves, the models, .temp and .param vdd.
 .include ../cells/cedaro.spice
 
-* Codes: slope c = 45, level L = 24 (the trimmed values at tt); other codes by
+* Codes: slope c = 45, level L = 24 (the tt trim of the first cut; now 44/31); other codes by
 * editing sc and lc. Bit k of a code n is floor(n/2^k) - 2*floor(n/2^(k+1)).
 .param sc=45 lc=24
 

@@ -1,6 +1,6 @@
 """Benches 'line' and 'outv': DC sweeps of the whole circuit at the corner's
-temperature, at the typical corner's trimmed codes (c = 45, L = 24, from the
-trim bench at tt). They run through cedaro.sim (ngspice's own compatibility
+temperature, at fixed codes c = 45, L = 24 (the trim bench's codes at tt for
+the first cut; the circuit as it now stands trims to c* = 44, L* = 31 at tt). They run through cedaro.sim (ngspice's own compatibility
 mode: under the tool's ngbehavior=hsa most sweep points of this circuit fell
 back to gmin stepping, 5-7x slower, and some landed on unstable equilibria).
 
@@ -35,18 +35,16 @@ def _run(name, first):
     control = list(first)
     for k, (end, step) in enumerate(halves):
         control += [f"dc {src} {ref} {end} {step}",
-                    f"wrdata {name}_{k}.txt i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"]
+                    f"wrdata {name}_{k}.txt {sim.PROBES}"]
     sim.run(name, sim.dut(*CODES, t=float(sim.env('SIGNOFF_TEMP'))), control)
     d = np.vstack([sim.table(f"{name}_{k}.txt") for k in range(len(halves))])
     x, amps = d[:, 0], -d[:, 1]
     if abs(x[0] - ref) > 1e-9:
         raise sim.SimError(f"{name}: the sweep does not start at {ref} V")
-    err = np.abs(d[:, [3, 5]]).max()
     i_ref = amps[0]
     if not np.all(np.isfinite(amps)) or i_ref <= 0:
         raise sim.SimError(f"{name}: no usable output current")
-    if err > sim.LOOP_LOST_V:
-        raise sim.LoopLost(f"{name}: a loop lost its operating point ({err * 1e3:.1f} mV)")
+    err = sim.check_loops(d, name)
     print(f"iref_ua = {i_ref * 1e6:.5f}")
     print(f"loop_err_mv = {err * 1e3:.4f}")
     if name == "line":

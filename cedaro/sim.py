@@ -48,6 +48,22 @@ class LoopLost(SimError):
     """A loop of the circuit lost its operating point in a run."""
 
 
+# What a DC run writes for each point (wrdata): the output current and the
+# two OTAs' input errors, columns (x, i(vout), x, pb-pa, x, cb-ca).
+PROBES = "i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"
+
+
+def check_loops(d, what):
+    """The largest OTA input error (V) over the rows of a PROBES table;
+    raises LoopLost where a loop lost its operating point."""
+    if d.ndim != 2 or d.shape[0] == 0 or d.shape[1] != 6:
+        raise SimError(f"{what}: expected rows of 6 columns, got shape {d.shape}")
+    err = float(abs(d[:, [3, 5]]).max())
+    if not err <= LOOP_LOST_V:          # also a NaN
+        raise LoopLost(f"{what}: a loop lost its operating point ({err * 1e3:.1f} mV at its OTA input)")
+    return err
+
+
 def with_retry(job):
     """job(first_control_lines) once plainly; once more by optran if a loop
     was lost."""

@@ -38,7 +38,6 @@ from cedaro.trim_bench import trim_part
 TARGET = 10e-6        # A, nominal output
 IDC_TOL = 0.02        # idc must be within this share of TARGET
 BAND = 0.01           # settling band, share of idc
-LOOP_ERR = sim.LOOP_LOST_V  # V: an OTA input error above this means a lost loop
 T_RAMP = 10e-6        # s, supply ramp 0 -> vdd
 T_AFTER = 40e-6       # s, simulated after the ramp
 T_RELEASE = 40e-6     # s, release run
@@ -46,10 +45,10 @@ T_MAX = 50e-9         # s, largest time step (200 steps over the ramp)
 R_SUPPLY = 10         # ohm, series resistance of the supply source
 
 # transient options: gear integration (no trapezoidal ringing on the stiff
-# start from 0 V); the deck's KLU, itl2 and reltol (sim.OPTIONS) stay. At
-# tt the ramp's settling time came out 33.2 us at reltol 1e-3, 32.3 us at
-# 1e-5 (sim.OPTIONS) and 32.2 us at 1e-4 with a 10 ns step: the 50 ns step
-# is not what limits it.
+# start from 0 V); the deck's KLU, itl2 and reltol (sim.OPTIONS) stay. For
+# the first cut at tt (before the steered trim mirrors) the ramp's settling
+# time came out 33.2 us at reltol 1e-3, 32.3 us at 1e-5 (sim.OPTIONS) and
+# 32.2 us at 1e-4 with a 10 ns step: the 50 ns step is not what limits it.
 TRAN_OPTIONS = [".option method=gear"]
 SAVE = [".save i(vout) v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.vcp) v(xdut.xstart.st)"]
 WAVES = "-i(vout) v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.vcp) v(xdut.xstart.st)"
@@ -58,20 +57,21 @@ N_WAVES = 6
 
 def dc_reference(c, l, temp):
     """Output current (A) at codes (c, l) at temp, reached by continuation
-    from 27 C in 1 C steps (the solver's starting guess holds at 27 C)."""
+    from 27 C in 1 C steps (the solver's starting guess holds at 27 C); made
+    again by transient operating points if a loop was lost."""
+    return sim.with_retry(lambda first: _dc_reference(c, l, temp, first))
+
+
+def _dc_reference(c, l, temp, first):
     step = 1 if temp >= 27 else -1
-    control = [f"dc temp 27 {temp:g} {step}",
-               "wrdata startup_dc.txt i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"]
+    control = list(first) + [f"dc temp 27 {temp:g} {step}",
+                             f"wrdata startup_dc.txt {sim.PROBES}"]
     sim.run("startup_dc", sim.dut(c, l), control)
     d = sim.table("startup_dc.txt").reshape(-1, 6)
-    last = d[-1]
-    if abs(last[0] - temp) > 1e-6:
-        raise sim.SimError(f"DC sweep ends at {last[0]} C, not {temp:g} C")
-    err = max(abs(last[3]), abs(last[5]))
-    if err > LOOP_ERR:
-        raise sim.SimError(f"DC reference: a loop lost its operating point "
-                           f"({err * 1e3:.1f} mV at its OTA input)")
-    return -last[1]
+    if abs(d[-1, 0] - temp) > 1e-6:
+        raise sim.SimError(f"DC sweep ends at {d[-1, 0]} C, not {temp:g} C")
+    sim.check_loops(d[-1:], "DC reference")
+    return -d[-1, 1]
 
 
 def _no_nodeset(lines):

@@ -38,7 +38,7 @@ def sweep_lines(tag, at27=False):
     halves = (("op", (27, 27, 1)),) if at27 else (("up", UP), ("dn", DOWN))
     for half, (a, b, step) in halves:
         out += [f"dc temp {a} {b} {step}",
-                f"wrdata {tag}_{half}.txt i(vout) v(xdut.pb)-v(xdut.pa) v(xdut.cb)-v(xdut.ca)"]
+                f"wrdata {tag}_{half}.txt {sim.PROBES}"]
     return out
 
 
@@ -53,11 +53,9 @@ def read_sweep(tag, at27=False):
         d = np.vstack([dn[::-1], up[1:]])
         n, lo, hi = N_POINTS, -40, 125
     temps, amps = d[:, 0], -d[:, 1]
-    err = np.abs(d[:, [3, 5]]).max()
     if len(temps) != n or abs(temps[0] - lo) > 1e-6 or abs(temps[-1] - hi) > 1e-6:
         raise sim.SimError(f"{tag}: sweep has {len(temps)} points from {temps[0]} to {temps[-1]} C")
-    if err > sim.LOOP_LOST_V:
-        raise sim.LoopLost(f"{tag}: a loop lost its operating point ({err * 1e3:.1f} mV at its OTA input)")
+    sim.check_loops(d, tag)
     return temps, amps
 
 
