@@ -4,10 +4,13 @@
 #   make test   unit tests, then the sign-off run of every configuration in
 #               signoff/, then the list of what is still open
 #   make dacs   type out the trim mirrors again (cells/gen_dacs.py)
+#   make layout draw the slope-trim mirror (build/gds, doc/ PNG)
+#   make crossings  shortest benches at the crossings, doc/crossings.md
+#               (outside CI, ~1 hour on 6 cores)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs
+.PHONY: trim test unit signoff pending dacs crossings
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -15,7 +18,7 @@ trim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -28,3 +31,18 @@ test: unit
 
 dacs:
 	cd cells && $(PYTHON) gen_dacs.py
+
+crossings: layout
+	$(PYTHON) tools/crossings.py -j 6
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# The slope-trim mirror's GDS (build/gds) and its PNG (doc), drawn with the
+# klayout module of $PYTHON_EXE.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: layout
+
+layout:
+	$(KLAYOUT_PYTHON) layout/cedaro_slope_dac.py

@@ -15,36 +15,16 @@
 * The sign-off tool supplies the leaves, the models, .temp and .param vdd.
 .include ../cells/cedaro.spice
 
-* Codes: slope c = 45, level L = 24 (the tt trim of the first cut; now 44/31); other codes by
-* editing sc and lc. Bit k of a code n is floor(n/2^k) - 2*floor(n/2^(k+1)).
+* Codes: set by cedaro.deck_bench to the corner's trimmed codes. Bit k of a
+* code n is floor(n/2^k) - 2*floor(n/2^(k+1)).
 .param sc=45 lc=24
 
-* cedaro_brk: a copy of the top's wiring (cells/cedaro.spice) with a break at
-* each OTA output: OTA1 drives vgp_o, OTA2 drives vgc_o, and the nets vgp and
-* vgc (with every load and wire capacitor) hang on the far side of the break
-* elements. It must follow cells/cedaro.spice: same leaves, same pins, same
-* OTA parameters, same wire loads.
-.subckt cedaro_brk vdd vss iout s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5
-xbias  vdd vss vgp vcp vcn ib1 ib2 cedaro_bias
-xstart vdd vss vgp vgc cedaro_startup
-xptat  vdd vss vgp vcp pa pb cedaro_ptat
-xctat  vdd vss vgp vgc vcp ca cb cedaro_ctat
-xota1  vdd vss pb pa vgp_o ib1 cedaro_ota ccw=40 ccl=40 rzl=1100 rdl=60
-xota2  vdd vss cb ca vgc_o ib2 cedaro_ota ccw=70 ccl=70 rzl=450 rdl=3000
-xslope vdd vss vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac
-xlevel vdd vss vgl vcp isnk l0 l1 l2 l3 l4 l5 cedaro_level_dac
-xsink  vdd vss vgp vcp vcn isum vgl isnk iout cedaro_sink
-cw_vgp  vgp  vss 60f
-cw_vgc  vgc  vss 40f
-cw_isum isum vss 30f
-cw_vgl  vgl  vss 30f
-cw_vcp  vcp  vss 80f
-* break elements: 0 V in DC (loop closed); AC set from the .control block
-vbp vgp vgp_o dc 0 ac 0     ; series voltage, PTAT loop: v(vgp) = v(vgp_o) + v
-ibp vss vgp dc 0 ac 0       ; shunt current into the load side of the PTAT break
-vbc vgc vgc_o dc 0 ac 0     ; series voltage, CTAT loop
-ibc vss vgc dc 0 ac 0       ; shunt current into the load side of the CTAT break
-.ends cedaro_brk
+* cedaro_brk: the top (cells/cedaro.spice) with a break at each OTA output,
+* made by cedaro.deck_bench in place of the next line: OTA1 drives vgp_o,
+* OTA2 drives vgc_o, and the nets vgp and vgc with every load hang on the far
+* side of the break elements (vbp/ibp, vbc/ibc: 0 V and 0 A in DC, so the
+* loops stay closed; AC set from the .control block).
+* @cedaro_brk
 
 vdd vdd 0 {vdd}
 * code pins through 1 k from ideal levels

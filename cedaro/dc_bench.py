@@ -1,63 +1,118 @@
-"""Benches 'line' and 'outv': DC sweeps of the whole circuit at the corner's
-temperature, at fixed codes c = 45, L = 24 (the trim bench's codes at tt for
-the first cut; the circuit as it now stands trims to c* = 44, L* = 31 at tt). They run through cedaro.sim (ngspice's own compatibility
-mode: under the tool's ngbehavior=hsa most sweep points of this circuit fell
-back to gmin stepping, 5-7x slower, and some landed on unstable equilibria).
+# ----------------------------------------------------------------------------
+# dc_bench.py: line and output-compliance benches at trimmed codes
+# ----------------------------------------------------------------------------
+"""Benches 'line' and 'outv'. Each trims the circuit at its own corner first
+(trim_bench.trim_part) and runs at those codes, with the code pins driven
+from the supply node. Exits non-zero when a simulation or a check fails.
 
-  line: supply swept 1.8 -> 1.98 V and 1.8 -> 1.62 V (continuation from the
-        operating point at 1.8 V);  dev_pct = (max - min) / i(1.8 V) * 100
-  outv: output node swept 0.9 -> 1.2 V and 0.9 -> 0.4 V;
-        dev_pct = max |i - i(0.9 V)| / i(0.9 V) * 100
-
-Each also prints the output current at the reference point and the largest
-OTA input error over the sweep; a sweep on which a loop lost its operating
-point (error over 50 mV) is made again with transient operating points, and
-fails the bench if it is lost again.
     python3 -m cedaro.dc_bench line|outv
 """
 import sys
 
 import numpy as np
 
-from cedaro import sim
+from cedaro import sim, trim
+from cedaro.measure import MeasureError, equilibrium_shift
+from cedaro.trim_bench import trim_part
 
-CODES = (45, 24)
-SWEEPS = {
-    "line": ("vdd", 1.8, [(1.98, 0.02), (1.62, -0.02)]),
-    "outv": ("vout", 0.9, [(1.2, 0.05), (0.4, -0.05)]),
-}
-def run(name):
-    sim.with_retry(lambda first: _run(name, first))
+# ---- line ----
+# Supply swept out from 1.8 V both ways; the three supplies of the range are
+# verified points, and the sweep must agree with them.
+V_NOM, V_LO, V_HI, V_STEP = 1.8, 1.62, 1.98, 0.02
+
+# ---- outv ----
+# The output node is ramped slowly in a transient from the verified state
+# at 0.9 V, so that no DC solve can land on a false state: 0.9 V held while
+# a kick shows the point is an equilibrium, then down to 0.4 V, up to
+# 1.2 V, back to 0.9 V, each ramp far slower than the loops (~10 us).
+T_HOLD = 80e-6
+T_SETTLED = 30e-6
+RAMP = [(0, 0.9), (T_HOLD, 0.9), (180e-6, 0.4), (380e-6, 1.2), (480e-6, 0.9), (540e-6, 0.9)]
+L_TOP = 63
 
 
-def _run(name, first):
-    src, ref, halves = SWEEPS[name]
-    control = list(first)
-    for k, (end, step) in enumerate(halves):
-        control += [f"dc {src} {ref} {end} {step}",
-                    f"wrdata {name}_{k}.txt {sim.PROBES}"]
-    sim.run(name, sim.dut(*CODES, t=float(sim.env('SIGNOFF_TEMP'))), control)
-    d = np.vstack([sim.table(f"{name}_{k}.txt") for k in range(len(halves))])
-    x, amps = d[:, 0], -d[:, 1]
-    if abs(x[0] - ref) > 1e-9:
-        raise sim.SimError(f"{name}: the sweep does not start at {ref} V")
-    i_ref = amps[0]
-    if not np.all(np.isfinite(amps)) or i_ref <= 0:
-        raise sim.SimError(f"{name}: no usable output current")
-    err = sim.check_loops(d, name)
+def line(c, l, temp):
+    def job(first):
+        control = list(first)
+        for k, end in enumerate((V_HI, V_LO)):
+            step = V_STEP if end > V_NOM else -V_STEP
+            control += [f"dc vdd {V_NOM} {end} {step}", f"wrdata line_{k}.txt {sim.PROBES}"]
+        for v in (V_NOM, V_LO, V_HI):
+            control += sim.verify_lines(f"line_{v * 100:.0f}", temp, [f"alter vdd dc = {v}"])
+        body = [x if x != "vdd vdd 0 {vdd}" else f"vdd vdd 0 dc {V_NOM}"
+                for x in sim.dut(c, l, temp, follow=True, kick=True)]
+        sim.run("line", body, control)
+        return [sim.check_verified(f"line_{v * 100:.0f}") for v in (V_NOM, V_LO, V_HI)]
+
+    verified = sim.with_retry(job)
+    d = np.vstack([sim.table(f"line_{k}.txt") for k in range(2)])
+    sim.check_loops(d, "line")
+    volts, amps = d[:, 0], -d[:, 1]
+    shared = [("verified", v, i) for v, i in zip((V_NOM, V_LO, V_HI), verified)]
+    for v in (V_NOM, V_LO, V_HI):
+        k = np.nonzero(np.abs(volts - v) < 1e-6)[0]
+        if k.size == 0:
+            raise sim.SimError(f"line: the sweep has no point at {v} V")
+        shared += [("sweep", v, amps[j]) for j in k]
+    trim.check_common_points(shared, sim.EQ_TOL)
+    i_ref = verified[0]
     print(f"iref_ua = {i_ref * 1e6:.5f}")
-    print(f"loop_err_mv = {err * 1e3:.4f}")
-    if name == "line":
-        dev = (amps.max() - amps.min()) / i_ref * 100
-    else:
-        dev = np.abs(amps - i_ref).max() / i_ref * 100
+    print(f"dev_pct = {(amps.max() - amps.min()) / i_ref * 100:.5f}")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in points) + ")"
+
+
+def outv_run(c, l, temp, tag):
+    """Output current along the ramp, A (sinking positive): returns (t, v,
+    i) and the verified current at 0.9 V."""
+    def job(first):
+        body = [x if not x.startswith("vout ") else f"vout outd 0 dc 0.9 {pwl(RAMP)}"
+                for x in sim.dut(c, l, temp, follow=True, kick=True)]
+        control = list(first) + [f"option temp={temp:g}", f"tran 0.2u {RAMP[-1][0]:g} 0 0.5u",
+                                 f"wrdata {tag}.txt i(vout) v(outd) {sim.PROBES.split(' ', 1)[1]}"]
+        sim.run(tag, body, control)
+        d = sim.table(f"{tag}.txt")
+        t, v, i = d[:, 0], d[:, 3], -d[:, 1]
+        loops = np.column_stack([t, -i, t, d[:, 5], t, d[:, 7]])
+        sim.check_loops(loops[(t == 0) | (t >= T_SETTLED)], tag)    # not during the kick
+        hold = t <= T_HOLD
+        try:
+            equilibrium_shift(i[0], i[hold], sim.EQ_TOL)
+        except MeasureError as e:
+            raise sim.NotEquilibrium(f"{tag}: {e}") from None
+        return t, v, i
+
+    t, v, i = sim.with_retry(job)
+    i_ref = i[0]
+    ramp = (t > T_HOLD) & (t <= RAMP[-2][0])
+    if abs(v[ramp].min() - 0.4) > 5e-3 or abs(v[ramp].max() - 1.2) > 5e-3:
+        raise sim.SimError(f"{tag}: output node spans {v[ramp].min():.3f}..{v[ramp].max():.3f} V")
+    dev = np.abs(i[ramp] - i_ref).max() / i_ref * 100
+    back = (i[-1] - i_ref) / i_ref * 100
+    return i_ref, dev, back
+
+
+def outv(c, l, temp, process):
+    i_ref, dev, back = outv_run(c, l, temp, "outv")
+    print(f"iref_ua = {i_ref * 1e6:.5f}")
+    print(f"return_pct = {back:.5f}")
     print(f"dev_pct = {dev:.5f}")
+    if process == "ss":
+        _, dev63, _ = outv_run(c, L_TOP, temp, "outv63")
+        print(f"dev_l63_pct = {dev63:.5f}")
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in SWEEPS:
+    if len(sys.argv) != 2 or sys.argv[1] not in ("line", "outv"):
         raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
-    run(sys.argv[1])
+    fit, l_star = trim_part()
+    temp = float(sim.env("SIGNOFF_TEMP"))
+    if sys.argv[1] == "line":
+        line(fit.c_star, l_star, temp)
+    else:
+        outv(fit.c_star, l_star, temp, sim.env("SIGNOFF_PROCESS"))
     return 0
 
 

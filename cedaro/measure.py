@@ -124,3 +124,25 @@ def read_wrdata(path, ncols=None):
     if ncols is not None and len(rows[0]) != ncols:
         raise MeasureError(f"{path}: {len(rows[0])} columns, expected {ncols}")
     return np.array(rows)
+
+
+def equilibrium_shift(i_op, i_tran, tol_rel=2e-4, kick_rel=0.01):
+    """Relative move of a kicked transient from its operating point.
+
+    i_tran is the output over a transient started at the operating point
+    i_op, with a short current kick on the loops early in the run. The kick
+    must show (some sample at least kick_rel away from i_op), and the last
+    sample must be back within tol_rel of i_op; the point is then the
+    circuit's equilibrium. Returns (i_tran[-1] - i_op) / i_op.
+    """
+    y = _vec("i_tran", i_tran)
+    if not (np.isfinite(i_op) and i_op > 0):
+        raise MeasureError(f"i_op = {i_op!r}: must be finite and > 0")
+    rel = (y - i_op) / i_op
+    if np.abs(rel).max() < kick_rel:
+        raise MeasureError(f"the kick moved the output by only {np.abs(rel).max():.2%}: "
+                           "the run did not perturb the loops")
+    if abs(rel[-1]) > tol_rel:
+        raise MeasureError(f"not an equilibrium: the output moved {rel[-1]:+.4%} from the "
+                           f"operating point ({i_op * 1e6:.4f} -> {y[-1] * 1e6:.4f} uA)")
+    return float(rel[-1])

@@ -1,13 +1,12 @@
-"""Runs the whole Cedaro circuit in ngspice for the command benches (trim,
-line, outv, startup). Each deck includes the corner's header
-($SIGNOFF_HEADER: models, temperature, seed, vdd) and the leaves
-($SIGNOFF_NETLIST) that the sign-off tool wrote, then the top,
-cells/cedaro.spice. A failed simulation raises.
+# ----------------------------------------------------------------------------
+# sim.py: ngspice runs of the whole Cedaro circuit
+# ----------------------------------------------------------------------------
+"""Decks of the command benches include the corner's header
+($SIGNOFF_HEADER) and the leaves ($SIGNOFF_NETLIST), then cells/cedaro.spice.
 
-ngspice runs with the project's start-up file (cedaro/ngspice/.spiceinit):
-one thread, ngspice's own compatibility mode. Under the tool's
-ngbehavior=hsa the temperature sweeps of this circuit took 16x more Newton
-iterations (80,000 against 5,000 for 27..125 C at tt).
+ngspice runs with the project's start-up file (cedaro/ngspice/.spiceinit),
+not the tool's ngbehavior=hsa, under which the temperature sweeps of this
+circuit took 16x more Newton iterations.
 """
 import os
 import re
@@ -15,16 +14,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cedaro.measure import read_wrdata
+from cedaro.measure import MeasureError, equilibrium_shift, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 R_PIN = "1k"      # source impedance of every code pin
 V_OUT = 0.9       # output node, V (the specification's reference point)
 
-# KLU; up to 200 Newton steps a sweep point (the two high-gain loops need more
-# than the default 50 when a sweep moves their VBE levels); reltol 1e-5: at
-# 1e-3 successive sweep points alternated by 0.2-0.5% at ss, -40 C.
-OPTIONS = [".option klu itl2=200 reltol=1e-5"]
+# KLU, reltol 1e-5: at 1e-3 successive sweep points alternated by 0.2-0.5 %
+# (ss, -40 C), and at 1e-4 an operating point at ss_cold sat 0.05 % off its
+# equilibrium (I_P rests on a 42-54 mV difference). ngspice's default Newton
+# limit: with 200 steps a sweep point every fresh operating point took
+# twice as long in gmin stepping.
+OPTIONS = [".option klu reltol=1e-5"]
 
 
 # A loop has lost its operating point when an OTA's input error exceeds this:
@@ -66,10 +67,10 @@ def check_loops(d, what):
 
 def with_retry(job):
     """job(first_control_lines) once plainly; once more by optran if a loop
-    was lost."""
+    was lost or a point was no equilibrium."""
     try:
         return job([])
-    except LoopLost as e:
+    except (LoopLost, NotEquilibrium) as e:
         print(f"note: {e}; operating point again by transient", file=sys.stderr)
         return job(OPTRAN)
 
@@ -88,12 +89,10 @@ def bits(code):
 
 
 def nodeset(t=27.0):
-    """Starting guess for the DC solver: the tt operating point at 27 C moved
-    to temperature t (VBE falls ~1.8 mV/C; the PMOS VSG grows ~1.1 mV/C as it
-    cools). Without it the first operating point of a run can land on an
-    unstable equilibrium of the two loops (a transient from there leaves it
-    in ~50 us: doc/failures.md). It only guides the solver; the start-up
-    bench shows that the circuit reaches this state by itself."""
+    """Starting guess for the DC solver: the tt operating point at 27 C
+    moved to temperature t (VBE falls ~1.8 mV/C, the PMOS VSG grows
+    ~1.1 mV/C as it cools). It only guides the solver: every figure comes
+    from a point that verify_lines shows to be an equilibrium."""
     vbe = 0.706 - 1.8e-3 * (t - 27)
     vsg = 1.1e-3 * (27 - t)
     return [f".nodeset v(xdut.vgp)={{vdd-{0.565 + vsg:.3f}}} v(xdut.vgc)={{vdd-{0.535 + vsg:.3f}}} "
@@ -102,20 +101,71 @@ def nodeset(t=27.0):
             "v(xdut.isum)=0.583 v(xdut.isnk)=0.583"]
 
 
-def dut(c, l, t=27.0):
-    """The whole circuit at slope code c and level code l: supply from {vdd},
-    code pins driven to vdd or 0 through 1 k, output held at 0.9 V through
-    1 k (the output current is -i(vout)); the solver's guess is for t in C."""
+def dut(c, l, t=27.0, follow=False, kick=False):
+    """The whole circuit at slope code c and level code l: supply from
+    {vdd}, output held at 0.9 V through 1 k (the output current is
+    -i(vout)). Code pins through 1 k from sources at 0 or {vdd}; with
+    follow, from sources that follow the supply node, as logic on the same
+    supply would drive them. With kick, two current pulses pull 0.3 uA
+    from vgp and vgc for 1 us at 1 us into a transient (zero in DC): the
+    perturbation of verify_lines."""
     lines = [f".include {ROOT}/cells/cedaro.spice",
              "vdd vdd 0 {vdd}"]
     for name, code in (("s", c), ("l", l)):
         for b, on in enumerate(bits(code)):
             lines.append(f".param {name}{b}v={on}")
-            lines.append(f"v{name}{b} {name}{b}d 0 {{{name}{b}v*vdd}}")
+            if follow:
+                lines.append(f"e{name}{b} {name}{b}d 0 vdd 0 {{{name}{b}v}}")
+            else:
+                lines.append(f"v{name}{b} {name}{b}d 0 {{{name}{b}v*vdd}}")
             lines.append(f"r{name}{b} {name}{b}d {name}{b} {R_PIN}")
     lines += [f"vout outd 0 {V_OUT}", "rout outd out 1k",
               "xdut vdd 0 out s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5 cedaro"]
+    if kick:
+        lines += [f"ikickp xdut.vgp 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)",
+                  f"ikickc xdut.vgc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)"]
     return lines + nodeset(t) + OPTIONS
+
+
+# ---- verified operating points ----
+# An operating point counts only once a kicked transient from it returns to
+# it: 60 us of transient from the operating point (its first sample), in
+# which the kick of dut() moves the output by several %, and whose last
+# sample must lie within 0.02 % of the first.
+# An unstable equilibrium, or a point the solver left unconverged (design
+# review R3-3: 8.381 uA with a 22.6 mV CTAT loop error, 8.414 uA after a
+# transient), fails. The loop-error bound of check_loops is a first screen.
+KICK_A = "0.3u"
+T_VERIFY = 60e-6
+EQ_TOL = 2e-4
+
+
+class NotEquilibrium(SimError):
+    """An operating point that the circuit does not hold."""
+
+
+def verify_lines(tag, temp, pre=()):
+    """Control lines: the kicked transient at temp from its operating point
+    (after the lines in pre, e.g. an alter of the supply). A separate op
+    command would cost a second solve: ngspice starts every operating point
+    afresh from the .nodeset guess, 10-15 s of gmin stepping here."""
+    return ([f"option temp={temp:g}"] + list(pre) +
+            [f"tran 0.2u {T_VERIFY:g} 0 0.5u", f"wrdata {tag}_tr.txt {PROBES}"])
+
+
+def check_verified(tag):
+    """Reads what verify_lines wrote: the output current (A, sinking
+    positive) at a verified operating point, or NotEquilibrium / LoopLost."""
+    tr = table(f"{tag}_tr.txt")
+    check_loops(tr[:1], f"{tag} operating point")
+    check_loops(tr[-1:], f"{tag} end of the kicked transient")
+    if tr.shape[0] < 20 or abs(tr[-1, 0] - T_VERIFY) > 1e-9:
+        raise SimError(f"{tag}: kicked transient spans {tr[0, 0]:g}..{tr[-1, 0]:g} s, {tr.shape[0]} points")
+    try:
+        equilibrium_shift(-tr[0, 1], -tr[:, 1], EQ_TOL)
+    except MeasureError as e:
+        raise NotEquilibrium(f"{tag}: {e}") from None
+    return -tr[0, 1]
 
 
 def alter_codes(c, l):

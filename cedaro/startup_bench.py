@@ -1,30 +1,12 @@
-"""Bench 'startup': start-up of the whole circuit at this corner's trimmed
-codes. Prints, as 'name = value':
-
-  (the trim procedure's lines, from trim_bench.trim_part: c_star, l_star ...)
-  idc_ua            DC output at (c*, L*), the corner's temperature and supply:
-                    the reference of the 1% band (must be within 2% of 10 uA)
-  ramp_final_ua     output at the end of the ramp run
-  settle_ramp_us    supply ramped 0 -> vdd in 10 us through 10 ohm, every node
-                    at 0 at t = 0 (supply off): time after the ramp's end
-                    until the output stays within 1% of idc
-  release_settle_us supply static at vdd, the circuit released at t = 0 from
-                    its zero-current state (.ic: vgp, vgc, vgl at vdd, the
-                    rest of the circuit at 0): time until within 1% of idc
-  settle_us         the larger of the two (the 'startup' row)
-
-The band is taken from the DC operating point, never from the run's own last
-point, so a circuit that rests at zero (or at a wrong current) fails. Exits
-non-zero, and prints no settle figure, when a simulation fails, a loop loses
-its operating point, idc is more than 2% off 10 uA, or the output never stays
-in the band.
-
-Test conditions: the supply source has 10 ohm of series resistance (a bond
-wire and a pad ring's share of rail) and no decoupling capacitor, so the
-supply pin follows the ramp; the six plus six code pins are driven through
-1 k from sources that ramp with the supply (the code register shares it);
-the output node is held at 0.9 V through 1 k throughout (the load).
-"""
+# ---------------------------------------------------------------------------
+# startup_bench.py: start-up of the trimmed Cedaro at one corner
+# ---------------------------------------------------------------------------
+"""Bench 'startup'. The trimmed circuit is started by a 10 us supply ramp
+through 10 ohm and released from its zero-current state at a static supply
+of the corner's vdd, 1.62 V and 1.98 V. Each run settles into the 1 % band
+of the DC output at its own supply, and must end with both core currents on.
+'settle_us' is the longest settling time, after the ramp's end or from the
+release."""
 import re
 import sys
 import time
@@ -35,146 +17,211 @@ from cedaro import sim
 from cedaro.measure import MeasureError, settle_time
 from cedaro.trim_bench import trim_part
 
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
 TARGET = 10e-6        # A, nominal output
 IDC_TOL = 0.02        # idc must be within this share of TARGET
 BAND = 0.01           # settling band, share of idc
+CORE_ON = 0.5         # a core current under this share of its DC value is off
 T_RAMP = 10e-6        # s, supply ramp 0 -> vdd
 T_AFTER = 40e-6       # s, simulated after the ramp
-T_RELEASE = 40e-6     # s, release run
-T_MAX = 50e-9         # s, largest time step (200 steps over the ramp)
+T_RELEASE = 40e-6     # s, release runs
+T_MAX = 50e-9         # s, largest time step
 R_SUPPLY = 10         # ohm, series resistance of the supply source
+SUPPLIES = (1.62, 1.98)   # V, release supplies besides the corner's vdd
+T_SKIP = 1e-6         # s, left out of a release run's peak supply current
 
-# transient options: gear integration (no trapezoidal ringing on the stiff
-# start from 0 V); the deck's KLU, itl2 and reltol (sim.OPTIONS) stay. For
-# the first cut at tt (before the steered trim mirrors) the ramp's settling
-# time came out 33.2 us at reltol 1e-3, 32.3 us at 1e-5 (sim.OPTIONS) and
-# 32.2 us at 1e-4 with a 10 ns step: the 50 ns step is not what limits it.
+# Gear integration: no trapezoidal ringing on the stiff start from 0 V.
 TRAN_OPTIONS = [".option method=gear"]
-SAVE = [".save i(vout) v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.vcp) v(xdut.xstart.st)"]
-WAVES = "-i(vout) v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.vcp) v(xdut.xstart.st)"
-N_WAVES = 6
+SAVE = [".save i(vout) i(vsup) v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.xstart.st) "
+        "v(xdut.pb) v(xdut.xptat.pr) v(xdut.cb)"]
+WAVES = "iout isup v(vdd) v(xdut.vgp) v(xdut.vgc) v(xdut.xstart.st) vrp vrc"
+N_WAVES = 8
+CORE = "v(xdut.pb)-v(xdut.xptat.pr) v(xdut.cb)"   # drops across R_P and R_C
 
 
-def dc_reference(c, l, temp):
-    """Output current (A) at codes (c, l) at temp, reached by continuation
-    from 27 C in 1 C steps (the solver's starting guess holds at 27 C); made
-    again by transient operating points if a loop was lost."""
-    return sim.with_retry(lambda first: _dc_reference(c, l, temp, first))
-
-
-def _dc_reference(c, l, temp, first):
-    step = 1 if temp >= 27 else -1
-    control = list(first) + [f"dc temp 27 {temp:g} {step}",
-                             f"wrdata startup_dc.txt {sim.PROBES}"]
-    sim.run("startup_dc", sim.dut(c, l), control)
-    d = sim.table("startup_dc.txt").reshape(-1, 6)
-    if abs(d[-1, 0] - temp) > 1e-6:
-        raise sim.SimError(f"DC sweep ends at {d[-1, 0]} C, not {temp:g} C")
-    sim.check_loops(d[-1:], "DC reference")
-    return -d[-1, 1]
-
-
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
 def _no_nodeset(lines):
     return [x for x in lines if not x.startswith(".nodeset")]
 
 
-def ramp_deck(c, l):
-    """sim.dut with the supply and the code-pin sources ramped from 0 to
-    their values in T_RAMP, the supply through R_SUPPLY."""
+def _pins_follow(lines, supply):
+    """sim.dut with its supply source renamed vsup at `supply` and each code
+    pin driven from v(vdd) by its bit, so that a sweep or a ramp of the
+    supply carries the pins along."""
     out, n_sup, n_pin = [], 0, 0
-    for line in _no_nodeset(sim.dut(c, l)):
-        m = re.fullmatch(r"(v[sl]\d) (\S+) 0 \{(\S+)\}", line)
+    for line in lines:
+        m = re.fullmatch(r"v([sl]\d) (\S+) 0 \{([sl]\dv)\*vdd\}", line)
         if line == "vdd vdd 0 {vdd}":
-            out += [f"vsup sup 0 pwl(0 0 {T_RAMP:g} {{vdd}})", f"rsup sup vdd {R_SUPPLY}"]
+            out.append(f"vsup vdd 0 {supply}")
             n_sup += 1
         elif m:
-            out.append(f"{m[1]} {m[2]} 0 pwl(0 0 {T_RAMP:g} {{{m[3]}}})")
+            out.append(f"e{m[1]} {m[2]} 0 vdd 0 {{{m[3]}}}")
             n_pin += 1
         else:
             out.append(line)
     if (n_sup, n_pin) != (1, 12):
-        raise sim.SimError(f"ramp deck: found {n_sup} supply and {n_pin} code-pin sources "
-                           "in sim.dut, expected 1 and 12")
+        raise sim.SimError(f"found {n_sup} supply and {n_pin} code-pin sources in sim.dut, "
+                           "expected 1 and 12")
+    return out
+
+
+def ramp_deck(c, l):
+    """Supply ramped from 0 to vdd in T_RAMP through R_SUPPLY, pins with it."""
+    out = []
+    for line in _pins_follow(_no_nodeset(sim.dut(c, l)), "{vdd}"):
+        if line.startswith("vsup "):
+            out += [f"vsup sup 0 pwl(0 0 {T_RAMP:g} {{vdd}})", f"rsup sup vdd {R_SUPPLY}"]
+        else:
+            out.append(line)
     return out + TRAN_OPTIONS + SAVE
 
 
-def release_deck(c, l):
-    """sim.dut (static supply) with initial conditions of the zero-current
-    state: the PMOS gate lines vgp, vgc and vgl at vdd (every PMOS mirror
-    off), supply, code pins and output at their sources' values, every other
-    node at 0 (uic)."""
-    ic = ["v(vdd)={vdd}", "v(outd)=0.9", "v(out)=0.9",
-          "v(xdut.vgp)={vdd}", "v(xdut.vgc)={vdd}", "v(xdut.vgl)={vdd}"]
+def release_deck(c, l, supply):
+    """Static supply; initial conditions of the zero-current state: the PMOS
+    gate lines vgp, vgc and vgl at the supply (every PMOS mirror off), pins
+    and output at their sources' values, every other node at 0 (uic)."""
+    ic = [f"v(vdd)={supply:g}", "v(outd)=0.9", "v(out)=0.9",
+          f"v(xdut.vgp)={supply:g}", f"v(xdut.vgc)={supply:g}", f"v(xdut.vgl)={supply:g}"]
     for name in "sl":
         for b in range(6):
-            ic += [f"v({name}{b}d)={{{name}{b}v*vdd}}", f"v({name}{b})={{{name}{b}v*vdd}}"]
-    return _no_nodeset(sim.dut(c, l)) + TRAN_OPTIONS + SAVE + [".ic " + " ".join(ic)]
+            ic += [f"v({name}{b}d)={{{name}{b}v*{supply:g}}}",
+                   f"v({name}{b})={{{name}{b}v*{supply:g}}}"]
+    body = _pins_follow(_no_nodeset(sim.dut(c, l)), f"{supply:g}")
+    return body + TRAN_OPTIONS + SAVE + [".ic " + " ".join(ic)]
 
 
+# ---------------------------------------------------------------------------
+# DC reference
+# ---------------------------------------------------------------------------
+def dc_reference(c, l, temp, vdd, supplies):
+    """{supply: (iout, vrp, vrc)} at codes (c, l) and temp, each a verified
+    operating point (sim.verify_lines) at that supply."""
+    return sim.with_retry(lambda first: _dc_reference(c, l, temp, vdd, supplies, first))
+
+
+def _dc_reference(c, l, temp, vdd, supplies, first):
+    volts = [vdd] + list(supplies)
+    control = list(first)
+    for k, v in enumerate(volts):
+        control += sim.verify_lines(f"ref{k}", temp, [f"alter vsup dc = {v:g}"])
+        control.append(f"wrdata ref{k}_core.txt {CORE}")
+    sim.run("startup_dc", _pins_follow(sim.dut(c, l, kick=True), "{vdd}"), control)
+    out = {}
+    for k, v in enumerate(volts):
+        i = sim.check_verified(f"ref{k}")
+        core = sim.table(f"ref{k}_core.txt")
+        out[v] = (i, core[0, 1], core[0, 3])
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Runs and measures
+# ---------------------------------------------------------------------------
 def transient(name, body, t_stop):
-    """Runs a transient from the deck's initial conditions; returns the
-    waves as columns (t, iout, vdd, vgp, vgc, vcp, st), iout in A, sinking
-    positive."""
+    """Columns (t, iout, isup, vdd, vgp, vgc, st, vrp, vrc), currents in A,
+    positive into the circuit."""
     sim.run(name, body, [f"tran {T_MAX:g} {t_stop:g} 0 {T_MAX:g} uic",
+                         "let iout = -i(vout)", "let isup = -i(vsup)",
+                         "let vrp = v(xdut.pb)-v(xdut.xptat.pr)", "let vrc = v(xdut.cb)",
                          f"wrdata {name}.txt {WAVES}"])
     d = sim.table(f"{name}.txt")
-    if d.shape[1] != 2 * N_WAVES:
-        raise sim.SimError(f"{name}: {d.shape[1]} columns, expected {2 * N_WAVES}")
+    if d.ndim != 2 or d.shape[1] != 2 * N_WAVES:
+        raise sim.SimError(f"{name}: data of shape {d.shape}, expected {2 * N_WAVES} columns")
     t = d[:, 0]
     if t[0] > 1e-9 or abs(t[-1] - t_stop) > 1e-9 or len(t) < t_stop / T_MAX:
         raise sim.SimError(f"{name}: run spans {t[0]:g}..{t[-1]:g} s with {len(t)} points")
     return np.column_stack([t] + [d[:, 2 * k + 1] for k in range(N_WAVES)])
 
 
+def final_ratios(w, vrp_dc, vrc_dc):
+    """Final drops across R_P and R_C of a run over their DC values."""
+    return w[-1, 7] / vrp_dc, w[-1, 8] / vrc_dc
+
+
 def describe(w, t_from):
     """A line of waveform facts for a failure message."""
-    t, i, vdd, vgp, vgc, vcp, st = w.T
+    t, i, _, vdd, vgp, vgc, st, vrp, vrc = w.T
     k = t >= t_from
     return (f"from {t_from * 1e6:g} us: iout {i[k].min() * 1e6:.3f}..{i[k].max() * 1e6:.3f} uA, "
             f"end: iout {i[-1] * 1e6:.3f} uA, vdd {vdd[-1]:.3f}, vgp {vgp[-1]:.3f}, "
-            f"vgc {vgc[-1]:.3f}, vcp {vcp[-1]:.3f}, st {st[-1]:.3f} V")
+            f"vgc {vgc[-1]:.3f}, st {st[-1]:.3f} V, R_P {vrp[-1] * 1e3:.2f} mV, "
+            f"R_C {vrc[-1] * 1e3:.1f} mV")
 
 
-def settle(name, w, t0, idc):
+def judge(name, w, t0, ref):
+    """Settling time from t0 and the final core ratios of one run."""
+    idc, vrp_dc, vrc_dc = ref
+    rp, rc = final_ratios(w, vrp_dc, vrc_dc)
+    if not (rp >= CORE_ON and rc >= CORE_ON):
+        raise sim.SimError(f"{name}: a core current ends off (I_P {rp:.3f}, I_C {rc:.3f} "
+                           f"of DC); {describe(w, t0)}")
     try:
-        return settle_time(w[:, 0], w[:, 1], t0, idc, BAND)
+        s = settle_time(w[:, 0], w[:, 1], t0, idc, BAND)
     except MeasureError as e:
         raise sim.SimError(f"{name}: {e}; {describe(w, t0)}") from None
+    return s, rp, rc
 
 
+def peak_supply(w, t_from):
+    """Largest supply current (A) of a run from t_from on."""
+    return float(w[w[:, 0] >= t_from, 2].max())
+
+
+def worst(ratios):
+    """The ratio farthest from 1."""
+    return max(ratios, key=lambda r: abs(r - 1))
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
 def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     t_start = time.time()
     fit, l_star = trim_part()
     c_star = fit.c_star
-    idc = dc_reference(c_star, l_star, temp)
+    vdd = float(sim.env("SIGNOFF_VDD"))
+    others = [v for v in SUPPLIES if abs(v - vdd) > 1e-6]
+    ref = dc_reference(c_star, l_star, temp, vdd, others)
+    idc = ref[vdd][0]
     print(f"idc_ua = {idc * 1e6:.5f}")
     if not abs(idc / TARGET - 1) <= IDC_TOL:
         raise sim.SimError(f"idc = {idc * 1e6:.4f} uA at (c, L) = ({c_star}, {l_star}), "
                            f"{temp:g} C: more than {IDC_TOL:.0%} off {TARGET * 1e6:g} uA")
-    t_dc = time.time()
-    ramp = transient("startup_ramp", ramp_deck(c_star, l_star), T_RAMP + T_AFTER)
-    print(f"ramp_final_ua = {ramp[-1, 1] * 1e6:.5f}")
-    t_ramp = time.time()
-    rel = transient("startup_release", release_deck(c_star, l_star), T_RELEASE)
-    t_rel = time.time()
-    print(f"startup: trim and DC {t_dc - t_start:.0f} s, ramp {t_ramp - t_dc:.0f} s, "
-          f"release {t_rel - t_ramp:.0f} s", file=sys.stderr)
-    if abs(rel[0, 1]) > BAND * idc:
-        raise sim.SimError(f"release run starts at {rel[0, 1] * 1e6:.3f} uA, not at zero")
+    runs = [("ramp", transient("startup_ramp", ramp_deck(c_star, l_star), T_RAMP + T_AFTER),
+             T_RAMP, ref[vdd])]
+    for v in sorted([vdd] + others):
+        name = f"release_{v:.2f}".replace(".", "v")
+        w = transient(f"startup_{name}", release_deck(c_star, l_star, v), T_RELEASE)
+        if abs(w[0, 1]) > BAND * idc:
+            raise sim.SimError(f"{name} starts at {w[0, 1] * 1e6:.3f} uA, not at zero")
+        runs.append((name, w, w[0, 0], ref[v]))
+    print(f"startup: {time.time() - t_start:.0f} s from the trim to the last run", file=sys.stderr)
+
     found, errors = {}, []
-    for name, w, t0 in (("ramp", ramp, T_RAMP), ("release", rel, rel[0, 0])):
-        try:                                   # release: from its first point (<= 1 ns)
-            found[name] = settle(name, w, t0, idc)
+    for name, w, t0, r in runs:
+        try:
+            found[name] = judge(name, w, t0, r)
         except sim.SimError as e:
             errors.append(str(e))
-    if errors:                                 # no figure; the other run's result in words
-        errors += [f"{k} alone settles in {v * 1e6:.2f} us" for k, v in found.items()]
+    # The uic start of a release charges every node capacitor at once, a
+    # spike of 1-2 mA in the first 0.1 us that no supply ramp makes.
+    peak = max(peak_supply(w, 0.0 if name == "ramp" else T_SKIP) for name, w, _, _ in runs)
+    print(f"peak_idd_ua = {peak * 1e6:.3f}")
+    if errors:
+        errors += [f"{k} alone settles in {v[0] * 1e6:.2f} us" for k, v in found.items()]
         raise sim.SimError("; ".join(errors))
-    s_ramp, s_rel = found["ramp"], found["release"]
-    print(f"settle_ramp_us = {s_ramp * 1e6:.4f}", flush=True)
-    print(f"release_settle_us = {s_rel * 1e6:.4f}")
-    print(f"settle_us = {max(s_ramp, s_rel) * 1e6:.4f}")
+    for name, (s, rp, rc) in found.items():
+        print(f"{name}_settle_us = {s * 1e6:.4f}")
+        print(f"{name}_ip_ratio = {rp:.5f}")
+        print(f"{name}_ic_ratio = {rc:.5f}")
+    print(f"ip_final_ratio = {worst([v[1] for v in found.values()]):.5f}")
+    print(f"ic_final_ratio = {worst([v[2] for v in found.values()]):.5f}")
+    print(f"settle_us = {max(v[0] for v in found.values()) * 1e6:.4f}")
     return 0
 
 

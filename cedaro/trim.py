@@ -139,6 +139,112 @@ def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
     return SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS)
 
 
+def _drift_pct(coef):
+    lo, hi = _extremes(coef)
+    mean = _mean(coef)
+    if mean <= 0:
+        raise TrimError(f"mean output {mean:.3g} A: must be > 0")
+    return (hi - lo) / mean * 100
+
+
+def _curve(points, code):
+    """Quadratic in T through the currents measured at one code."""
+    return np.polyfit(TEMPS, [_current(points, code, t) for t in TEMPS], 2)
+
+
+def refine_slope(b_coef, points, c_at):
+    """Refinement step: points = {code: {temp_C: current_A}} holds the three
+    temperatures measured at code c_at itself. With M(T) the quadratic
+    through them and B(T) the slope of the chord, the best code near c_at is
+        c_at + round(argmin_d pp(M + d B)),
+    so the chord's INL only enters through the step d, never through the
+    interpolation to c_at. Returns (code, real code)."""
+    m_coef = _curve(points, c_at)
+    b_coef = np.asarray(b_coef, dtype=float)
+
+    def pp(d):
+        lo, hi = _extremes(m_coef + d * b_coef)
+        return hi - lo
+
+    d = float(minimize_scalar(pp, bracket=(-1.0, 1.0), method="brent",
+                              options={"xtol": 1e-10}).x)
+    c_real = c_at + d
+    if not -0.5 <= c_real <= CODE_MAX + 0.5:
+        raise TrimError(f"refined slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}")
+    return min(max(_round(c_real), 0), CODE_MAX), c_real
+
+
+def block_step(c_at, c_next, block=8):
+    """The next slope code to measure after refine_slope proposed c_next.
+    A step across a multiple of block swaps the unit groups of the top bits,
+    whose mismatch reaches 1.5 LSB at the 47/48 carry (slope-array bench,
+    20 samples, schematic): such a step goes only to the first code of the
+    next block, and the search goes on from a measurement there."""
+    if c_next // block == c_at // block:
+        return c_next
+    return (c_at // block + 1) * block if c_next > c_at else (c_at // block) * block - 1
+
+
+def best_measured(points, max_drift_pct=2.0):
+    """The measured code of least drift, each from its own three points:
+    returns (code, predicted drift % p-p). A part whose best code drifts
+    more than max_drift_pct is refused."""
+    if not points:
+        raise TrimError("no measured slope code")
+    drifts = {c: _drift_pct(_curve(points, c)) for c in sorted(points)}
+    code = min(drifts, key=drifts.get)
+    if drifts[code] > max_drift_pct:
+        raise TrimError(f"predicted drift {drifts[code]:.3f} % p-p at code {code} exceeds "
+                        f"{max_drift_pct:g} %: part refused")
+    return code, drifts[code]
+
+
+def check_common_points(points, tol_rel=2e-4):
+    """points = [(label, temp_C, current_A)]: every two measurements of the
+    same circuit at one temperature must agree within tol_rel, else one of
+    them sits on a false state and the part is refused."""
+    groups = {}
+    for label, temp, cur in points:
+        cur = float(cur)
+        if not math.isfinite(cur) or cur <= 0:
+            raise TrimError(f"{label} at {temp:g} C: current {cur!r} must be finite and > 0")
+        groups.setdefault(float(temp), []).append((label, cur))
+    for temp, row in groups.items():
+        lo, hi = min(row, key=lambda x: x[1]), max(row, key=lambda x: x[1])
+        if hi[1] / lo[1] - 1 > tol_rel:
+            raise TrimError(f"measurements disagree at {temp:g} C: {lo[0]} {lo[1] * 1e6:.4f} uA "
+                            f"against {hi[0]} {hi[1] * 1e6:.4f} uA (limit {tol_rel:.2%}): "
+                            "one of them is a false state")
+    return len(groups)
+
+
+def load_points(path):
+    """Read `sweep,temp_c,current_a` CSV (# comments allowed) into a list of
+    (sweep, temp, current) for check_common_points."""
+    out, header = [], None
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            fields = [x.strip() for x in s.split(",")]
+            if header is None:
+                header = fields
+                if header != ["sweep", "temp_c", "current_a"]:
+                    raise TrimError(f"{path}:{n}: header {s!r}, expected 'sweep,temp_c,current_a'")
+                continue
+            if len(fields) != 3:
+                raise TrimError(f"{path}:{n}: {len(fields)} columns, expected 3: {s!r}")
+            try:
+                temp, cur = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+            out.append((fields[0], temp, cur))
+    if not out:
+        raise TrimError(f"{path}: no data")
+    return out
+
+
 def pick_level(i27, l0=32, target=10e-6):
     """Level step: L* = round(128 g(L0) target / I27 - 96), which must lie in 0..63."""
     i27 = float(i27)

@@ -1,17 +1,13 @@
-"""Bench 'trim': the trim procedure on the whole circuit at one corner (or one
-mismatch sample), then a final temperature sweep of the transistors at the
-chosen codes. Prints, as 'name = value':
-
-  untrim_err27_pct, untrim_drift_pp_pct  at mid codes c = 32, L = 32
-  c_real, c_star, pred_drift_pp_pct      the slope step (a prediction)
-  l_star                                 the level step
-  iout_m40_ua, iout27_ua, iout_125_ua    the final sweep at (c*, L*)
-  err27_pct, drift_pp_pct                the final sweep: error from 10 uA at
-                                         27 C and (max - min)/mean, -40..125 C
-
-Every trimmed figure comes from the final sweep, never from the prediction.
-Exits non-zero when a simulation or the procedure fails.
+# ----------------------------------------------------------------------------
+# trim_bench.py: trim procedure on the whole circuit
+# ----------------------------------------------------------------------------
+"""Bench 'trim': the trim procedure on the transistors at one corner or
+mismatch sample, then a final temperature sweep at the chosen codes.
+Every current the procedure uses is a verified operating point
+(sim.verify_lines); every sweep must agree with the verified points it
+shares. Exits non-zero when a simulation or the procedure fails.
 """
+import dataclasses
 
 import numpy as np
 
@@ -19,73 +15,76 @@ from cedaro import sim, trim
 from cedaro.measure import peak_to_peak_pct
 
 C1, C2, L0, C_MID = 16, 48, 32, 32
-# Each sweep starts at 27 C, where the solver's starting guess holds, and goes
-# out to each end by continuation in small steps (27..125 by 2 C, 27..-40 by
-# 1 C): with 5-7 C steps Newton sometimes failed, and the fallback (gmin
-# stepping) could land on an unstable equilibrium; small steps converge in a
-# few iterations each and cost less in all.
+TARGET = 10e-6
+REFINE_RUNS = 4
+
+# Sweeps go out from 27 C by continuation, 2 C up and 1 C down: with 5-7 C
+# steps Newton sometimes failed and gmin stepping landed on unstable states.
 UP = (27, 125, 2)
 DOWN = (27, -40, -1)
 N_POINTS = 50 + 68 - 1
-TARGET = 10e-6
 
 
-def sweep_lines(tag, at27=False):
-    """At 27 C alone, or both halves of a temperature sweep, each with the output current and
-    the two loops' input errors (a loop that lost its operating point shows
-    there)."""
-    out = []
-    halves = (("op", (27, 27, 1)),) if at27 else (("up", UP), ("dn", DOWN))
-    for half, (a, b, step) in halves:
-        out += [f"dc temp {a} {b} {step}",
-                f"wrdata {tag}_{half}.txt {sim.PROBES}"]
-    return out
+def measure(tag_codes, sweep=None):
+    """One run: for each (tag, c, l), the verified operating point at 27 C
+    and, for every tag (or the tags in sweep), the two halves of a -40..125 C sweep, each starting at
+    27 C and checked there against the verified point. Returns {tag:
+    {"points": {T: A}, "curve": (temps, amps, up27) or None}}."""
+    return sim.with_retry(lambda first: _measure(tag_codes, sweep, first))
 
 
-def read_sweep(tag, at27=False):
-    """Temperatures and output currents (A, positive when sinking), -40..125 C
-    (or 27 C alone)."""
-    if at27:
-        d = sim.table(f"{tag}_op.txt").reshape(-1, 6)
-        n, lo, hi = 1, 27, 27
-    else:
-        up, dn = sim.table(f"{tag}_up.txt"), sim.table(f"{tag}_dn.txt")
-        d = np.vstack([dn[::-1], up[1:]])
-        n, lo, hi = N_POINTS, -40, 125
-    temps, amps = d[:, 0], -d[:, 1]
-    if len(temps) != n or abs(temps[0] - lo) > 1e-6 or abs(temps[-1] - hi) > 1e-6:
-        raise sim.SimError(f"{tag}: sweep has {len(temps)} points from {temps[0]} to {temps[-1]} C")
-    sim.check_loops(d, tag)
-    return temps, amps
-
-
-def sweep(tag_codes, at27=False):
-    """One run: a temperature sweep for each (tag, c, l) in turn; the mismatch
-    draw is the same for all of them (one sample, kept across reset). Made
-    again by transient operating points if a loop was lost."""
-    return sim.with_retry(lambda first: _sweep(tag_codes, at27, first))
-
-
-def _sweep(tag_codes, at27, first):
-    tag0, c0, l0 = tag_codes[0]
+def _measure(tag_codes, sweep, first):
+    # Each half sweep follows a reset: a dc sweep that came after a
+    # transient in the same run gave 9 % too much (tt, 27 C); an operating
+    # point did not.
     control = list(first)
     for i, (tag, c, l) in enumerate(tag_codes):
         if i:
             control += sim.alter_codes(c, l)
-        control += sweep_lines(tag, at27)
-    sim.run("trim_" + tag0, sim.dut(c0, l0), control)
+        control += sim.verify_lines(f"{tag}_27", 27)
+        if sweep is None or tag in sweep:
+            for half, (a, b, step) in (("dn", DOWN), ("up", UP)):
+                control += ["reset", f"dc temp {a} {b} {step}",
+                            f"wrdata {tag}_{half}.txt {sim.PROBES}"]
+    tag0, c0, l0 = tag_codes[0]
+    sim.run("trim_" + tag0, sim.dut(c0, l0, follow=True, kick=True), control)
+
     out = {}
     for tag, _, _ in tag_codes:
-        temps, amps = read_sweep(tag, at27)
+        i27 = sim.check_verified(f"{tag}_27")
+        points, curve, amps = {27.0: i27}, None, [i27]
+        if sweep is None or tag in sweep:
+            curve = read_sweep(tag)
+            trim.check_common_points([(f"{tag} verified", 27, i27),
+                                      (f"{tag} down sweep", 27, at(curve, 27)),
+                                      (f"{tag} up sweep", 27, curve[2])], sim.EQ_TOL)
+            points = {t: at(curve, t) for t in trim.TEMPS}
+            points[27.0] = i27
+            amps = np.append(amps, curve[1])
+        amps = np.asarray(amps)
         if np.any(amps < 0.3 * TARGET) or np.any(amps > 3 * TARGET):
             raise sim.SimError(f"{tag}: output off its range ({amps.min():.3e} .. {amps.max():.3e} A): "
                                "the circuit did not start or runs away")
-        out[tag] = (temps, amps)
+        out[tag] = {"points": points, "curve": curve}
     return out
 
 
+def read_sweep(tag):
+    """Temperatures and output currents (A, sinking positive), -40..125 C
+    (27 C from the down half), and the up half's own 27 C current."""
+    up, dn = sim.table(f"{tag}_up.txt"), sim.table(f"{tag}_dn.txt")
+    d = np.vstack([dn[::-1], up[1:]])
+    temps, amps = d[:, 0], -d[:, 1]
+    if len(temps) != N_POINTS or abs(temps[0] + 40) > 1e-6 or abs(temps[-1] - 125) > 1e-6:
+        raise sim.SimError(f"{tag}: sweep has {len(temps)} points from {temps[0]} to {temps[-1]} C")
+    if abs(up[0, 0] - 27) > 1e-6 or abs(dn[0, 0] - 27) > 1e-6:
+        raise sim.SimError(f"{tag}: sweep halves do not start at 27 C")
+    sim.check_loops(d, tag)
+    return temps, amps, -up[0, 1]
+
+
 def at(curve, t):
-    temps, amps = curve
+    temps, amps = curve[:2]
     i = int(np.argmin(abs(temps - t)))
     if abs(temps[i] - t) > 1e-6:
         raise sim.SimError(f"no point at {t} C")
@@ -93,31 +92,44 @@ def at(curve, t):
 
 
 def trim_part(report=print):
-    """The trim procedure on this corner's transistors: returns (fit, l_star)
-    and reports the untrimmed figures and the procedure's results."""
-    runs = sweep([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)])
-    mid = runs["mid"]
-    report(f"untrim_err27_pct = {(at(mid, 27) / TARGET - 1) * 100:.4f}")
-    report(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid[1]):.4f}")
-    data = {C1: {t: at(runs['c1'], t) for t in trim.TEMPS},
-            C2: {t: at(runs['c2'], t) for t in trim.TEMPS}}
-    fit = trim.solve_slope(data, C1, C2)
+    """The trim procedure on this corner's transistors: returns (fit,
+    l_star), fit.c_star being the code chosen, and reports the untrimmed
+    figures and each step."""
+    runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
+    report(f"untrim_err27_pct = {(runs['mid']['points'][27.0] / TARGET - 1) * 100:.4f}")
+
+    # slope: chord through c1, c2, then refined at the solved code
+    fit = trim.solve_slope({C1: runs["c1"]["points"], C2: runs["c2"]["points"]}, C1, C2)
+    mid = np.polyval(fit.a_coef + C_MID * fit.b_coef, np.arange(-40, 126))
+    report(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid):.4f}")
+    report(f"c_chord = {fit.c_star}")
     report(f"c_real = {fit.c_real:.4f}")
-    report(f"c_star = {fit.c_star}")
-    report(f"pred_drift_pp_pct = {fit.drift_pp_pct:.4f}")
-    lvl = sweep([("level", fit.c_star, L0)], at27=True)["level"]
-    l_star = trim.pick_level(at(lvl, 27), L0, TARGET)
+    measured, c_at = {}, fit.c_star
+    for _ in range(REFINE_RUNS):
+        if c_at in measured:
+            break
+        measured[c_at] = measure([(f"s{c_at}", c_at, L0)])[f"s{c_at}"]["points"]
+        c_next, c_real = trim.refine_slope(fit.b_coef, measured, c_at)
+        c_at = trim.block_step(c_at, c_next)
+    c_star, drift = trim.best_measured(measured)
+    report(f"c_refined_real = {c_real:.4f}")
+    report(f"c_star = {c_star}")
+    report(f"slope_codes_measured = {len(measured)}")
+    report(f"pred_drift_pp_pct = {drift:.4f}")
+
+    # level, from the verified 27 C point at (c*, L0)
+    l_star = trim.pick_level(measured[c_star][27.0], L0, TARGET)
     report(f"l_star = {l_star}")
-    return fit, l_star
+    return dataclasses.replace(fit, c_star=c_star, drift_pp_pct=drift), l_star
 
 
 def main():
     fit, l_star = trim_part()
-    fin = sweep([("final", fit.c_star, l_star)])["final"]
+    fin = measure([("final", fit.c_star, l_star)])["final"]
     for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
-        print(f"iout{name}_ua = {at(fin, t) * 1e6:.5f}")
-    print(f"err27_pct = {(at(fin, 27) / TARGET - 1) * 100:.4f}")
-    print(f"drift_pp_pct = {peak_to_peak_pct(fin[1]):.4f}")
+        print(f"iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
+    print(f"err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")
+    print(f"drift_pp_pct = {peak_to_peak_pct(fin['curve'][1]):.4f}")
     return 0
 
 

@@ -1,12 +1,14 @@
-* cedaro: top of the Cedaro current reference (hand-written). It only wires
-* the eight leaves and carries the estimated wire loads (cw_*) of the long
-* nets; benches .include this file, and the sign-off tool supplies the leaves.
+* ---------------------------------------------------------------------------
+* cedaro.spice: top of the Cedaro current reference
+* ---------------------------------------------------------------------------
+* Hand-written. It wires the eight leaves and carries the estimated wire
+* loads (cw_*) of the long nets that no layout covers yet. The slope-trim
+* mirror is drawn, so its nets vgc and isum carry its extracted wiring
+* instead (211 and 77 fF inside the array) and have no estimate here.
 *   I_out = 2*g(L)*(I_P + k(c)*I_C),  k = c/32,  g = (96 + L)/128
-* pins: vdd vss, iout (sinks ~10 uA), s0..s5 slope code, l0..l5 level code
-* (active high, 1.8 V CMOS, static)
 .subckt cedaro vdd vss iout s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5
 xbias  vdd vss vgp vcp vcn ib1 ib2 cedaro_bias
-xstart vdd vss vgp vgc cedaro_startup
+xstart vdd vss vgp vgc vcp pa ca ib1 ib2 cedaro_startup
 xptat  vdd vss vgp vcp pa pb cedaro_ptat
 xctat  vdd vss vgp vgc vcp ca cb cedaro_ctat
 * OTA1 forces pb = pa (PTAT loop); OTA2 forces cb = ca (CTAT loop). Each has
@@ -20,8 +22,6 @@ xlevel vdd vss vgl vcp isnk l0 l1 l2 l3 l4 l5 cedaro_level_dac
 xsink  vdd vss vgp vcp vcn isum vgl isnk iout cedaro_sink
 * estimated wire loads: ~0.1 fF/um of metal 2 over the routes in the plan
 cw_vgp  vgp  vss 60f  ; cores, bias, sink, start-up: ~600 um
-cw_vgc  vgc  vss 40f  ; ctat to the slope array: ~400 um
-cw_isum isum vss 30f  ; slope array to the sink: ~300 um
 cw_vgl  vgl  vss 30f  ; sink to the level array: ~300 um
 cw_vcp  vcp  vss 80f  ; every cascode gate line: ~800 um
 .ends cedaro

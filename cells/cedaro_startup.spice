@@ -1,29 +1,112 @@
-* cedaro_startup: static start-up of Cedaro (hand-written).
-* Senses the PTAT and CTAT currents by small PMOS copies (I_P/32 from vgp,
-* I_C/32 from vgc). Each copy feeds an NMOS diode whose 1:10 mirror pulls st
-* low; the two mirrors are in series, so st is pulled low only while both
-* currents flow. Against them a weak always-on PMOS chain pulls st high
-* (~0.2 uA): st is high, and the kickers pull vgp and vgc low, while either
-* current is under ~1/4 of nominal (10 x I/32 < 0.2 uA at I_P < ~0.7 uA).
-* Nothing is capacitive: a DC sweep or a slow ramp cannot rest at zero.
-* Static draw after start: 84 + 57 nA of copies + the chain's ~0.2 uA.
-.subckt cedaro_startup vdd vss vgp vgc
-* current copies at the 0.3 uA/sq density of the vgp/vgc devices
-xmcp  np vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=6 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; I_P/32 (core xm1 is 54/6)
-xmcc  nc vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 ; I_C/32 (one slope unit)
-xmdp  np np vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; diode for the PTAT copy
-xmdc  nc nc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; diode for the CTAT copy
-* 1:10 mirrors in series: sink 10 x min(I_P, I_C)/32 from st
-xms1 st np s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 x xmdp
-xms2 s1 nc vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 x xmdc
-* weak pull-up: three pfet_01v8 0.42/20 in series, gates on vss: ~0.18 uA at
-* tt, 1.8 V (high-Vth PMOS in strong inversion; the smallest static current
-* that needs no bias of its own)
-xmu1 u1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up chain 1/3
-xmu2 u2 vss u1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up chain 2/3
-xmu3 st vss u2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up chain 3/3
-* kickers: nfet_01v8 (standard Vth, low leakage while st is at vss),
-* W/L = 0.5/1: ~20 uA while st is high, strong against an unbiased OTA output
-xmk1 vgp st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls vgp low
-xmk2 vgc st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls vgc low
+* ---------------------------------------------------------------------------
+* cedaro_startup.spice: static start-up of both core loops
+* ---------------------------------------------------------------------------
+* st is high, and the kick on, until I_P is above ~1/3 of nominal (against
+* the floor) and I_C is above I_P/4 (I_C/32 against I_P/128). The kick sinks
+* a little from vgp and vgc and lifts pa and ca, so that each OTA drives its
+* own gate line low with the kick and then takes its loop over near nominal.
+* Every copy of a core current is cascoded on vcp like the core, so a core
+* starved by its cascodes reads as off. Nothing is capacitive, so a DC sweep
+* or a slow ramp cannot rest at zero current.
+.subckt cedaro_startup vdd vss vgp vgc vcp pa ca ib1 ib2
+
+* ---------------------------------------------------------------------------
+* Floor
+* ---------------------------------------------------------------------------
+* Six pfet_01v8 0.42/8 in series with gates on vss need no start-up of their
+* own. Floor I_f = 0.13 / 0.23 / 0.35 uA at ss_cold / tt / ff_hot. L = 8 um
+* keeps the chain out of the 0.42/20 bin, whose Pclm is negative at ss.
+xmf1 f1  vss vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmf2 f2  vss f1  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmf3 f3  vss f2  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmf4 f4  vss f3  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmf5 f5  vss f4  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmf6 nf  vss f5  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
+xmnf nf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; floor diode, I_f
+xmnp pf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f into the PMOS diode
+xmpf pf  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; PMOS diode, I_f
+
+* ---------------------------------------------------------------------------
+* Detector
+* ---------------------------------------------------------------------------
+* copies at the 0.3 uA/sq density of the core
+xmcp cp  vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7  l=6 ad=0.493  as=0.493  pd=3.98  ps=3.98  ; I_P/32 (core 54/6)
+xmqp np  vcp cp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.56 l=2 ad=0.1624 as=0.1624 pd=1.7   ps=1.7   ; cascode (core 18/2)
+xmdp np  np  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode, I_P/32
+xmcc cc  vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86  ps=2.86  ; I_C/32 (one slope unit)
+xmqc y   vcp cc  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; cascode (unit 0.42/1)
+xmyn y   np  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=4 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; I_P/128 against it
+
+* y is high while I_C/32 > I_P/128, that is I_C/I_P > 0.25. I_C/I_P is 1.00 at
+* -40 C, 0.67 at 27 C and 0.375 at 125 C at every process corner, so the
+* threshold sits at 25 % to 67 % of the nominal I_C. The st pull-down is
+* I_P/4 (8 x I_P/32) against I_f, so I_P must exceed 32 I_f/8: 27 / 35 / 36 %
+* of the nominal I_P at ss_cold / tt / ff_hot.
+xms1 st  np  s1  vss sky130_fd_pr__nfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 8 x xmdp, I_P/4
+xms2 s1  y   vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on while I_C/I_P > 0.25
+xmpu st  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pull-up, I_f
+
+* ---------------------------------------------------------------------------
+* Buffer
+* ---------------------------------------------------------------------------
+* Long devices keep the crossover current of a slowly moving st near 1 uA.
+xip1 stb st  vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; st inverter
+xin1 stb st  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; st inverter
+xip2 kick stb vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; kick inverter
+xin2 kick stb vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; kick inverter
+
+* ---------------------------------------------------------------------------
+* Kick
+* ---------------------------------------------------------------------------
+* Each kicker sinks 2 x I_f: 0.25 / 0.45 / 0.7 uA at ss_cold / tt / ff_hot.
+* It never fights an OTA output stage: at zero current, on its floor bias
+* alone and with pa lifted, OTA1 itself sinks 0.19 uA (ss_cold) and 0.67 uA
+* (ff_hot) from vgp. Near balance (inp 5 mV over inn, vgp at nominal) OTA1
+* sources 31 uA and 26 uA, 120x and 37x the kicker (standalone OTA, DC).
+xkp1 vgp kick kp  vss sky130_fd_pr__nfet_01v8    w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; vgp kick switch
+xkp2 kp  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2 x I_f
+xkc1 vgc kick kc  vss sky130_fd_pr__nfet_01v8    w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; vgc kick switch
+xkc2 kc  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2 x I_f
+
+* 1.5 x I_f into each OTA's inn (pa, ca): 0.19 / 0.34 / 0.52 uA. It lifts
+* inn above inp at zero current, so each OTA turns its PMOS output off and
+* drives its gate line down with the kick.
+xip3 ip  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=4 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5 x I_f
+xis3 pa  stb ip  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into pa while st is high
+xip4 ic  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=4 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5 x I_f
+xis4 ca  stb ic  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ca while st is high
+
+* ---------------------------------------------------------------------------
+* Limiter
+* ---------------------------------------------------------------------------
+* While OTA1's own bias is still settling (its vbp line follows vdd up a
+* supply ramp), its output stage acts as a diode on vgp and the core current
+* runs away. The limiter pulls vgp up, and adds 8 I_f to OTA1's bias, while
+* I_P is above 64 I_f (4.3 / 5.6 / 5.9 x nominal at ss_cold / tt / ff_hot).
+* A like limiter on vgc (I_C against 2.5 I_P) slowed the release at ff_hot
+* from 22 to 26 us and is left out.
+xlp1 hp  np  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/32
+xlp2 hp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; against 2 I_f
+xlp3 vgp hp  vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls vgp up while hp is low
+xlp4 lp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8 x I_f
+xlp5 ib1 hp  lp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ib1 while hp is low
+
+* ---------------------------------------------------------------------------
+* Bias boost
+* ---------------------------------------------------------------------------
+* From zero the floor alone charges the ~11 pF of an OTA's bias line in tens
+* of us, and OTA2 slews vgc at I_tail/9.8 pF. Each OTA gets 16 x (I_f - k I),
+* with I its own loop's current: 2.0 / 3.6 / 5.5 uA at zero current, fading
+* to nothing as the current comes up, so that no step reaches the loops. The
+* copy k I feeds the diode's own sink, so a faded boost draws only I_f.
+xgn1 gd1 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
+xgc1 gk1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.8 l=6 ad=3.132  as=3.132  pd=22.38 ps=22.38 ; I_P/5
+xgq1 gd1 vcp gk1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6  l=2 ad=1.044  as=1.044  pd=8.38  ps=8.38  ; cascode
+xgd1 gd1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - I_P/5: off above 34-45 % of I_P
+xgo1 ib1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib1
+xgn2 gd2 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
+xgc2 gk2 vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.68 l=6 ad=3.9672 as=3.9672 pd=28.74 ps=28.74 ; 3 I_C/8 (twelve slope units)
+xgq2 gd2 vcp gk2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.04 l=1 ad=1.4616 as=1.4616 pd=11.1  ps=11.1  ; cascode
+xgd2 gd2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - 3 I_C/8: off above 18-65 % of I_C
+xgo2 ib2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib2
 .ends cedaro_startup

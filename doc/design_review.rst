@@ -4,7 +4,10 @@ Cedaro design review
 The plan was reviewed before any design work by reading the specification
 and the plan (hand calculation from the kit's model parameters; nothing was
 simulated in the review itself). A second round of cases from reading the
-plan (R2-1 to R2-4) came after the first circuit existed. Each row names the
+plan (R2-1 to R2-4) came after the first circuit existed, and a third
+(R3-1 to R3-10) from the netlists and waveforms of the first whole circuit.
+The redesigned start-up and bias were reviewed as a plan before they were
+built (S1 to S4, section 2). Each row names the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures quoted here are schematic figures of the runs
 named in the README.
@@ -114,3 +117,141 @@ named in the README.
        (``otp_bytes``).
      - ``tests/test_trim.py`` (known words); the logic bench is not built
        yet (pending).
+   * - R3-1
+     - Released from zero current at a steady 1.8 V, the kickers lose
+       against the OTA output stages, whose bias follows vgp; the detector
+       lets go with the CTAT core off and the output rests at 2.77 uA.
+     - high
+     - OTA bias with a floor that needs no start-up; the kick also injects
+       a small current into the Q1 and Q3 nodes, so each OTA drives its
+       output the way the kicker pulls; the detector compares I_C with a
+       fraction of I_P (S1). See section 2 and ``cells/cedaro_startup.spice``.
+     - bench ``startup``: ramp and release from zero at the corner's,
+       the low and the high supply, every corner, both core currents
+       checked at the end; the crossings run.
+   * - R3-2
+     - During the 10 us ramp the output runs away to 98-178 uA with vcp
+       collapsed, and settles 26 us after the ramp (39 us at ss_cold).
+     - high
+     - The kick depth is bounded and the cascode bias no longer collapses
+       while vgp is low (S2, S3).
+     - bench ``startup`` (row ``startup``, and ``peak_idd_ua`` recorded).
+   * - R3-3
+     - False DC states taken as figures: an operating point at 8.381 uA
+       with a 22.6 mV CTAT loop error (ss_cold) that a transient moves to
+       8.414 uA; compliance read 27.2 % from it.
+     - high
+     - Every DC figure comes from a verified operating point: a transient
+       from it, kicked by 0.3 uA pulses on vgp and vgc, must come back
+       within 0.02 % (``sim.verify_lines``, ``measure.equilibrium_shift``).
+       The 50 mV loop bound stays as a first screen. Compliance is measured
+       by a slow transient ramp of the output node from the verified state.
+     - ``tests/test_measure.py`` (the 8.381/8.414 uA case is refused);
+       benches ``trim``, ``line``, ``outv``, ``stab``, ``noise``, ``idd``.
+   * - R3-4
+     - Benches line, outv, stab, noise and idd ran at fixed codes 45/24.
+     - medium
+     - Each trims at its own corner first and runs at those codes, which
+       it prints (``cedaro/dc_bench.py``, ``cedaro/deck_bench.py``).
+     - benches ``line``, ``outv``, ``stab``, ``noise``, ``idd``.
+   * - R3-5
+     - The noise deck failed at ss_cold (no noise summary).
+     - medium
+     - The deck runs from the whole verified operating point (the .noise
+       analysis's own solve failed from the partial guess), and prints the
+       poly resistors' share.
+     - bench ``noise`` at every corner.
+   * - R3-6
+     - The pending reason for compliance stated two real DC states.
+     - low
+     - The reason was replaced by what was measured (R3-3).
+     - review of ``signoff/pending``.
+   * - R3-7
+     - Up and down temperature sweeps from 27 C at one code gave 8.22 and
+       10.38 uA there (crossing of slow FETs, low resistors, 1.62 V).
+     - high
+     - The procedure refuses measurements that disagree at a common point
+       (``trim.check_common_points``); every sweep half starts at 27 C right
+       after a reset and must agree there with the verified point. The
+       same check found a bench fault of its own: a DC sweep run after a
+       transient in one ngspice run started 9 % high (``doc/failures.md``).
+     - ``tests/test_trim_refine.py`` with ``tests/cases/sweeps_r3_7.csv``;
+       the crossings run.
+   * - R3-8
+     - At a trimmed code near 44 the 16/48 chord errs ~0.8 LSB at 3 sigma
+       (unit sigma ~6 %), ~0.45 % p-p of drift.
+     - medium
+     - The trim measures at the solved code and refines from there, never
+       modelling a step across a multiple of 8 (``trim.refine_slope``,
+       ``trim.block_step``), and picks among the measured codes by their
+       own three temperatures (``trim.best_measured``).
+     - bench ``slope`` (drawn block's configuration, row ``slope_inl``,
+       20 samples at -40 C, extracted layout); the trim's mismatch run
+       prints the drift of every sample.
+   * - R3-9
+     - The line bench swept the supply while the code pins stayed at the
+       corner's fixed level.
+     - low
+     - In bench ``line`` every code pin is driven through 1 k from a source
+       that follows the supply node.
+     - bench ``line`` at every corner and temperature.
+   * - R3-10
+     - The kit's ngspice model of res_high_po gives its heads no
+       temperature coefficient (~0.1-0.2 % of linear TC missing).
+     - low
+     - No circuit change: the slope trim absorbs a linear error. The error
+       model, still to be built, carries the heads' share as its own term.
+     - the error model (pending).
+
+2. Review of the start-up and bias plan
+---------------------------------------
+
+The redesigned start-up and bias were read as a plan, before any of it was
+built, against the failing cases of R3-1 and R3-2 at ss_cold and ff_hot. The
+review ran short DC decks on parts of the netlists with ideal loops; it ran
+no transient of the whole circuit. Each row gives the fault it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - S1
+     - A release threshold copied from the floor current cannot serve every
+       corner: the floor is largest (0.52 uA) where I_C is smallest (ff_hot,
+       1.42 uA) and smallest (0.19 uA) where I_C is 1.86 uA (ss_cold).
+     - high
+     - The detector compares I_C with a fixed fraction of I_P. The kit's
+       I_C/I_P depends on temperature alone (1.00 at -40 C, 0.67 at 27 C,
+       0.375 at 125 C).
+     - bench ``startup`` at every corner; the crossings run.
+   * - S2
+     - A vcp clamp alone does not bound the start-up peak: with vgp and vgc
+       held at 0 the core branches carry 43 uA (tt) to 72 uA (ff_hot) each.
+     - medium
+     - The kick depth is limited.
+     - bench ``startup``, ``peak_idd_ua`` at every corner.
+   * - S3
+     - A fixed vcp window of vdd-0.95..vdd-0.6 V sits at the edge of what the
+       cores need (vdd-0.98 V at ss_cold, vdd-0.59 V at ff_hot).
+     - low
+     - The bias keeps vcp referenced to a replica of the cascode.
+     - bench ``startup`` and bench ``line`` at every corner.
+   * - S4
+     - The plan sized the detector on I_C = 1.2 uA at ff_hot; the kit gives
+       1.42 uA there and 1.07 uA at 125 C with resistors high.
+     - low
+     - The detector is sized on 1.07 uA (with S1 the corner no longer
+       matters).
+     - the crossings run.
+
+Checked and found sound by the review: the polarity of the injection into
+the Q1 and Q3 nodes (the OTA then sinks 0.18-0.60 uA at floor bias and
+~21 uA at full bias, helping the kicker), the need for that injection (the
+other way round the OTA sources 55 uA at tt even at 0.1 uA of bias), the
+loop signs while the core currents are low, and the kickers' leakage
+(23 pA at ff, 125 C).

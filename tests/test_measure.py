@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from cedaro.measure import MeasureError, peak_to_peak_pct, phase_margin, read_wrdata, settle_time
+from cedaro.measure import (MeasureError, equilibrium_shift, peak_to_peak_pct, phase_margin,
+                             read_wrdata, settle_time)
 
 TAU = 1e-6
 T = np.linspace(0, 10 * TAU, 2001)
@@ -143,3 +144,45 @@ def test_read_wrdata(tmp_path):
     empty.write_text("\n")
     with pytest.raises(MeasureError, match="no data"):
         read_wrdata(empty)
+
+
+# equilibrium_shift: a kicked transient from an operating point
+def kicked(i_op, i_end, n=200):
+    t = np.linspace(0, 60e-6, n)
+    y = i_end + (i_op - i_end) * np.exp(-t / 5e-6)
+    y[10:20] += 0.05 * i_op                 # the kick, 1-2 us
+    y[0] = i_op
+    return y
+
+
+def test_equilibrium_known_shift():
+    s = equilibrium_shift(10e-6, kicked(10e-6, 10.0005e-6))
+    assert s == pytest.approx(5e-5, rel=0.05)
+
+
+def test_equilibrium_r3_3_case_refused():
+    # the design review's case R3-3: an operating point at 8.381 uA that a
+    # transient takes to 8.414 uA (its CTAT loop error was 22.6 mV)
+    with pytest.raises(MeasureError, match="not an equilibrium"):
+        equilibrium_shift(8.381e-6, kicked(8.381e-6, 8.414e-6))
+
+
+def test_equilibrium_shift_sign_and_both_directions():
+    assert equilibrium_shift(10e-6, kicked(10e-6, 10.001e-6)) > 0
+    assert equilibrium_shift(10e-6, kicked(10e-6, 9.999e-6)) < 0
+    with pytest.raises(MeasureError):
+        equilibrium_shift(10e-6, kicked(10e-6, 10.01e-6))
+    with pytest.raises(MeasureError):
+        equilibrium_shift(10e-6, kicked(10e-6, 9.99e-6))
+
+
+def test_equilibrium_without_kick_refused():
+    with pytest.raises(MeasureError, match="kick"):
+        equilibrium_shift(10e-6, np.full(50, 10e-6))
+
+
+@pytest.mark.parametrize("i_op, y", [(float("nan"), np.ones(5)), (0.0, np.ones(5)),
+                                     (1e-5, np.array([1e-5, np.nan])), (1e-5, np.array([]))])
+def test_equilibrium_garbled_fails(i_op, y):
+    with pytest.raises(MeasureError):
+        equilibrium_shift(i_op, y)

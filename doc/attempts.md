@@ -21,10 +21,11 @@ row stand unmet at a release.
 | 2026-12-24 | 1: first cut, R_P 60 um, R_C 1180 um, plain off-switches | ss_cold: refused (level -0.73 at ff_hot; ss_cold refused at 4.0% predicted), ff_hot 5.67% | signoff sim trim --samples 0, schematic |
 | 2026-12-24 | 2: R_P 63 um, R_C 1239 um; steered units in both trim mirrors | tt 0.98%, ss_cold 1.16%, ff_hot 0.61% | signoff sim trim --samples 0, schematic |
 
-## compliance (<= 1 %), bench outv, ss_cold (still missed)
+## compliance (<= 1 %), bench outv, ss_cold (met after attempt 2)
 | date | change | figure | run |
 |---|---|---|---|
 | 2026-12-24 | 1: first cut, as for trimmed_drift attempt 2 | 27.2% (two DC states, 8.4 and 10.66 uA, each flat to 0.1%) | signoff sim outv --corner ss_cold; the same in bash .ci/run on a clean clone of 2ee862a, schematic |
+| 2026-12-25 | 2: no circuit change; the 8.4 uA state was a false operating point (design review R3-3). The bench trims first (c = 44, L = 47) and ramps the output node 0.9-0.4-1.2-0.9 V over 400 us in a transient from the verified state | 0.328 % (0.408 % at level code 63) | signoff sim outv --corner ss_cold, first start-up circuit, extracted slope array |
 
 ## startup (<= 20 us), bench startup (still missed)
 | date | change | figure | run |

@@ -98,9 +98,53 @@ simulations of the circuit as it then stood, on this machine.
   (3) at ss_cold the detector lets go while I_C is still near zero (the
   pull-up chain is weak there). Not fixed yet: the row stands in
   signoff/pending.
-- **A second DC state at ss_cold (open).** At ss, -40 C the output sweep from
-  its operating point found two states in which both loops hold: 8.4 uA and
-  10.66 uA at the same codes (c = 45, L = 24), each flat to 0.1% over the
-  output range. The compliance row reads their difference (27%). Which
-  parts differ between the two states is not found yet; earlier dumps showed
-  vcp at 0.44 V and vcn at 1.06 V in such a state (bench outv, ss_cold).
+- **A false DC state read as compliance.** At ss, -40 C the output sweep
+  gave 8.4 uA and 10.66 uA at the same codes (c = 45, L = 24), and the
+  compliance row read their difference (27%). The 8.4 uA point was an
+  operating point that the solver left with a 22.6 mV CTAT loop error
+  (gmin and source stepping failed); a transient from it settles elsewhere,
+  so it was never the circuit's state. Fix: every DC figure now comes from a
+  verified operating point (a kicked transient from it must return within
+  0.02 %, `sim.verify_lines`), and bench outv ramps the output node in a
+  transient from the verified state instead of a DC sweep.
+
+## Benches (verified operating points)
+- **A DC sweep after a transient in the same ngspice run.** The first cut of
+  the verified trim ran each code's kicked transient, then its temperature
+  sweeps: the sweep started 9 % high (tt, 27 C, 9.51 against 8.73 uA at
+  c = L = 32), and only the new common-point check caught it. An operating
+  point after the transient was right. Fix: a `reset` before each DC sweep
+  that follows a transient (cedaro/trim_bench.py).
+- **Fresh operating points are slow.** ngspice starts every operating point
+  from the .nodeset guess, and this circuit's Newton steps do not converge
+  from it at any other code or temperature, even from the whole node set of
+  a neighbouring point: each fresh point takes 10-15 s of gmin stepping.
+  A full trim then took 4.7 min at tt with reltol 1e-5 and 200 Newton steps
+  a sweep point. Fix: reltol 1e-4 with ngspice's default step limit (3.2 min,
+  the same figures to 5 digits), and verification by the kicked transient
+  alone, whose first point is the operating point (an op command before it
+  would solve again).
+
+## Slope-trim mirror (cedaro_slope_dac)
+- **Trim model error at the top-bit carries.** Bench slope (20 mismatch
+  samples at -40 C, schematic) found the refined trim's step model,
+  I(c*) + d LSB, off by up to 0.57 LSB in 7 of 60 runs, every time on a step
+  across the 39/40 or 47/48 carry: there a step swaps 15 or 31 units, at a
+  unit sigma of ~6 % (kit: 10.9 mV um on pfet_01v8_lvt, gm/Id ~14 /V).
+  Fix: the trim never models a step across a multiple of 8; it measures the
+  first code of the next block and goes on from there (`trim.block_step`),
+  and the choice among the measured codes uses each code's own three
+  temperatures.
+- **mcon spacing in the first layout.** 198 DRC errors: mcons on every licon
+  of the main source at 0.34 um pitch, where mcon needs 0.19 um spacing.
+  Fix: mcons on every other licon column.
+- **Via pads and grid.** Square 0.32 um via pads on 0.26 um wires left
+  0.01-0.04 um notches (met1 spacing), and vias placed at midpoints fell off
+  the 5 nm grid. Fix: pads 0.32 um along the wire and 0.26 um across it,
+  exit vias on grid points.
+- **Tap contacts.** The switch-block tap contacts sat 0.115 um from the tap
+  ends, where licon.7 needs 0.12 um. Fix: moved inward.
+- **Planted fault crashed the build.** The first layout fault (the LSB unit
+  wired to bit 1) left group 0 with no unit, and the script assumed every
+  group has tracks: a KeyError, which the sign-off tool counts as no catch.
+  Fix: the spine spans allow an empty group; LVS now catches the fault.
