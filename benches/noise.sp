@@ -1,4 +1,7 @@
 * Cedaro bench noise: output current noise, 10 Hz to 100 kHz, by .noise
+* ----------------------------------------------------------------------------
+* noise.sp: output current noise by .noise
+* ----------------------------------------------------------------------------
 * The output node is held at 0.9 V by an ideal source through 1 k; a 0 V source
 * in series senses the output current, and a noiseless current-controlled
 * voltage source turns it into v(nsense) = 1 V per uA. The 1 k adds no noise
@@ -10,7 +13,7 @@
 *   inoise_na  = rms output current noise, nA
 *   inoise_pct = inoise / 10 uA * 100
 *   inoise_poly_pct_of_power = share of the noise power from the res_high_po
-* No KLU in this deck: it breaks .noise. Codes c = 45, L = 24 (tt trim of the first cut; now 44/31).
+* No KLU in this deck: it breaks .noise. cedaro.deck_bench sets the codes.
 * The sign-off tool supplies the leaves, the models, .temp and .param vdd.
 .include ../cells/cedaro.spice
 

@@ -1,4 +1,7 @@
 * Cedaro bench stab: phase margin of the PTAT (OTA1) and CTAT (OTA2) loops
+* ----------------------------------------------------------------------------
+* stab.sp: phase margin of both core loops
+* ----------------------------------------------------------------------------
 * Each loop is broken at its OTA output with the DC loop closed, both OTAs and
 * every real load in place, and measured by Middlebrook's double injection: a
 * series AC voltage and a shunt AC current at the same break, two AC runs,

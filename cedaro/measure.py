@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# measure.py: measurements of the bench results
+# ----------------------------------------------------------------------------
 """Measurements for the Cedaro benches' post scripts.
 
 The benches write ngspice `wrdata` files: whitespace-separated columns, each

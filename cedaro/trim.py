@@ -1,6 +1,7 @@
-"""Cedaro trim procedure: slope code c, then level code L.
-
-Output model:
+# ----------------------------------------------------------------------------
+# trim.py: trim procedure, slope code then level code
+# ----------------------------------------------------------------------------
+"""Output model:
     I_out(T, c, L) = 2 g(L) (I_P(T) + k(c) I_C(T)),  k(c) = c/32,  g(L) = (96 + L)/128
     with c, L = 0..63.
 
@@ -15,11 +16,18 @@ lie in -0.5..63.5; c* = round(c_real). The predicted drift is
     pp(c*) / mean_T(A + c* B) * 100 %   (mean over -40..125 C),
 and a part above max_drift_pct is refused.
 
+Refinement: the chord's interpolation carries the array's INL, so the code
+c* itself is measured, the best code near it is solved from that curve and
+the chord's B (refine_slope), steps across a multiple of 8 stop at the next
+block (block_step), and the code programmed is the measured one of least
+drift on its own three points (best_measured).
+
 Level step, from I27 measured at (c*, L0):
     L* = round(128 g(L0) I_target / I27 - 96),  which must lie in 0..63.
 
-Every rejection raises TrimError (a ValueError) with the reason in its text.
-Rounding is half up.
+Two measurements of one point that disagree (check_common_points) refuse
+the part: one of them is a false state. Every rejection raises TrimError (a
+ValueError) with the reason in its text. Rounding is half up.
 """
 import argparse
 import math
@@ -218,28 +226,36 @@ def check_common_points(points, tol_rel=2e-4):
     return len(groups)
 
 
-def load_points(path):
-    """Read `sweep,temp_c,current_a` CSV (# comments allowed) into a list of
-    (sweep, temp, current) for check_common_points."""
-    out, header = [], None
+def _csv_rows(path, header):
+    """(line number, fields, text) of each data line of a 3-column CSV whose
+    first line is header (# comments and blank lines skipped)."""
+    seen = False
     with open(path) as f:
         for n, line in enumerate(f, 1):
             s = line.strip()
             if not s or s.startswith("#"):
                 continue
             fields = [x.strip() for x in s.split(",")]
-            if header is None:
-                header = fields
-                if header != ["sweep", "temp_c", "current_a"]:
-                    raise TrimError(f"{path}:{n}: header {s!r}, expected 'sweep,temp_c,current_a'")
+            if not seen:
+                if fields != header:
+                    raise TrimError(f"{path}:{n}: header {s!r}, expected {','.join(header)!r}")
+                seen = True
                 continue
             if len(fields) != 3:
                 raise TrimError(f"{path}:{n}: {len(fields)} columns, expected 3: {s!r}")
-            try:
-                temp, cur = float(fields[1]), float(fields[2])
-            except ValueError:
-                raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
-            out.append((fields[0], temp, cur))
+            yield n, fields, s
+
+
+def load_points(path):
+    """Read `sweep,temp_c,current_a` CSV (# comments allowed) into a list of
+    (sweep, temp, current) for check_common_points."""
+    out = []
+    for n, fields, s in _csv_rows(path, ["sweep", "temp_c", "current_a"]):
+        try:
+            temp, cur = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        out.append((fields[0], temp, cur))
     if not out:
         raise TrimError(f"{path}: no data")
     return out
@@ -260,30 +276,18 @@ def pick_level(i27, l0=32, target=10e-6):
 
 def load_curves(path):
     """Read `code,temp_c,current_a` CSV (# comments allowed) into {code: {temp: current}}."""
-    data, header = {}, None
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            s = line.strip()
-            if not s or s.startswith("#"):
-                continue
-            fields = [x.strip() for x in s.split(",")]
-            if header is None:
-                header = fields
-                if header != ["code", "temp_c", "current_a"]:
-                    raise TrimError(f"{path}:{n}: header {s!r}, expected 'code,temp_c,current_a'")
-                continue
-            if len(fields) != 3:
-                raise TrimError(f"{path}:{n}: {len(fields)} columns, expected 3: {s!r}")
-            try:
-                code, temp, cur = (float(x) for x in fields)
-            except ValueError:
-                raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
-            if not code.is_integer():
-                raise TrimError(f"{path}:{n}: code {fields[0]!r} is not an integer")
-            row = data.setdefault(int(code), {})
-            if temp in row:
-                raise TrimError(f"{path}:{n}: second point for code {int(code)} at {temp:g} C")
-            row[temp] = cur
+    data = {}
+    for n, fields, s in _csv_rows(path, ["code", "temp_c", "current_a"]):
+        try:
+            code, temp, cur = (float(x) for x in fields)
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        if not code.is_integer():
+            raise TrimError(f"{path}:{n}: code {fields[0]!r} is not an integer")
+        row = data.setdefault(int(code), {})
+        if temp in row:
+            raise TrimError(f"{path}:{n}: second point for code {int(code)} at {temp:g} C")
+        row[temp] = cur
     if not data:
         raise TrimError(f"{path}: no data")
     return data

@@ -95,18 +95,22 @@ xlp5 ib1 hp  lp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 
 * Bias boost
 * ---------------------------------------------------------------------------
 * From zero the floor alone charges the ~11 pF of an OTA's bias line in tens
-* of us, and OTA2 slews vgc at I_tail/9.8 pF. Each OTA gets 16 x (I_f - k I),
-* with I its own loop's current: 2.0 / 3.6 / 5.5 uA at zero current, fading
-* to nothing as the current comes up, so that no step reaches the loops. The
-* copy k I feeds the diode's own sink, so a faded boost draws only I_f.
+* of us, and OTA2 slews vgc at I_tail/9.8 pF. Each OTA gets a multiple of
+* (I_f - k I), with I its own loop's current, fading to nothing as the
+* current comes up, so that no step reaches the loops. The copy k I feeds the
+* diode's own sink, so a faded boost draws only I_f. Each gets 16 x, 2.0 /
+* 3.6 / 5.5 uA at zero current at ss_cold / tt / ff_hot.
+* The OTA2 copy is 3 I_C/4. At 3 I_C/8 it only matched I_f near the final
+* I_C at ff_hot 1.98 V, where I_f is largest, and ~0.5 uA of boost stayed in
+* ib2 and died with I_C over tens of us.
 xgn1 gd1 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
 xgc1 gk1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.8 l=6 ad=3.132  as=3.132  pd=22.38 ps=22.38 ; I_P/5
 xgq1 gd1 vcp gk1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6  l=2 ad=1.044  as=1.044  pd=8.38  ps=8.38  ; cascode
 xgd1 gd1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - I_P/5: off above 34-45 % of I_P
 xgo1 ib1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib1
 xgn2 gd2 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
-xgc2 gk2 vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.68 l=6 ad=3.9672 as=3.9672 pd=28.74 ps=28.74 ; 3 I_C/8 (twelve slope units)
-xgq2 gd2 vcp gk2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.04 l=1 ad=1.4616 as=1.4616 pd=11.1  ps=11.1  ; cascode
-xgd2 gd2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - 3 I_C/8: off above 18-65 % of I_C
+xgc2 gk2 vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.36 l=6 ad=7.9344 as=7.9344 pd=55.3  ps=55.3  ; 3 I_C/4 (24 slope units)
+xgq2 gd2 vcp gk2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 ; cascode
+xgd2 gd2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - 3 I_C/4
 xgo2 ib2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib2
 .ends cedaro_startup

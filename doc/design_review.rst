@@ -10,7 +10,10 @@ The redesigned start-up and bias were reviewed as a plan before they were
 built (S1 to S4, section 2). Each row names the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures quoted here are schematic figures of the runs
-named in the README.
+named in the README and in ``doc/attempts.md``.
+
+1. Review table
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -72,17 +75,16 @@ named in the README.
        at the top.
      - medium
      - Lift resistors removed (DR3); every res_high_po is 1 um wide.
-     - bench ``trim`` at ``ss_cold`` (res high) and ``ff_hot`` (res low); the
-       crossings run (ff FETs with res high at 1.62 V) is not run yet
-       (pending).
+     - bench ``trim`` at ``ss_cold`` (res high) and ``ff_hot`` (res low);
+       the crossings run (``make crossings``, ``doc/crossings.md``).
    * - DR7
      - Slope DAC DNL <= 0.25 LSB needs 16-36 pF on vgc, which breaks DR1.
      - low
      - Unit 1.14/6 um (6.8 um2), ~5 pF on vgc; target chord INL <= 0.4 LSB
        at 3 sigma.
-     - The slope-DAC block bench over mismatch and the drawn array's
-       configuration are not built yet (pending); the mismatch run of bench
-       ``trim`` sees its effect on drift and accuracy.
+     - bench ``slope`` in the drawn array's configuration
+       (``signoff/cedaro_slope_dac.toml``, row ``slope_inl``, 20 samples at
+       -40 C on the extracted layout); the mismatch run of bench ``trim``.
    * - R2-1
      - The start-up bench can pass a circuit that never starts: a 1 % band
        taken from the run's own last point passes a flat leakage current or a
@@ -122,10 +124,13 @@ named in the README.
        against the OTA output stages, whose bias follows vgp; the detector
        lets go with the CTAT core off and the output rests at 2.77 uA.
      - high
-     - OTA bias with a floor that needs no start-up; the kick also injects
-       a small current into the Q1 and Q3 nodes, so each OTA drives its
-       output the way the kicker pulls; the detector compares I_C with a
-       fraction of I_P (S1). See section 2 and ``cells/cedaro_startup.spice``.
+     - OTA bias with a floor that needs no start-up (``cedaro_bias``); the
+       kick sinks 2 I_f from vgp and vgc and injects 1.5 I_f into the Q1 and
+       Q3 nodes, so each OTA drives its output the way the kick pulls; the
+       detector releases only when I_P/4 exceeds the floor and I_C/32
+       exceeds I_P/128 (S1); every pfet in a valid model bin (0.42/8).
+       Each OTA's bias gets a boost that fades with its own loop current,
+       and its vbp diode runs at 1 uA so the line settles in ~2.6 us.
      - bench ``startup``: ramp and release from zero at the corner's,
        the low and the high supply, every corner, both core currents
        checked at the end; the crossings run.
@@ -133,8 +138,11 @@ named in the README.
      - During the 10 us ramp the output runs away to 98-178 uA with vcp
        collapsed, and settles 26 us after the ramp (39 us at ss_cold).
      - high
-     - The kick depth is bounded and the cascode bias no longer collapses
-       while vgp is low (S2, S3).
+     - The kick is current-limited (S2); the floor also feeds the vcp
+       branch, so vcp stays a VSG + 40 mV under vdd at zero current; a
+       limiter on I_P. The ramp run settles 10.6 / 9.7 us after the ramp at
+       ss_cold / ff_hot (third start-up design), but still peaks at
+       ~440 uA of supply.
      - bench ``startup`` (row ``startup``, and ``peak_idd_ua`` recorded).
    * - R3-3
      - False DC states taken as figures: an operating point at 8.381 uA
@@ -233,14 +241,19 @@ no transient of the whole circuit. Each row gives the fault it showed.
      - A vcp clamp alone does not bound the start-up peak: with vgp and vgc
        held at 0 the core branches carry 43 uA (tt) to 72 uA (ff_hot) each.
      - medium
-     - The kick depth is limited.
+     - The kickers are 2 I_f sinks (0.25 / 0.45 / 0.7 uA at ss_cold / tt /
+       ff_hot). The ramp's peak supply current is not bounded to 3x static
+       (390-690 uA): a limiter on I_P alone only partly helps.
      - bench ``startup``, ``peak_idd_ua`` at every corner.
    * - S3
      - A fixed vcp window of vdd-0.95..vdd-0.6 V sits at the edge of what the
        cores need (vdd-0.98 V at ss_cold, vdd-0.59 V at ff_hot).
      - low
-     - The bias keeps vcp referenced to a replica of the cascode.
-     - bench ``startup`` and bench ``line`` at every corner.
+     - No clamp was built: the floor holds vcp at least VSG + 40 mV under
+       vdd at zero current; settled, vcp is vdd - 0.92 / 0.82 / 0.65 V at
+       ss_cold / tt / ff_hot, about 60 mV short of the need at ss_cold.
+     - bench ``line`` and bench ``outv`` at every corner (``compliance``
+       at ss_cold).
    * - S4
      - The plan sized the detector on I_C = 1.2 uA at ff_hot; the kit gives
        1.42 uA there and 1.07 uA at 125 C with resistors high.

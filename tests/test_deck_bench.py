@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_deck_bench.py: deck runner of the bench decks
+# ----------------------------------------------------------------------------
 """deck_bench.split_deck and whole_nodeset: the codes set, garbled decks
 and node files refused."""
 import pytest

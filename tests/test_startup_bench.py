@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_startup_bench.py: start-up bench measures
+# ----------------------------------------------------------------------------
 """The start-up bench's own measures: final core ratios, the worst ratio,
 the peak supply current, and the pins that follow the supply."""
 import numpy as np

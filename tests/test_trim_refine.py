@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_trim_refine.py: trim refinement and common points
+# ----------------------------------------------------------------------------
 """Refinement at the solved code, choice among measured codes, and the
 common-point check of cedaro.trim."""
 from pathlib import Path

@@ -10,6 +10,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "crossings/cedaro_crossings.toml"
@@ -25,8 +26,8 @@ RUN = re.compile(r"^(\w+) (\S+)(?: temp=\S+)?: (.*)$")
 
 
 def corners():
-    text = Path(CONFIG).read_text()
-    return re.findall(r'^name\s*=\s*"(\w+)"', text, re.M)
+    with open(CONFIG, "rb") as f:
+        return [c["name"] for c in tomllib.load(f)["corner"]]
 
 
 def parse(out):

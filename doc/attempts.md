@@ -27,8 +27,13 @@ row stand unmet at a release.
 | 2026-12-24 | 1: first cut, as for trimmed_drift attempt 2 | 27.2% (two DC states, 8.4 and 10.66 uA, each flat to 0.1%) | signoff sim outv --corner ss_cold; the same in bash .ci/run on a clean clone of 2ee862a, schematic |
 | 2026-12-25 | 2: no circuit change; the 8.4 uA state was a false operating point (design review R3-3). The bench trims first (c = 44, L = 47) and ramps the output node 0.9-0.4-1.2-0.9 V over 400 us in a transient from the verified state | 0.328 % (0.408 % at level code 63) | signoff sim outv --corner ss_cold, first start-up circuit, extracted slope array |
 
-## startup (<= 20 us), bench startup (still missed)
+## startup (<= 20 us), bench startup (met after attempt 3)
 | date | change | figure | run |
 |---|---|---|---|
 | 2026-12-24 | 1: first cut (static current-sensing start-up, degenerated OTA bias copies) | ramp alone 26.1 us (tt), 39.0 us (ss_cold), 24.3 us (ff_hot); the release run never settles in 40 us (ends at 2.8, 0.2, 5.2 uA) | bash .ci/run on a clean clone of 2ee862a, schematic |
+| 2026-12-25 | 2: OTA bias with a floor that needs no start-up (14 x pfet_01v8 0.42/8); detector on I_P/4 against a floor and I_C/32 against I_P/128; kick by 2 I_f sinks on vgp and vgc plus 1.5 I_f into pa and ca; a limiter on I_P and a boost of each OTA's bias that fades with its loop current; bench runs the ramp and releases at the corner's supply, 1.62 V and 1.98 V | settle_us 21.1 (tt, release at 1.98 V), 24.9 (ss_cold, release at 1.98 V), 33.8 (ff_hot, release at 1.98 V, I_C ends at 0.981 of DC); ramp alone 11.9 / 14.7 / 27.6 us; ramp peak supply 390-690 uA | signoff sim startup at ss_cold and ff_hot; tt with the trim bypassed (c = 44, L = 31); schematic with the first-cut trim bench |
+| 2026-12-25 | 3A: OTA2's fade copy 3 I_C/8 -> 3 I_C/4 (the boost never faded at ff, 1.98 V, and I_C crept) | ff_hot release at 1.98 V 21.4 us, no creep | quick deck at fixed codes, schematic |
+| 2026-12-25 | 3C: as 3A, and each OTA's vbp diode at 1 uA (15/20 x 2, four times the current and the width; line time constant ~6 -> ~2.6 us) | release at 1.98 V: 17.8 (ff_hot), 16.6 (tt), 21.3 us (ss_cold) | quick decks, schematic |
+| 2026-12-25 | 3F: as 3C, OTA2 boost 8x in place of 16x | ss_cold 23.1 us (the release at 1.62 V slowed), ff_hot 18.8 us | signoff sim startup, schematic |
+| 2026-12-25 | 3I (kept): as 3C, with the vbp diode's sink xmb1 at 16/4 (lighter ibn line for the boost to charge) | settle_us 19.70 (ss_cold), 19.04 (ff_hot); ramp 10.6 / 9.7 us; ramp peak supply 438 / 446 uA | signoff sim startup --corner ss_cold and ff_hot, schematic leaves with the extracted slope array |
 

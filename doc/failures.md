@@ -86,18 +86,13 @@ simulations of the circuit as it then stood, on this machine.
   1 M degeneration, OTA2's offset sigma is ~5 mV. Fix: a loop counts as lost
   above 50 mV (an open loop shows hundreds of mV), and the run is made again
   with transient operating points before the bench fails.
-- **Start-up misses its 20 us (open).** Bench startup at tt: the ramp run
-  settles 26-32 us after the ramp; the run released from the zero-current
-  state does not settle in 40 us (it ends at 1.8 uA with st low). Seen in the
-  waveforms: (1) after the ramp the output climbs to ~200 uA between 16 and
-  25 us with vgp and vgc at ~0.83 V and vcp collapsed, both loops far out of
-  their input range; the OTA bias follows vgp, so a low vgp strengthens the
-  OTA's output-stage load and holds vgp low; (2) released from zero, each
-  OTA's first-stage output sits near 0 V and its output device holds vgp up
-  against the kicker while the ~10 pF OTA bias nodes charge slowly;
-  (3) at ss_cold the detector lets go while I_C is still near zero (the
-  pull-up chain is weak there). Not fixed yet: the row stands in
-  signoff/pending.
+- **Start-up misses its 20 us (first cut).** Bench startup at tt: the ramp
+  run settled 26-32 us after the ramp and the run released from the
+  zero-current state did not settle in 40 us. The OTA bias followed vgp,
+  so a low vgp strengthened the OTA's output-stage load; released from
+  zero, each OTA's output device held vgp up against the kicker; at ss_cold
+  the detector let go while I_C was near zero. Redesigned (section Start-up
+  below); the row is still missed (doc/attempts.md).
 - **A false DC state read as compliance.** At ss, -40 C the output sweep
   gave 8.4 uA and 10.66 uA at the same codes (c = 45, L = 24), and the
   compliance row read their difference (27%). The 8.4 uA point was an
@@ -148,3 +143,45 @@ simulations of the circuit as it then stood, on this machine.
   wired to bit 1) left group 0 with no unit, and the script assumed every
   group has tracks: a KeyError, which the sign-off tool counts as no catch.
   Fix: the spine spans allow an empty group; LVS now catches the fault.
+
+## Start-up (cedaro_startup, cedaro_bias), second design
+- **OTAs without bias at zero current (R3-1).** The OTA bias came only from
+  vgp copies. Fix: a floor current that needs no start-up (14 x pfet_01v8
+  0.42/8 with gates on vss) into ib1 and ib2.
+- **Bias line too slow from zero.** The 0.1 uA floor needs about 50 us to
+  charge the ~11 pF ibn line, while o1 starts at 0 and holds the output
+  device on. Fix: a boost of each OTA's bias that fades as its own loop
+  current rises.
+- **Boost switched by st.** Removing the boost at release stepped the output
+  stage's load by about 10 uA, I_P fell to 40 % and the circuit kicked
+  again. Fix: the fade is proportional to the loop current.
+- **Dead OTA after the ramp (R3-2).** Each OTA's vbp line follows vdd up the
+  ramp; until it is pulled down, the output stage acts as a diode on its
+  gate line, the current runs away and vcp collapses. A limiter on I_P only
+  partly fixes it: the ramp peaks are still 390-690 uA of supply.
+- **Starved core read as on (ss_cold ramp).** With vcp at vdd - 0.34 V the
+  core cascodes blocked, but uncascoded copies showed current and released
+  st at 5 % of I_P. Fix: every detector copy is cascoded like the core, and
+  the floor also feeds the vcp branch.
+- **Static waste.** The first boost drew 11 uA at tt once faded. Fix: the
+  fade subtracts at the diode input.
+- **Limiters that made things worse.** A strong limiter (pfet 4/4)
+  relaxation-oscillated at ss_cold and was weakened; a second limiter on
+  I_C slowed ff_hot from 22 to 26 us and was removed.
+- **Boost never faded at ff, 1.98 V.** The release at 1.98 V settled in
+  33.8 us at ff_hot with I_C creeping (0.981 of DC at 40 us). The 3 I_C/8
+  fade copy only matched the floor current, which rises with the supply,
+  near the final I_C, so ~0.5 uA of boost stayed in ib2 at DC and OTA2's
+  bias ran 1.7x OTA1's. Fix: a 3 I_C/4 copy.
+- **Slow OTA bias line.** OTA2's vbp line (~12 pF of folded-source gates)
+  settled with a time constant of ~6 us through its 3.75/40 diode at
+  0.25 uA, and OTA2's 1 M degeneration turned the imbalance into tens of mV
+  of input offset. Fix: the diode at 1 uA with four times the width
+  (~2.6 us measured).
+- **Halving the OTA2 boost slowed the low-supply release.** With an 8x boost
+  the ss_cold release at 1.62 V took 23.1 us: I_C stays at zero until the
+  boost has charged OTA2's ibn line from 0 V. Fix: back to 16x, and the vbp
+  diode's sink at L = 4 um (a lighter ibn line).
+- **Ringing after release at ss_cold, 1.98 V (not fixed).** The CTAT loop
+  rings in large signal for ~10 us after release (cb swings 0.06-0.86 V,
+  ~1 us period); it sets ss_cold's 19.7 us, so the row has little margin.
