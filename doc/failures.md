@@ -120,6 +120,16 @@ simulations of the circuit as it then stood, on this machine.
   alone, whose first point is the operating point (an op command before it
   would solve again).
 
+- **Planted fault no longer caught (open).** With idd run at the trimmed
+  codes, the planted sink fault (output devices 400 um in place of 40 um)
+  makes the trim refuse the part (output off its range), so bench idd gives
+  no value, which the sign-off tool does not count as a failed row
+  (clean-clone CI of 1e48f3a). Two replacement slips were tried on bench
+  idd at tt and both lost a loop inside the trim, again no value: the OTA's
+  output-stage load typed 400 um wide (953 mV at an OTA input at the first
+  operating point), and the OTA2 boost's fade cascode gate typed on vdd
+  (176 mV during a sweep). The fault stands in signoff/pending.
+
 ## Slope-trim mirror (cedaro_slope_dac)
 - **Trim model error at the top-bit carries.** Bench slope (20 mismatch
   samples at -40 C, schematic) found the refined trim's step model,
