@@ -29,33 +29,51 @@ Compensation Current Mirror", B.-D. Yang, 2009, sections II and III).
                                                       └───────────┬────────────┘
                                                         level_dac l[5:0] (on vgl)
 
-Leaves, one hand-written SPICE subcircuit a file in `cells/` (the two trim
-mirrors and the unit blocks of their references are typed out by
-`cells/gen_dacs.py`): `cedaro_ota`, `cedaro_ptat`, `cedaro_ctat`,
-`cedaro_startup`, `cedaro_bias`, `cedaro_slope_dac`, `cedaro_level_dac`,
-`cedaro_sink`; `cells/cedaro.spice` is the top.
+The leaves are SPICE subcircuits in `cells/`, one a file, and
+`cells/cedaro.spice` is the top. The trim mirrors and the unit blocks of
+their references are typed out by `cells/gen_dacs.py`; the rest is
+hand-written. The slope-trim mirror `cedaro_slope_dac` is drawn by
+`layout/cedaro_slope_dac.py` (`make layout`) as a 7 x 9 common-centroid array
+of its 63 units in a ring of 36 dummies, with its six switch blocks beside
+it, 57.9 x 84.7 um. Every bench of the whole circuit simulates its extracted
+netlist (capacitance only); the other leaves are schematics with estimated
+wire loads.
+
+![slope-trim mirror layout](doc/cedaro_slope_dac_layout.png)
+
+## Trim procedure
+
+The procedure measures the output at -40, 27 and 125 C at slope codes 16
+and 48 (level 32), solves the slope code from the chord between them, then
+measures that code itself and refines it from its own curve, so the array's
+INL enters only through a step of a few codes inside a block of 8. The code
+programmed is the measured one of least drift, and the level code comes
+from its 27 C current. The 27 C current of each measured code is a verified
+operating point: a transient from the point, kicked by 0.3 uA on vgp and
+vgc, must return to it within 0.02 %. The -40 and 125 C currents come from
+the two halves of a temperature sweep, each started at 27 C, which must
+agree with the verified point there. `cedaro/trim.py` holds the procedure
+and its checks; the other benches verify their own operating points the
+same way.
 
 ## Results
 
-Figures from the schematic (transistor-level leaves, estimated wire loads,
-no layout extracted), from `bash .ci/run` (`signoff run signoff/cedaro.toml`)
-in a clean clone of commit 2ee862a on 2026-12-24; verdict SIGNOFF OPEN, the
-planted fault caught. Rows not met or not built stand in `signoff/pending`.
+Figures from `bash .ci/run` (`signoff run` of each configuration) in a clean clone of commit 1e48f3a on 2026-12-25, verdict of signoff/cedaro.toml: SIGNOFF FAIL (the planted fault sink_output_width not caught; every built row met). They come from the schematic leaves with estimated wire loads and the extracted slope-trim mirror (C only); no other layout exists. Rows not met or not built, and the planted fault not caught, stand in `signoff/pending`. At ss_cold, compliance at level code 63 is 0.44 % (bench outv, recorded).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed output at 27 C, typical corner alone | at least 9.8, at most 10.2 | 9.9674 | uA | tt | 9.9674 | 9.9674 | met on the schematic |
-| After trim, output error from 10 uA at 27 C, every corner | at least -2, at most 2 | -0.3259 | % | tt | -0.3259 | 0.19 | met on the schematic |
-| After trim, output error from 10 uA at 27 C, every mismatch sample | at least -2, at most 2 | -0.6258 | % | tt sample 1 | -0.6258 | 0.3795 | met on the schematic |
-| After trim, peak-to-peak drift from -40 to 125 C, every corner | at most 2 | 1.1606 | % | ss_cold | 0.6102 | 1.1606 | met on the schematic |
-| Stretch: after trim, peak-to-peak drift from -40 to 125 C | at most 1 | 1.1606 | % | ss_cold | 0.6102 | 1.1606 | missed on the schematic (stretch) |
-| Output change over a 1.62 to 1.98 V supply, every corner and temperature | at most 1 | 0.49642 | % | ss_cold temp=125 | 0.04105 | 0.49642 | met on the schematic |
-| Output within 1% of its 0.9 V value for an output node from 0.4 to 1.2 V | at most 1 | 27.163 | % | ss_cold | 27.163 | 27.163 | missed on the schematic |
-| Supply ramped from 0 in 10 us: time after the ramp until the output stays within 1% | at most 20 |  | us |  |  |  | not measured |
-| PTAT loop phase margin, broken at the OTA output | at least 55 | 69.093 | deg | ff_hot | 69.093 | 97.126 | met on the schematic |
-| CTAT loop phase margin, broken at the OTA output | at least 55 | 82.469 | deg | ff_hot | 82.469 | 95.674 | met on the schematic |
-| Supply current, output included | at most 80 | 46.736 | uA | tt | 46.736 | 46.736 | met on the schematic |
-| Stretch: output noise 10 Hz to 100 kHz, rms share of 10 uA, estimated from .noise | at most 0.1 |  | % |  |  |  | not measured (stretch) |
+| Trimmed output at 27 C, typical corner alone | at least 9.8, at most 10.2 | 9.9818 | uA | tt | 9.9818 | 9.9818 | met on the schematic |
+| After trim, output error from 10 uA at 27 C, every corner | at least -2, at most 2 | -0.3355 | % | ff_hot | -0.3355 | -0.0943 | met on the schematic |
+| After trim, output error from 10 uA at 27 C, every mismatch sample | at least -2, at most 2 | -0.8889 | % | tt sample 15 | -0.8889 | 0.7495 | met on the schematic |
+| After trim, peak-to-peak drift from -40 to 125 C, every corner | at most 2 | 1.0985 | % | ss_cold | 0.6261 | 1.0985 | met on the schematic |
+| Stretch: after trim, peak-to-peak drift from -40 to 125 C | at most 1 | 1.0985 | % | ss_cold | 0.6261 | 1.0985 | missed on the schematic (stretch) |
+| Output change over a 1.62 to 1.98 V supply, every corner and temperature | at most 1 | 0.09516 | % | ff_hot temp=-40 | 0.00471 | 0.09516 | met on the schematic |
+| Output within 1% of its 0.9 V value for an output node from 0.4 to 1.2 V | at most 1 | 0.36243 | % | ss_cold | 0.36243 | 0.36243 | met on the schematic |
+| Supply ramped from 0 in 10 us: time after the ramp until the output stays within 1% | at most 20 | 19.696 | us | ss_cold | 16.668 | 19.696 | met on the schematic |
+| PTAT loop phase margin, broken at the OTA output | at least 55 | 82.473 | deg | ff_hot | 82.473 | 86.494 | met on the schematic |
+| CTAT loop phase margin, broken at the OTA output | at least 55 | 90.605 | deg | ff_hot | 90.605 | 95.756 | met on the schematic |
+| Supply current, output included | at most 80 | 50.949 | uA | tt | 50.949 | 50.949 | met on the schematic |
+| Stretch: output noise 10 Hz to 100 kHz, rms share of 10 uA, estimated from .noise | at most 0.1 | 0.054874 | % | tt | 0.054394 | 0.054874 | met on the schematic (stretch) |
 | Model against transistors, same codes, worst of -40, 27 and 125 C | at most 0.5 |  | % |  |  |  | not measured |
 | Self-checking bench failures around the OTP read path | at most 0 |  |  |  |  |  | not measured |
 | Output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -63,31 +81,46 @@ planted fault caught. Rows not met or not built stand in `signoff/pending`.
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The trim procedure at each corner, same run (bench trim; the trimmed figures
-come from a final temperature sweep at the chosen codes):
+The trim procedure at each corner, same run (bench trim; the trimmed figures come from the final temperature sweep at the chosen codes).
 
-| corner | untrimmed error at 27 C (c = L = 32) | untrimmed drift | c* | L* | predicted drift | iout -40 / 27 / 125 C | drift after trim |
-|---|---|---|---|---|---|---|---|
-| tt | -12.72 % | 7.47 % | 44 | 31 | 1.00 % | 9.882 / 9.967 / 9.870 uA | 0.98 % |
-| ss_cold | -22.34 % | 7.22 % | 43 | 49 | 1.18 % | 9.904 / 10.015 / 9.930 uA | 1.16 % |
-| ff_hot | +1.12 % | 8.36 % | 45 | 13 | 0.61 % | 9.958 / 10.019 / 9.969 uA | 0.61 % |
+| corner | untrimmed error at 27 C (c = L = 32) | untrimmed drift (chord model) | c from the chord | c* | L* | predicted drift | iout -40 / 27 / 125 C | drift after trim |
+|---|---|---|---|---|---|---|---|---|
+| tt | -12.58 % | 7.57 % | 44 | 44 | 31 | 0.92 % | 9.894 / 9.982 / 9.901 uA | 0.90 % |
+| ss_cold | -22.30 % | 7.30 % | 44 | 44 | 47 | 1.10 % | 9.898 / 9.991 / 9.883 uA | 1.10 % |
+| ff_hot | +1.41 % | 8.46 % | 46 | 46 | 11 | 0.63 % | 9.926 / 9.966 / 9.905 uA | 0.63 % |
 
-Output noise 10 Hz-100 kHz (bench noise, .noise, same run): 5.77 nA rms at tt
-(0.058 %), 6.81 nA at ff_hot; the ss_cold run of the noise deck failed
-(its noise summary was not made), so that corner has no figure.
-Start-up (bench startup, same run): the ramp alone settles 26.1 us (tt),
-39.0 us (ss_cold), 24.3 us (ff_hot) after the ramp, and the run released from
-the zero-current state does not settle within 40 us at any corner: the row is
-unmet and listed in `signoff/pending`.
+Start-up in the same run (bench startup: the 10 us ramp and releases from the zero-current state at a steady supply; settle times in us after the ramp or the release, peak supply current in uA).
+
+| corner | ramp | release 1.62 V | release 1.80 V | release 1.98 V | settle_us (row) | peak supply |
+|---|---|---|---|---|---|---|
+| tt | 9.1 | 15.1 | 15.31 | 16.7 | 16.7 | 675 |
+| ss_cold | 10.6 | 18.5 | corne | 19.7 | 19.7 | 438 |
+| ff_hot | 9.7 | 15.2 | corne | 19.0 | 19.0 | 446 |
+
+Output noise from 10 Hz to 100 kHz in the same run (bench noise, an estimate from .noise), with the poly resistors' share of the noise power.
+
+| corner | noise, nA rms | share of 10 uA, % | poly resistors, % of power |
+|---|---|---|---|
+| tt | 5.49 | 0.055 | 4.7 |
+| ss_cold | 5.44 | 0.054 | 4.8 |
+| ff_hot | 5.47 | 0.055 | 4.9 |
+
+The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml) did not run in that CI run, which stopped at the first configuration's verdict. Its DRC (KLayout and Magic) and LVS (237 devices, 11 ports) passed, and its planted layout fault was caught by LVS, in a `signoff run` of that configuration on 2026-12-25 before its bench existed. Bench slope on the extracted layout (`signoff sim`, 2 samples at -40 C) gave inl_lsb 0.21 (tt) and 0.22 LSB (ss_cold) against the row's 0.5; on the schematic over 20 samples the worst was 0.57 LSB before the trim's block rule (doc/failures.md).
 
 ## Commands
 
     make trim    # trim the whole circuit at the typical corner: codes, the
                  # trimmed output at -40/27/125 C and its drift (transistors)
-    make test    # unit tests, `signoff run` on each configuration in signoff/,
-                 # then the list of what is still open (signoff/pending)
+    make layout  # draw the slope-trim mirror: build/gds and its PNG in doc/
+    make test    # unit tests, the layout, `signoff run` on each configuration
+                 # in signoff/, then the list of what is still open
+    make crossings  # trim, startup, stab and line at the 16 crossings of
+                 # crossings/cedaro_crossings.toml, outside CI: doc/crossings.md
 
-`bash .ci/run` installs what the project uses and runs `make test`.
+`bash .ci/run` installs what the project uses and runs `make test`. A CI run
+took 44 minutes on 8 cores for signoff/cedaro.toml alone (clean clone of
+1e48f3a), more than the 30 minutes aimed at: every bench trims first, and
+each fresh operating point of this circuit costs 10-15 s of gmin stepping.
 
 ## Sign-off
 
@@ -100,7 +133,8 @@ and planted fault not yet met or built, with its reason.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table (DR1-DR7 and the second round).
+- `doc/design_review.rst`: the review tables (DR1-DR7, R2, R3 and the
+  start-up plan's review S1-S4).
 - `doc/failures.md`: design failures met, with cause and fix.
-- `doc/attempts.md`: attempts at limits still missed.
+- `doc/attempts.md`: attempts at limits missed, with their figures.
 - `doc/otp_read_path.md`: the OTP word and read timing, for the logic to come.
