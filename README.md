@@ -58,7 +58,7 @@ same way.
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run` of each configuration) in a clean clone of commit 1e48f3a on 2026-12-25, verdict of signoff/cedaro.toml: SIGNOFF FAIL (the planted fault sink_output_width not caught; every built row met). They come from the schematic leaves with estimated wire loads and the extracted slope-trim mirror (C only); no other layout exists. Rows not met or not built, and the planted fault not caught, stand in `signoff/pending`. At ss_cold, compliance at level code 63 is 0.44 % (bench outv, recorded).
+Figures from `bash .ci/run` (`signoff run` of each configuration) in a clean clone of commit 1e9287a on 2026-12-25, verdict of signoff/cedaro.toml: SIGNOFF OPEN, and SIGNOFF PASS for signoff/cedaro_slope_dac.toml. They come from the schematic leaves with estimated wire loads and the extracted slope-trim mirror (C only); no other layout exists. Rows not met or not built, and the planted fault not caught, stand in `signoff/pending`. At ss_cold, compliance at level code 63 is 0.44 % (bench outv, recorded).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,11 @@ Output noise from 10 Hz to 100 kHz in the same run (bench noise, an estimate fro
 | ss_cold | 5.44 | 0.054 | 4.8 |
 | ff_hot | 5.47 | 0.055 | 4.9 |
 
-The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml) did not run in that CI run, which stopped at the first configuration's verdict. Its DRC (KLayout and Magic) and LVS (237 devices, 11 ports) passed, and its planted layout fault was caught by LVS, in a `signoff run` of that configuration on 2026-12-25 before its bench existed. Bench slope on the extracted layout (`signoff sim`, 2 samples at -40 C) gave inl_lsb 0.21 (tt) and 0.22 LSB (ss_cold) against the row's 0.5; on the schematic over 20 samples the worst was 0.57 LSB before the trim's block rule (doc/failures.md).
+The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml, same run: DRC, LVS and bench slope on the extracted layout, 20 mismatch samples at -40 C at each corner):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Slope-trim mirror: trim model error at the trimmable codes, every mismatch sample, -40 C | at most 0.5 | 0.2877 | LSB | tt temp=-40 sample 10 | 0.0322 | 0.2877 | met |
 
 ## Commands
 
@@ -118,8 +122,8 @@ The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml) 
                  # crossings/cedaro_crossings.toml, outside CI: doc/crossings.md
 
 `bash .ci/run` installs what the project uses and runs `make test`. A CI run
-took 44 minutes on 8 cores for signoff/cedaro.toml alone (clean clone of
-1e48f3a), more than the 30 minutes aimed at: every bench trims first, and
+took 39 minutes on 8 cores in all (clean clone of
+1e9287a), more than the 30 minutes aimed at: every bench trims first, and
 each fresh operating point of this circuit costs 10-15 s of gmin stepping.
 
 ## Sign-off
