@@ -18,8 +18,6 @@ from cedaro.trim_bench import trim_part
 DECKS = ("stab", "noise", "idd")
 T_SETTLE = 200e-6
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-KICKS = [f"ikickp xdut.vgp 0 dc 0 pulse(0 {sim.KICK_A} 1u 0.1u 0.1u 1u 1)",
-         f"ikickc xdut.vgc 0 dc 0 pulse(0 {sim.KICK_A} 1u 0.1u 0.1u 1u 1)"]
 
 
 BREAKS = ["vbp vgp vgp_o dc 0 ac 0", "ibp vss vgp dc 0 ac 0",
@@ -71,7 +69,7 @@ def split_deck(text, c, l):
     if brk:
         body[brk[0]:brk[0] + 1] = broken_top((sim.ROOT / "cells" / "cedaro.spice").read_text())
     body[tops[0]] = f".include {sim.ROOT}/cells/cedaro.spice"
-    body = [x for x in body if x.strip() != ".end"] + KICKS
+    body = [x for x in body if x.strip() != ".end"] + sim.KICKS
     return body, control
 
 

@@ -122,8 +122,7 @@ def dut(c, l, t=27.0, follow=False, kick=False):
     lines += [f"vout outd 0 {V_OUT}", "rout outd out 1k",
               "xdut vdd 0 out s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5 cedaro"]
     if kick:
-        lines += [f"ikickp xdut.vgp 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)",
-                  f"ikickc xdut.vgc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)"]
+        lines += KICKS
     return lines + nodeset(t) + OPTIONS
 
 
@@ -136,6 +135,8 @@ def dut(c, l, t=27.0, follow=False, kick=False):
 # review R3-3: 8.381 uA with a 22.6 mV CTAT loop error, 8.414 uA after a
 # transient), fails. The loop-error bound of check_loops is a first screen.
 KICK_A = "0.3u"
+KICKS = [f"ikickp xdut.vgp 0 dc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)",
+         f"ikickc xdut.vgc 0 dc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)"]
 T_VERIFY = 60e-6
 EQ_TOL = 2e-4
 

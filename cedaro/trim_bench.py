@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """Bench 'trim': the trim procedure on the transistors at one corner or
 mismatch sample, then a final temperature sweep at the chosen codes.
-Every current the procedure uses is a verified operating point
-(sim.verify_lines); every sweep must agree with the verified points it
-shares. Exits non-zero when a simulation or the procedure fails.
+The 27 C current of each measured code is a verified operating point
+(sim.verify_lines); its -40 and 125 C currents come from the two halves of
+a sweep started at 27 C, which must agree with the verified point there. Exits non-zero when a simulation or the procedure fails.
 """
 import dataclasses
 
@@ -27,8 +27,9 @@ N_POINTS = 50 + 68 - 1
 
 def measure(tag_codes, sweep=None):
     """One run: for each (tag, c, l), the verified operating point at 27 C
-    and, for every tag (or the tags in sweep), the two halves of a -40..125 C sweep, each starting at
-    27 C and checked there against the verified point. Returns {tag:
+    and, for every tag (or the tags in sweep), the two halves of a
+    -40..125 C sweep, each starting at 27 C and checked there against the
+    verified point. Returns {tag:
     {"points": {T: A}, "curve": (temps, amps, up27) or None}}."""
     return sim.with_retry(lambda first: _measure(tag_codes, sweep, first))
 
