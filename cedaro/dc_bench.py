@@ -109,6 +109,7 @@ def main():
         raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
     fit, l_star = trim_part()
     temp = float(sim.env("SIGNOFF_TEMP"))
+    sim.seed_guess(fit.c_star, l_star, temp)
     if sys.argv[1] == "line":
         line(fit.c_star, l_star, temp)
     else:

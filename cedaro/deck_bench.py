@@ -74,14 +74,9 @@ def split_deck(text, c, l):
 
 
 def whole_nodeset(path):
-    """The node voltages that wrnodev wrote, as .nodeset lines for the
+    """The node voltages that wrnodev wrote, as .nodeset lines for all the
     circuit's own nodes."""
-    out = [f".nodeset v({m[1]})={m[2]}" for m in
-           (re.fullmatch(r"\.ic v\((xdut\.[^)]+)\) = (\S+)", x.strip())
-            for x in path.read_text().splitlines()) if m]
-    if len(out) < 50:
-        raise sim.SimError(f"{path.name}: only {len(out)} circuit nodes")
-    return out
+    return sim.guess_lines(path, skip=())
 
 
 def main():
@@ -94,9 +89,12 @@ def main():
 
     # Run 1 settles the circuit by a transient and saves every node; run 2
     # starts the deck from that state, verifies its operating point and
-    # runs the deck's own block. From the partial guess alone, the .noise
+    # runs the deck's own block. From the coarse guess alone, the .noise
     # analysis's own operating point failed gmin and source stepping at
     # ss_cold, and an operating point by optran had not settled in 300 us.
+    sim.seed_guess(fit.c_star, l_star, temp)
+    if temp in sim.GUESS:
+        body = [x for x in body if not x.startswith(".nodeset")] + sim.GUESS[temp]
     sim.run(f"{name}_settle", body, [f"option temp={temp:g}", f"tran 0.5u {T_SETTLE:g} 0 1u",
                                       "wrnodev settle.ic"])
     guess = whole_nodeset(sim.Path(sim.env("SIGNOFF_DIR")) / "settle.ic")

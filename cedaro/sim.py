@@ -123,7 +123,50 @@ def dut(c, l, t=27.0, follow=False, kick=False):
               "xdut vdd 0 out s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5 cedaro"]
     if kick:
         lines += KICKS
-    return lines + nodeset(t) + OPTIONS
+    return lines + GUESS.get(float(t), nodeset(t)) + OPTIONS
+
+
+# ---- starting guess ----
+# ngspice solves every operating point, and the first points of every dc
+# sweep, afresh from the .nodeset lines. From the coarse guess of nodeset()
+# an operating point took ~3,300 Newton iterations of gmin and source
+# stepping (7 s) and the start of each temperature sweep ~10,000 (23 s);
+# from the node voltages of a solved point of the same part at another
+# code, the trim mirrors' own nodes left out (their switches follow the
+# code's bits), 19 and ~450 (tt, 27 C, code 16 to 44, the same currents).
+GUESS = {}                                  # temperature, C -> .nodeset lines
+GUESS_SKIP = ("xdut.xslope.", "xdut.xlevel.")
+
+
+def guess_lines(path, skip=GUESS_SKIP):
+    """The circuit's node voltages that wrnodev wrote, as .nodeset lines,
+    those under the prefixes in skip left out."""
+    out = [f".nodeset v({m[1]})={m[2]}" for m in
+           (re.fullmatch(r"\.ic v\((xdut\.[^)]+)\) = (\S+)", x.strip())
+            for x in Path(path).read_text().splitlines())
+           if m and not m[1].startswith(tuple(skip))]
+    if len(out) < 50:
+        raise SimError(f"{Path(path).name}: only {len(out)} circuit nodes")
+    return out
+
+
+def seed_guess(c, l, temp=27.0):
+    """Unless there is a guess at temp already: solves (c, l) at temp from the guess in use, verifies it
+    (verify_lines) and keeps its node voltages as the guess of every later
+    deck of this process at temp. Only a guess: each figure still comes
+    from its own verified point. A point that fails leaves the guess as it
+    was, with a note."""
+    if float(temp) in GUESS:
+        return
+    tag = f"guess_{temp:g}"
+    try:
+        run(tag, dut(c, l, temp, follow=True, kick=True),
+            verify_lines(tag, temp) + [f"wrnodev {tag}.ic"])
+        check_verified(tag)
+    except (LoopLost, NotEquilibrium) as e:
+        print(f"note: no starting guess at {temp:g} C: {e}", file=sys.stderr)
+        return
+    GUESS[float(temp)] = guess_lines(Path(env("SIGNOFF_DIR")) / f"{tag}.ic")
 
 
 # ---- verified operating points ----
@@ -149,7 +192,9 @@ def verify_lines(tag, temp, pre=()):
     """Control lines: the kicked transient at temp from its operating point
     (after the lines in pre, e.g. an alter of the supply). A separate op
     command would cost a second solve: ngspice starts every operating point
-    afresh from the .nodeset guess, 10-15 s of gmin stepping here."""
+    afresh from the .nodeset guess. A dc sweep must not follow these lines
+    in the same run without a reset: after a transient, a temperature sweep
+    started 8 % high (tt, 27 C, codes 16 and 44); sweeps come first."""
     return ([f"option temp={temp:g}"] + list(pre) +
             [f"tran 0.2u {T_VERIFY:g} 0 0.5u", f"wrdata {tag}_tr.txt {PROBES}"])
 
@@ -170,11 +215,14 @@ def check_verified(tag):
 
 
 def alter_codes(c, l):
-    """ngspice control lines that set new codes in a running deck."""
+    """ngspice control lines that set new codes in a running deck whose
+    pins follow the supply (dut with follow): each pin source's gain. No
+    reset, which reparses the deck (9-13 s of subcircuit and parameter
+    expansion with the kit's models)."""
     out = []
     for name, code in (("s", c), ("l", l)):
-        out += [f"alterparam {name}{b}v={on}" for b, on in enumerate(bits(code))]
-    return out + ["reset"]
+        out += [f"alter e{name}{b} gain={on}" for b, on in enumerate(bits(code))]
+    return out
 
 
 def run(name, body, control):

@@ -109,7 +109,7 @@ def _dc_reference(c, l, temp, vdd, supplies, first):
     for k, v in enumerate(volts):
         control += sim.verify_lines(f"ref{k}", temp, [f"alter vsup dc = {v:g}"])
         control.append(f"wrdata ref{k}_core.txt {CORE}")
-    sim.run("startup_dc", _pins_follow(sim.dut(c, l, kick=True), "{vdd}"), control)
+    sim.run("startup_dc", _pins_follow(sim.dut(c, l, temp, kick=True), "{vdd}"), control)
     out = {}
     for k, v in enumerate(volts):
         i = sim.check_verified(f"ref{k}")
@@ -186,6 +186,7 @@ def main():
     c_star = fit.c_star
     vdd = float(sim.env("SIGNOFF_VDD"))
     others = [v for v in SUPPLIES if abs(v - vdd) > 1e-6]
+    sim.seed_guess(c_star, l_star, temp)
     ref = dc_reference(c_star, l_star, temp, vdd, others)
     idc = ref[vdd][0]
     print(f"idc_ua = {idc * 1e6:.5f}")

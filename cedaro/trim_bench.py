@@ -35,18 +35,22 @@ def measure(tag_codes, sweep=None):
 
 
 def _measure(tag_codes, sweep, first):
-    # Each half sweep follows a reset: a dc sweep that came after a
-    # transient in the same run gave 9 % too much (tt, 27 C); an operating
-    # point did not.
-    control = list(first)
-    for i, (tag, c, l) in enumerate(tag_codes):
-        if i:
-            control += sim.alter_codes(c, l)
-        control += sim.verify_lines(f"{tag}_27", 27)
+    # All sweeps first, then the kicked transients: a dc sweep that came
+    # after a transient in the same run gave 8-9 % too much (tt, 27 C). The
+    # codes change by the pin sources' gains (sim.alter_codes), no reparse.
+    control, now = list(first), tag_codes[0][1:]
+    for tag, c, l in tag_codes:
         if sweep is None or tag in sweep:
+            if (c, l) != now:
+                control += sim.alter_codes(c, l)
+                now = (c, l)
             for half, (a, b, step) in (("dn", DOWN), ("up", UP)):
-                control += ["reset", f"dc temp {a} {b} {step}",
-                            f"wrdata {tag}_{half}.txt {sim.PROBES}"]
+                control += [f"dc temp {a} {b} {step}", f"wrdata {tag}_{half}.txt {sim.PROBES}"]
+    for tag, c, l in tag_codes:
+        if (c, l) != now:
+            control += sim.alter_codes(c, l)
+            now = (c, l)
+        control += sim.verify_lines(f"{tag}_27", 27)
     tag0, c0, l0 = tag_codes[0]
     sim.run("trim_" + tag0, sim.dut(c0, l0, follow=True, kick=True), control)
 
@@ -96,6 +100,7 @@ def trim_part(report=print):
     """The trim procedure on this corner's transistors: returns (fit,
     l_star), fit.c_star being the code chosen, and reports the untrimmed
     figures and each step."""
+    sim.seed_guess(C1, L0)
     runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
     report(f"untrim_err27_pct = {(runs['mid']['points'][27.0] / TARGET - 1) * 100:.4f}")
 
