@@ -179,10 +179,19 @@ named in the README and in ``doc/attempts.md``.
        10.38 uA there (crossing of slow FETs, low resistors, 1.62 V).
      - high
      - The procedure refuses measurements that disagree at a common point
-       (``trim.check_common_points``); every sweep half starts at 27 C right
-       after a reset and must agree there with the verified point. The
-       same check found a bench fault of its own: a DC sweep run after a
-       transient in one ngspice run started 9 % high (``doc/failures.md``).
+       (``trim.check_common_points``); every sweep half starts at 27 C and
+       must agree there with the verified point. The same check found a
+       second state of its own: a DC sweep run after a transient in one
+       ngspice run started 8-9 % high. That state is no equilibrium of the
+       netlist: at code 16 (tt, 27 C) it held 7.56 against 6.99 uA, 60.4 mV
+       across R_P where the PTAT core sets 54.4 mV (the two pnp branches
+       1.26:1 where the mirrors force 1:1), vcp 27 mV low and vcn 25 mV
+       high; an operating point in a fresh run started from all its node
+       voltages went back to 6.99 uA in 9 Newton steps. The circuit needs no
+       mend for it; every run now sweeps before its transients. The
+       R3-7 case itself (8.22 against 10.38 uA) was not reproduced on the
+       present circuit, so that it was the same simulator state is likely,
+       not shown.
      - ``tests/test_trim_refine.py`` with ``tests/cases/sweeps_r3_7.csv``;
        the crossings run.
    * - R3-8

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_sim_codes.py: code pins set in a running deck
+# test_sim_codes.py: code pins and starting guesses
 # ----------------------------------------------------------------------------
-"""sim.alter_codes: each pin source's gain by its bit, LSB first; sim.bits
-refuses codes outside 0..63."""
+"""sim.alter_codes: each pin source's gain by its bit, LSB first, codes
+outside 0..63 refused; sim.guess_lines: the trim mirrors' nodes left out,
+a garbled file refused."""
 import pytest
 
 from cedaro import sim
@@ -21,3 +22,17 @@ def test_alter_codes_range():
             sim.alter_codes(bad, 0)
         with pytest.raises(sim.SimError):
             sim.alter_codes(0, bad)
+
+
+def test_guess_lines_skips_the_trim_mirrors(tmp_path):
+    p = tmp_path / "g.ic"
+    lines = [".ic v(vdd) = 1.8", ".ic v(xdut.xslope.n1) = 1.7", ".ic v(xdut.xlevel.n2) = 0.1"]
+    lines += [f".ic v(xdut.n{k}) = {k / 100}" for k in range(60)]
+    p.write_text("\n".join(lines))
+    out = sim.guess_lines(p)
+    assert len(out) == 60 and out[0] == ".nodeset v(xdut.n0)=0.0"
+    assert not any("xslope" in x or "xlevel" in x for x in out)
+    assert len(sim.guess_lines(p, skip=())) == 62
+    p.write_text("garbled\n.ic v(xdut.n1)\n")
+    with pytest.raises(sim.SimError):
+        sim.guess_lines(p)

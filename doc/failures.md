@@ -108,17 +108,27 @@ simulations of the circuit as it then stood, on this machine.
   the verified trim ran each code's kicked transient, then its temperature
   sweeps: the sweep started 9 % high (tt, 27 C, 9.51 against 8.73 uA at
   c = L = 32), and only the new common-point check caught it. An operating
-  point after the transient was right. Fix: a `reset` before each DC sweep
-  that follows a transient (cedaro/trim_bench.py).
-- **Fresh operating points are slow.** ngspice starts every operating point
-  from the .nodeset guess, and this circuit's Newton steps do not converge
-  from it at any other code or temperature, even from the whole node set of
-  a neighbouring point: each fresh point takes 10-15 s of gmin stepping.
-  A full trim then took 4.7 min at tt with reltol 1e-5 and 200 Newton steps
-  a sweep point. Fix: reltol 1e-4 with ngspice's default step limit (3.2 min,
-  the same figures to 5 digits), and verification by the kicked transient
-  alone, whose first point is the operating point (an op command before it
-  would solve again).
+  point after the transient was right. First fix: a `reset` before each DC
+  sweep that follows a transient. That state is no equilibrium of the
+  netlist (R3-7 in doc/design_review.rst): at code 16 it held 7.56 against
+  6.99 uA with 60.4 mV across R_P, where the PTAT core sets 54.4 mV, and an
+  operating point in a fresh run started from all its node voltages went
+  back to 6.99 uA in 9 Newton steps. Fix now: every sweep of a run comes
+  before its transients (cedaro/trim_bench.py), with no reset.
+- **Fresh operating points are slow.** ngspice starts every operating point,
+  and the first points of every DC sweep, afresh from the .nodeset guess.
+  From the coarse guess an operating point took ~3,300 Newton iterations
+  (7 s, dynamic gmin stepping failing twice), the start of each temperature
+  sweep ~10,000 (23 s), and each `reset` (needed by `alterparam`) reparsed
+  the deck, 9-13 s of subcircuit and parameter expansion. A trim took
+  3.2 min at tt alone and ~6.6 min under CI's load; CI took 39 min. A whole
+  node set from another code did not help (Newton failed from it): the trim
+  mirrors' switch nodes follow the code's bits. Fix: each bench first
+  verifies one point and keeps its node voltages, the trim mirrors' own
+  nodes left out, as the guess of its later decks (`sim.seed_guess`): 19
+  iterations for an operating point, ~450 for a sweep start (tt, code 16
+  to 44, the same currents); codes change by `alter` of the pin sources'
+  gains, without reset. A trim takes 75 s at tt, with the same figures.
 
 - **Planted fault no longer caught (open).** With idd run at the trimmed
   codes, the planted sink fault (output devices 400 um in place of 40 um)
@@ -128,7 +138,17 @@ simulations of the circuit as it then stood, on this machine.
   idd at tt and both lost a loop inside the trim, again no value: the OTA's
   output-stage load typed 400 um wide (953 mV at an OTA input at the first
   operating point), and the OTA2 boost's fade cascode gate typed on vdd
-  (176 mV during a sweep). The fault stands in signoff/pending.
+  (176 mV during a sweep). The fault stands in signoff/pending. Three more
+  slips were tried on one bench at one corner in a patched copy: the vcn
+  resistor typed l = 2400 (0.4 V in place of 0.2 V) left compliance better
+  than before (0.049 % at ss_cold), no catch; OTA1's nulling resistor typed
+  110 in place of 1100 and OTA1's Miller capacitor 4 um wide in place of 40
+  made the PTAT loop oscillate, so the trim failed (singular matrix, no
+  value). A second fault that trims was added beside it:
+  OTA1's nulling resistor given OTA2's value (rzl = 450), pm_ptat 42.3 deg
+  at tt against 55 (bench stab, the DC figures unchanged); OTA2's
+  degeneration typed 300 in place of 3000 gave pm_ctat 10.6 deg and also
+  trimmed.
 
 ## Slope-trim mirror (cedaro_slope_dac)
 - **Trim model error at the top-bit carries.** Bench slope (20 mismatch
