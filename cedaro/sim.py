@@ -65,12 +65,27 @@ def check_loops(d, what):
     return err
 
 
+# Where an operating point is no equilibrium, it is solved again at reltol
+# 1e-6: at a crossing of slow FETs, low resistors and 1.98 V the operating
+# point at 1e-5 sat 0.035-0.05 % off the state that a transient from it
+# settles to (OTA1's mirror node md 1 mV off), and at 1e-6 on it.
+TIGHT = ["option reltol=1e-6"]
+
+
 def with_retry(job):
-    """job(first_control_lines) once plainly; once more by optran if a loop
-    was lost or a point was no equilibrium."""
+    """job(first_control_lines) once plainly; where a point was no
+    equilibrium, once more at a tighter tolerance; where a loop was lost or
+    the point is still no equilibrium, once more by optran."""
     try:
         return job([])
-    except (LoopLost, NotEquilibrium) as e:
+    except NotEquilibrium as e:
+        print(f"note: {e}; operating point again at reltol 1e-6", file=sys.stderr)
+        try:
+            return job(TIGHT)
+        except (LoopLost, NotEquilibrium) as e2:
+            print(f"note: {e2}; operating point again by transient", file=sys.stderr)
+            return job(OPTRAN)
+    except LoopLost as e:
         print(f"note: {e}; operating point again by transient", file=sys.stderr)
         return job(OPTRAN)
 
@@ -151,18 +166,23 @@ def guess_lines(path, skip=GUESS_SKIP):
 
 
 def seed_guess(c, l, temp=27.0):
-    """Unless there is a guess at temp already: solves (c, l) at temp from the guess in use, verifies it
-    (verify_lines) and keeps its node voltages as the guess of every later
-    deck of this process at temp. Only a guess: each figure still comes
-    from its own verified point. A point that fails leaves the guess as it
-    was, with a note."""
+    """Unless there is a guess at temp already: solves (c, l) at temp from
+    the guess in use, verifies it (verify_lines) and keeps its node voltages
+    as the guess of every later deck of this process at temp (with_retry's
+    ways if the first fails).
+    Only a guess: each figure still comes from its own verified point. A
+    point that fails them all leaves the guess as it was, with a note."""
     if float(temp) in GUESS:
         return
     tag = f"guess_{temp:g}"
-    try:
+
+    def job(first):
         run(tag, dut(c, l, temp, follow=True, kick=True),
-            verify_lines(tag, temp) + [f"wrnodev {tag}.ic"])
+            list(first) + verify_lines(tag, temp) + [f"wrnodev {tag}.ic"])
         check_verified(tag)
+
+    try:
+        with_retry(job)
     except (LoopLost, NotEquilibrium) as e:
         print(f"note: no starting guess at {temp:g} C: {e}", file=sys.stderr)
         return

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """sim.alter_codes: each pin source's gain by its bit, LSB first, codes
 outside 0..63 refused; sim.guess_lines: the trim mirrors' nodes left out,
-a garbled file refused."""
+a garbled file refused; sim.with_retry: plain, tighter, then by transient."""
 import pytest
 
 from cedaro import sim
@@ -36,3 +36,27 @@ def test_guess_lines_skips_the_trim_mirrors(tmp_path):
     p.write_text("garbled\n.ic v(xdut.n1)\n")
     with pytest.raises(sim.SimError):
         sim.guess_lines(p)
+
+
+def fails_until(good, error):
+    """A job that raises error until it is given the control lines good."""
+    seen = []
+
+    def job(first):
+        seen.append(list(first))
+        if list(first) != good:
+            raise error("no")
+        return len(seen)
+    return job, seen
+
+
+def test_retry_order():
+    job, seen = fails_until(sim.TIGHT, sim.NotEquilibrium)
+    assert sim.with_retry(job) == 2 and seen == [[], sim.TIGHT]
+    job, seen = fails_until(sim.OPTRAN, sim.NotEquilibrium)
+    assert sim.with_retry(job) == 3 and seen == [[], sim.TIGHT, sim.OPTRAN]
+    job, seen = fails_until(sim.OPTRAN, sim.LoopLost)
+    assert sim.with_retry(job) == 2 and seen == [[], sim.OPTRAN]
+    job, seen = fails_until(["never"], sim.LoopLost)
+    with pytest.raises(sim.LoopLost):
+        sim.with_retry(job)
