@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vmeas vdd vdda 0                    $ ammeter: OTA supply current (ibn excluded)
 ib vdd ibn dc 0.5u                  $ bias current into ibn
 vp inp 0 dc {vcm} ac 1
-xota vdda 0 inp inn out ibn cedaro_ota
+xota vdda 0 inp inn out ibn ibn cedaro_ota   $ load on the tails' line, as OTA1
 cl out 0 {cload}
 vsh out fb dc {vout-vcm}            $ sets out = vout at the DC balance
 rf fb inn 1g
@@ -21,7 +21,7 @@ cf inn 0 1
 vmeas2 vdd vddb 0
 ib2 vdd ibn2 dc 0.5u
 vstep inb 0 pulse(0.5 0.9 20u 10n 10n 40u 80u)
-xbuf vddb 0 inb outb outb ibn2 cedaro_ota   $ out tied to inn
+xbuf vddb 0 inb outb outb ibn2 ibn2 cedaro_ota   $ out tied to inn
 clb outb 0 {cload}
 
 .control

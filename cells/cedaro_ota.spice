@@ -2,11 +2,15 @@
 * cedaro_ota.spice: two-stage Miller OTA of the core loops
 * ---------------------------------------------------------------------------
 * Out rises when inp rises above inn. Every internal bias derives from the
-* current sunk into ibn (0.5 uA nominal, from cedaro_bias). ccw and ccl size
-* the cap_mim_m3_1 Miller capacitor, rzl the res_high_po nulling resistor
-* and rdl the res_high_po degeneration between the split tails, so that
-* gm_eff = gm/(1 + gm*Rdeg/2). The top sets them per loop (bench stab).
-.subckt cedaro_ota vdd vss inp inn out ibn ccw=40 ccl=40 rzl=450 rdl=60
+* current sunk into ibn (0.5 uA nominal, from cedaro_bias), but for the
+* output-stage load, whose gate is ibo. A load on ibn followed the start-up
+* boost of the tails and, through the core current that fades the boost,
+* closed a fast loop outside the Miller capacitor (OTA2 held I_C near 60 %
+* for 15 us at high resistors). ccw and ccl size the cap_mim_m3_1 Miller
+* capacitor, rzl the res_high_po nulling resistor and rdl the res_high_po
+* degeneration between the split tails, so that gm_eff = gm/(1 + gm*Rdeg/2).
+* The top sets them per loop (bench stab).
+.subckt cedaro_ota vdd vss inp inn out ibn ibo ccw=40 ccl=40 rzl=450 rdl=60
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -58,7 +62,7 @@ xm12  mb   md   vss  vss sky130_fd_pr__nfet_01v8     w=3    l=20 ad=0.87 as=0.87
 * Second stage
 * ---------------------------------------------------------------------------
 xm13  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58  ; 2 uA common source, weak inversion
-xm14  out  ibn  vss  vss sky130_fd_pr__nfet_01v8     w=40   l=4  ad=11.6 as=11.6 pd=80.58 ps=80.58 ; ~2 uA load, sets the falling slew
+xm14  out  ibo  vss  vss sky130_fd_pr__nfet_01v8     w=40   l=4  ad=11.6 as=11.6 pd=80.58 ps=80.58 ; ~2 uA load, sets the falling slew
 xcc   cz   out           sky130_fd_pr__cap_mim_m3_1  w={ccw} l={ccl}                                  ; Miller capacitor, bottom plate on out
 xrz   o1   cz   vss      sky130_fd_pr__res_high_po   w=1    l={rzl}                                   ; nulling resistor
 .ends cedaro_ota

@@ -8,7 +8,7 @@
 * Every copy of a core current is cascoded on vcp like the core, so a core
 * starved by its cascodes reads as off. Nothing is capacitive, so a DC sweep
 * or a slow ramp cannot rest at zero current.
-.subckt cedaro_startup vdd vss vgp vgc vcp pa ca ib1 ib2
+.subckt cedaro_startup vdd vss vgp vgc vcp pa ca ib1 ib2 ibo2
 
 * ---------------------------------------------------------------------------
 * Floor
@@ -102,15 +102,22 @@ xlp5 ib1 hp  lp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 
 * 3.6 / 5.5 uA at zero current at ss_cold / tt / ff_hot.
 * The OTA2 copy is 3 I_C/4. At 3 I_C/8 it only matched I_f near the final
 * I_C at ff_hot 1.98 V, where I_f is largest, and ~0.5 uA of boost stayed in
-* ib2 and died with I_C over tens of us.
+* ib2 and died with I_C over tens of us. The OTA1 copy is I_P/3: at I_P/5
+* the boost stayed on at ff, high resistors, 1.98 V and -40 C, and the PTAT
+* loop had 22 deg of phase margin.
 xgn1 gd1 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
-xgc1 gk1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.8 l=6 ad=3.132  as=3.132  pd=22.38 ps=22.38 ; I_P/5
-xgq1 gd1 vcp gk1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6  l=2 ad=1.044  as=1.044  pd=8.38  ps=8.38  ; cascode
-xgd1 gd1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - I_P/5: off above 34-45 % of I_P
+xgc1 gk1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18   l=6 ad=5.22   as=5.22   pd=36.58 ps=36.58 ; I_P/3
+xgq1 gd1 vcp gk1 vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=2 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; cascode
+xgd1 gd1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - I_P/3: off above 20-27 % of I_P
 xgo1 ib1 gd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib1
 xgn2 gd2 nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f
 xgc2 gk2 vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.36 l=6 ad=7.9344 as=7.9344 pd=55.3  ps=55.3  ; 3 I_C/4 (24 slope units)
 xgq2 gd2 vcp gk2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 ; cascode
 xgd2 gd2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode, I_f - 3 I_C/4
 xgo2 ib2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 16 x, into ib2
+* A quarter of OTA2's boost goes to its output-stage load (ibo2), so that
+* the load pulls vgc down against the Miller capacitor from zero (ss_cold,
+* 1.62 V: 24.9 us without it). The whole boost on the load held I_C near
+* 60 % for 15 us at ff, high resistors, 125 C.
+xgo3 ibo2 gd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=4 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4 x, into ibo2
 .ends cedaro_startup

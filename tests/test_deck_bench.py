@@ -52,8 +52,8 @@ def test_whole_nodeset(tmp_path):
 
 TOP = """* top
 .subckt cedaro vdd vss iout
-xota1  vdd vss pb pa vgp ib1 cedaro_ota ccw=40
-xota2  vdd vss cb ca vgc ib2 cedaro_ota ccw=70
+xota1  vdd vss pb pa vgp ib1 ib1 cedaro_ota ccw=40
+xota2  vdd vss cb ca vgc ib2 ibo2 cedaro_ota ccw=70
 cw_vgp vgp vss 60f
 .ends cedaro
 """
@@ -63,8 +63,8 @@ def test_broken_top():
     from cedaro.deck_bench import broken_top
     out = broken_top(TOP)
     assert out[0] == ".subckt cedaro_brk vdd vss iout"
-    assert "xota1 vdd vss pb pa vgp_o ib1 cedaro_ota ccw=40" in out
-    assert "xota2 vdd vss cb ca vgc_o ib2 cedaro_ota ccw=70" in out
+    assert "xota1 vdd vss pb pa vgp_o ib1 ib1 cedaro_ota ccw=40" in out
+    assert "xota2 vdd vss cb ca vgc_o ib2 ibo2 cedaro_ota ccw=70" in out
     assert out[-1] == ".ends cedaro_brk" and "vbp vgp vgp_o dc 0 ac 0" in out
 
 

@@ -215,3 +215,41 @@ simulations of the circuit as it then stood, on this machine.
 - **Ringing after release at ss_cold, 1.98 V (not fixed).** The CTAT loop
   rings in large signal for ~10 us after release (cb swings 0.06-0.86 V,
   ~1 us period); it sets ss_cold's 19.7 us, so the row has little margin.
+
+## Crossings (make crossings, doc/crossings.md)
+- **OTA1's boost never faded at 1.98 V with high resistors.** At ff, high
+  R, 1.98 V, -40 C the PTAT loop had 21.8 deg of phase margin (UGF
+  1.83 MHz against 0.38 MHz at 1.62 V). The boost of OTA1's bias fades with
+  I_f - I_P/5: high resistors lower I_P and the floor I_f grows with the
+  supply, so the boost device stayed on (gd1 0.51 V under vdd) and OTA1's
+  ibn line sat 33 mV high, ~3.5 times its bias. Fix: the fade copy at
+  I_P/3, as OTA2's had been raised to 3 I_C/4: 69.6 deg there; start-up at
+  tt / ss_cold / ff_hot 16.5 / 18.5 / 18.9 us (was 16.7 / 19.7 / 19.0).
+- **Start-up missed 20 us at the high-resistor crossings.** Released at
+  1.98 V, ff with high R at 125 C settled in 39.6 us and ss with high R at
+  125 C in 24.4 us. Cause: OTA2's output-stage load mirrored ibn, so the
+  start-up boost of the tails also sank current from vgc. That closed a
+  fast loop outside the Miller capacitor (boost up, I_C up, boost faded by
+  3 I_C/4), which held I_C where 3 I_C/4 = I_f, about 60 % of its final
+  value at ff with high R (the floor has no resistor in it, I_C scales as
+  1/R_C), or made it relax-oscillate at ss (vrc 0.11-0.59 V, 1.3 us). OTA2
+  then recharged its 9.8 pF at 0.1-0.2 uA through the 1 M degeneration, and
+  the last approach is a pole set by poly resistors (tau 3.3 us against
+  1.45 us at tt). Tried and dropped (single 1.98 V releases at ff / ss,
+  high R, 125 C): a 3 I_C/2 fade copy (31.6 / 23.0 us), a detector at
+  I_C/I_P > 1/8 (36.1 us), both (24.5 / 23.6 us), an OTA2 boost faded on
+  I_P (33.0 / 32.7 us), a PMOS copy of the boost into vgc (22.8 us at 4x,
+  and a latch hazard once it outgrows the load's 5x ratio), OTA2's nulling
+  resistor at 300 (21.0 us, 71.5 deg at tt). Fix: the load gets its own
+  pin, biased for OTA2 from an unboosted PTAT copy with the floor
+  (cedaro_bias, ibo2); in a test deck 12-15 us at every case run.
+- **An unboosted load was too weak from zero at ss_cold, 1.62 V.** With
+  ibo2 alone the release took 24.9 us: the load's 5 x I_f could not hold vgc
+  against the Miller capacitor (vgc rose to 2.1 V, 0.5 V over the supply)
+  and pulled it down at ~0.1 V/us, so I_C stayed off for 14 us. Tried on
+  bench startup (ss_cold / ff, high R, 125 C / ss, high R, 125 C, worst
+  run): 4 x I_f more floor on ibo2, 21.0 / 18.7 / 13.7 us; 8 x, 17.8 /
+  22.4 / 17.5 us with ~10 uA more supply; 8 x or 16 x I_f on ibo2 while st
+  is high, 18.0 / 22.9 / 19.4 and 17.2 / 23.4 / 20.6 us. Fix: a quarter of
+  OTA2's boost on ibo2, 15.7 / 22.2 / 18.4 us. Ff with high R at 125 C
+  stays open (doc/crossings.md).
