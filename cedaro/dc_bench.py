@@ -54,7 +54,7 @@ def line(c, l, temp):
         if k.size == 0:
             raise sim.SimError(f"line: the sweep has no point at {v} V")
         shared += [("sweep", v, amps[j]) for j in k]
-    trim.check_common_points(shared, sim.EQ_TOL)
+    trim.check_common_points(shared, sim.EQ_TOL, unit="V")
     i_ref = verified[0]
     print(f"iref_ua = {i_ref * 1e6:.5f}")
     print(f"dev_pct = {(amps.max() - amps.min()) / i_ref * 100:.5f}")

@@ -73,12 +73,6 @@ def split_deck(text, c, l):
     return body, control
 
 
-def whole_nodeset(path):
-    """The node voltages that wrnodev wrote, as .nodeset lines for all the
-    circuit's own nodes."""
-    return sim.guess_lines(path, skip=())
-
-
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
         raise sim.SimError("usage: python3 -m cedaro.deck_bench " + "|".join(DECKS))
@@ -97,7 +91,7 @@ def main():
         body = [x for x in body if not x.startswith(".nodeset")] + sim.GUESS[temp]
     sim.run(f"{name}_settle", body, [f"option temp={temp:g}", f"tran 0.5u {T_SETTLE:g} 0 1u",
                                       "wrnodev settle.ic"])
-    guess = whole_nodeset(sim.Path(sim.env("SIGNOFF_DIR")) / "settle.ic")
+    guess = sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / "settle.ic", skip=())
     body = [x for x in body if not x.startswith(".nodeset")] + guess
     log = sim.run(name, body, sim.verify_lines("deck_op", temp) + ["reset"] + control)
     i_op = sim.check_verified("deck_op")

@@ -83,11 +83,11 @@ def with_retry(job):
         try:
             return job(TIGHT)
         except (LoopLost, NotEquilibrium) as e2:
-            print(f"note: {e2}; operating point again by transient", file=sys.stderr)
-            return job(OPTRAN)
+            last = e2
     except LoopLost as e:
-        print(f"note: {e}; operating point again by transient", file=sys.stderr)
-        return job(OPTRAN)
+        last = e
+    print(f"note: {last}; operating point again by transient", file=sys.stderr)
+    return job(OPTRAN)
 
 
 def env(name):

@@ -207,20 +207,21 @@ def best_measured(points, max_drift_pct=2.0):
     return code, drifts[code]
 
 
-def check_common_points(points, tol_rel=2e-4):
+def check_common_points(points, tol_rel=2e-4, unit="C"):
     """points = [(label, temp_C, current_A)]: every two measurements of the
     same circuit at one temperature must agree within tol_rel, else one of
-    them sits on a false state and the part is refused."""
+    them sits on a false state and the part is refused. The line bench
+    passes supplies in place of temperatures, with unit "V"."""
     groups = {}
     for label, temp, cur in points:
         cur = float(cur)
         if not math.isfinite(cur) or cur <= 0:
-            raise TrimError(f"{label} at {temp:g} C: current {cur!r} must be finite and > 0")
+            raise TrimError(f"{label} at {temp:g} {unit}: current {cur!r} must be finite and > 0")
         groups.setdefault(float(temp), []).append((label, cur))
     for temp, row in groups.items():
         lo, hi = min(row, key=lambda x: x[1]), max(row, key=lambda x: x[1])
         if hi[1] / lo[1] - 1 > tol_rel:
-            raise TrimError(f"measurements disagree at {temp:g} C: {lo[0]} {lo[1] * 1e6:.4f} uA "
+            raise TrimError(f"measurements disagree at {temp:g} {unit}: {lo[0]} {lo[1] * 1e6:.4f} uA "
                             f"against {hi[0]} {hi[1] * 1e6:.4f} uA (limit {tol_rel:.2%}): "
                             "one of them is a false state")
     return len(groups)

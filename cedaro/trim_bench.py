@@ -39,17 +39,20 @@ def _measure(tag_codes, sweep, first):
     # after a transient in the same run gave 8-9 % too much (tt, 27 C). The
     # codes change by the pin sources' gains (sim.alter_codes), no reparse.
     control, now = list(first), tag_codes[0][1:]
+
+    def codes(c, l):
+        nonlocal now
+        if (c, l) != now:
+            control.extend(sim.alter_codes(c, l))
+            now = (c, l)
+
     for tag, c, l in tag_codes:
         if sweep is None or tag in sweep:
-            if (c, l) != now:
-                control += sim.alter_codes(c, l)
-                now = (c, l)
+            codes(c, l)
             for half, (a, b, step) in (("dn", DOWN), ("up", UP)):
                 control += [f"dc temp {a} {b} {step}", f"wrdata {tag}_{half}.txt {sim.PROBES}"]
     for tag, c, l in tag_codes:
-        if (c, l) != now:
-            control += sim.alter_codes(c, l)
-            now = (c, l)
+        codes(c, l)
         control += sim.verify_lines(f"{tag}_27", 27)
     tag0, c0, l0 = tag_codes[0]
     sim.run("trim_" + tag0, sim.dut(c0, l0, follow=True, kick=True), control)

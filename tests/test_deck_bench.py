@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_deck_bench.py: deck runner of the bench decks
 # ----------------------------------------------------------------------------
-"""deck_bench.split_deck and whole_nodeset: the codes set, garbled decks
-and node files refused."""
+"""deck_bench.split_deck and broken_top: the codes set, garbled decks
+refused, the top broken at both OTA outputs."""
 import pytest
 
 from cedaro import sim
-from cedaro.deck_bench import split_deck, whole_nodeset
+from cedaro.deck_bench import split_deck
 
 DECK = """* title
 .include ../cells/cedaro.spice
@@ -36,18 +36,6 @@ def test_codes_and_top_set():
 def test_garbled_deck_fails(bad):
     with pytest.raises(sim.SimError):
         split_deck(bad, 44, 31)
-
-
-def test_whole_nodeset(tmp_path):
-    p = tmp_path / "s.ic"
-    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 1.8"]
-    lines += [f".ic v(xdut.n{k}) = {k / 100}" for k in range(60)]
-    p.write_text("\n".join(lines))
-    out = whole_nodeset(p)
-    assert len(out) == 60 and out[3] == ".nodeset v(xdut.n3)=0.03"
-    p.write_text("\n".join(lines[:10]))
-    with pytest.raises(sim.SimError):
-        whole_nodeset(p)
 
 
 TOP = """* top

@@ -106,3 +106,8 @@ def test_load_points_garbled_fails(tmp_path, text):
 def test_block_step(c_at, c_next, want):
     from cedaro.trim import block_step
     assert block_step(c_at, c_next) == want
+
+
+def test_common_points_name_their_unit():
+    with pytest.raises(TrimError, match="disagree at 1.8 V"):
+        check_common_points([("verified", 1.8, 9.8736e-6), ("sweep", 1.8, 9.8759e-6)], 2e-4, unit="V")
