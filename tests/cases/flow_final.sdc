@@ -1,0 +1,6 @@
+current_design cedaro_otp_read
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_false_path\
+    -from [get_ports {rst_n}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
