@@ -7,10 +7,12 @@
 #   make layout draw the slope-trim mirror (build/gds, doc/ PNG)
 #   make crossings  shortest benches at the crossings, doc/crossings.md
 #               (outside CI, ~1 hour on 6 cores)
+#   make logic  OTP read path: Icarus bench and reset test
+#   make flow   OTP read path through the stock ORFS flow (build/flow)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings
+.PHONY: trim test unit signoff pending dacs crossings logic flow
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -31,6 +33,12 @@ test: unit
 
 dacs:
 	cd cells && $(PYTHON) gen_dacs.py
+
+logic:
+	signoff sim signoff/cedaro.toml logic --corner tt
+
+flow:
+	bash flow/run.sh
 
 crossings: layout
 	$(PYTHON) tools/crossings.py -j 6
