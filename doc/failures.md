@@ -253,3 +253,18 @@ simulations of the circuit as it then stood, on this machine.
   is high, 18.0 / 22.9 / 19.4 and 17.2 / 23.4 / 20.6 us. Fix: a quarter of
   OTA2's boost on ibo2, 15.7 / 22.2 / 18.4 us. Ff with high R at 125 C
   stays open (doc/crossings.md).
+
+## OTP read path (cedaro_otp_read), bench logic
+- **Reset after the end taken for reset in mid-read.** The first run of the
+  bench gave 15 failures, all in the cases that assert reset again 7 and 8
+  cycles after a release. Cause: the read ends at the 7th edge, so by then
+  the codes were loaded, while the bench still expected the fallback up to
+  the new reset. Fix: the bench expects the fallback only while done is
+  low, then checks the fallback after the reset; cases now run 1 to 9
+  cycles.
+- **Swapped bytes pass the check.** The check is the XOR of all four
+  nibbles against 1111, which does not see their order, so each of the 4096
+  words read with its bytes swapped gives other codes without a fault
+  (44/31 reads as 39/50). Not mended: the word is shared with the trim and
+  the programmer. The bench expects the codes that a swapped word decodes
+  to, so a byte-order slip in the logic still shows as wrong codes.
