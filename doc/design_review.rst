@@ -53,8 +53,10 @@ named in the README and in ``doc/attempts.md``.
        seeds); core PMOS 54/6 um.
      - OTA block bench ``benches/ota.sp`` (offset over 20 seeds, tail VDS at
        ss/125 C/1.62 V); mismatch run of bench ``trim`` (row
-       ``trimmed_accuracy_mismatch``). The PTAT-core block bench over
-       mismatch samples is not built yet (pending).
+       ``trimmed_accuracy_mismatch``). PTAT-core block bench ``ptat``
+       (``benches/ptat.sp``, OTA1 and ``cedaro_bias`` as in the top), row
+       ``ptat_offset``: mean plus 3 sigma of the I_P shift at -40 C over 200
+       samples at tt is 6.45 % (hand figure ~6.9 %), against 8 %.
    * - DR4
      - Core PMOS and the 1:1 NMOS mirror uncascoded: the whole 0.36 V supply
        step on their VSD, 2-4 % line error expected.
