@@ -7,10 +7,12 @@
 #   make layout draw the slope-trim mirror (build/gds, doc/ PNG)
 #   make crossings  shortest benches at the crossings, doc/crossings.md
 #               (outside CI, ~1 hour on 6 cores)
+#   make mismatch   mismatch record of the block benches, doc/mismatch.md
+#               (outside CI, a few minutes on 2 cores)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings
+.PHONY: trim test unit signoff pending dacs crossings mismatch
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -34,6 +36,9 @@ dacs:
 
 crossings: layout
 	$(PYTHON) tools/crossings.py -j 6
+
+mismatch: layout
+	$(PYTHON) tools/mismatch.py -j 2
 
 # ---------------------------------------------------------------------------
 # Layout
