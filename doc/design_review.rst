@@ -56,7 +56,11 @@ named in the README and in ``doc/attempts.md``.
        ``trimmed_accuracy_mismatch``). PTAT-core block bench ``ptat``
        (``benches/ptat.sp``, OTA1 and ``cedaro_bias`` as in the top), row
        ``ptat_offset``: mean plus 3 sigma of the I_P shift at -40 C over 200
-       samples at tt is 6.45 % (hand figure ~6.9 %), against 8 %.
+       samples at tt is 6.45 % (hand figure ~6.9 %), against 8 %. In the
+       mismatch record (``doc/mismatch.md``) at -40 C, OTA1's offset sigma
+       is 0.65 mV and the core PMOS ratio sigma 1.35 %, over the 0.8 %
+       budget. The row still holds because a ratio error moves I_P by about
+       1/ln 8 (0.48) of itself, the low end of the budget's 0.5-1x.
    * - DR4
      - Core PMOS and the 1:1 NMOS mirror uncascoded: the whole 0.36 V supply
        step on their VSD, 2-4 % line error expected.

@@ -23,6 +23,19 @@ simulations of the circuit as it then stood, on this machine.
 - **Offset without mismatch** of 0.6-0.8 mV: the NMOS mirror sat at the edge of
   triode under nfet_01v8 cascodes. Fix: lvt cascodes (~0.3 V of VDS).
 
+## PTAT core block bench (benches/ptat.sp)
+- **Zero-current state in mismatch samples.** With a starting guess of vgp,
+  vcp, pa and pb alone, 5 of 30 samples (tt, -40 C) ended at I_P = -0.15 uA
+  with a 171 mV loop error. Gmin and source stepping failed, and ngspice's
+  transient fallback, from zero and with no start-up block, rested at zero.
+  The bench's checks refused these runs, so the row was not measured. Fix: a
+  starting guess of every node of the core, OTA1 and the bias, taken from the
+  nominal point; 200 of 200 samples then reached the current state.
+- **Temperature set in the deck.** signoff refuses a deck that sets its own
+  temperature (`option temp=-40`). The row sets it instead
+  (`at = {temp = [-40]}`), and the deck reads VT ln 8 at the run's
+  temperature from a B source on `temper`.
+
 ## Whole circuit
 - **Latched high-current state.** With plain (undegenerated) PTAT copies as
   the OTA bias currents, an operating point started from vgp = 0 stayed there:
