@@ -9,10 +9,12 @@
 #               (outside CI, ~1 hour on 6 cores)
 #   make logic  OTP read path: Icarus bench and reset test
 #   make flow   OTP read path through the stock ORFS flow (build/flow)
+#   make mismatch   mismatch record of the block benches, doc/mismatch.md
+#               (outside CI, a few minutes on 2 cores)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings logic flow
+.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -42,6 +44,9 @@ flow:
 
 crossings: layout
 	$(PYTHON) tools/crossings.py -j 6
+
+mismatch: layout
+	$(PYTHON) tools/mismatch.py -j 2
 
 # ---------------------------------------------------------------------------
 # Layout
