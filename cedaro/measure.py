@@ -61,6 +61,64 @@ def settle_time(t, y, t0, y_ref, tol_rel=0.01):
     return float(t[i] + frac * (t[i + 1] - t[i]) - t0)
 
 
+def logic_settle_time(t, lines, supply, expected, t0):
+    """Time from t0 after which every logic line stays on its expected side
+    of half the supply, in seconds from t0.
+
+    lines has one column a line (V), supply is the supply voltage at each
+    sample and expected the level (0 or 1) of each column. Each line's last
+    crossing into its level is interpolated linearly in its distance from
+    half the supply; 0.0 if every line is at its level at every sample from
+    t0 on. Every line must end at its level.
+    """
+    t, vs = _pair("t", t, "supply", supply)
+    v = np.asarray(lines, dtype=float)
+    if v.ndim != 2 or v.shape[0] != t.size or v.shape[1] == 0:
+        raise MeasureError(f"lines of shape {v.shape}: expected ({t.size}, n > 0)")
+    if not np.isfinite(v).all():
+        raise MeasureError("lines contain NaN or inf")
+    bits = np.asarray(expected)
+    if bits.shape != (v.shape[1],) or not np.isin(bits, (0, 1)).all():
+        raise MeasureError(f"expected must be {v.shape[1]} levels of 0 or 1, got {list(bits)}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t is not monotonic")
+    if not t[0] <= t0 <= t[-1]:
+        raise MeasureError(f"t0 = {t0:g} outside the time range {t[0]:g}..{t[-1]:g}")
+    d = (v - vs[:, None] / 2) * np.where(bits == 1, 1.0, -1.0)   # > 0 at its level
+    wrong = d <= 0
+    if wrong[-1].any():
+        raise MeasureError(f"lines {list(np.nonzero(wrong[-1])[0])} end off their expected levels")
+    last = t0
+    for j in range(v.shape[1]):
+        idx = np.nonzero(wrong[:, j] & (t >= t0))[0]
+        if idx.size:
+            i = idx[-1]
+            frac = d[i, j] / (d[i, j] - d[i + 1, j])
+            last = max(last, t[i] + frac * (t[i + 1] - t[i]))
+    return float(last - t0)
+
+
+def first_high(t, v, supply, t0):
+    """First time from t0 at which v rises above half the supply, in
+    seconds from t0, interpolated linearly; 0.0 if v is high at t0."""
+    t, v = _pair("t", t, "v", v)
+    _, vs = _pair("t", t, "supply", supply)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t is not monotonic")
+    if not t[0] <= t0 <= t[-1]:
+        raise MeasureError(f"t0 = {t0:g} outside the time range {t[0]:g}..{t[-1]:g}")
+    d = v - vs / 2
+    k = t >= t0
+    high = np.nonzero(k & (d > 0))[0]
+    if high.size == 0:
+        raise MeasureError(f"never above half the supply from {t0:g} s")
+    i = high[0]
+    if i == np.argmax(k):
+        return 0.0
+    frac = d[i - 1] / (d[i - 1] - d[i])
+    return float(t[i - 1] + frac * (t[i] - t[i - 1]) - t0)
+
+
 def phase_margin(f, loop_gain_complex):
     """Phase margin (deg) and unity-gain frequency (Hz) of a loop.
 

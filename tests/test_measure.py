@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from cedaro.measure import (MeasureError, equilibrium_shift, peak_to_peak_pct, phase_margin,
-                             read_wrdata, settle_time)
+from cedaro.measure import (MeasureError, equilibrium_shift, first_high, logic_settle_time,
+                             peak_to_peak_pct, phase_margin, read_wrdata, settle_time)
 
 TAU = 1e-6
 T = np.linspace(0, 10 * TAU, 2001)
@@ -58,6 +58,63 @@ def test_settle_already_and_never():
 def test_settle_bad_input(t, y, t0, y_ref):
     with pytest.raises(MeasureError):
         settle_time(t, y, t0, y_ref)
+
+
+# logic_settle_time, first_high: lines against half the supply
+TL = np.arange(0, 10.01, 1.0)
+VS = np.full(TL.size, 2.0)
+
+
+def step(t_cross, up):
+    """A line that crosses 1 V (half of 2 V) at t_cross, linear between samples."""
+    v = np.clip((TL - t_cross) + 1.0, 0.0, 2.0)
+    return v if up else 2.0 - v
+
+
+def test_logic_settle_known_answer_both_orders():
+    rise, fall = step(3.5, True), step(6.25, False)
+    lines = np.column_stack([rise, fall])
+    assert logic_settle_time(TL, lines, VS, [1, 0], 1.0) == pytest.approx(5.25)
+    assert logic_settle_time(TL, lines[:, ::-1], VS, [0, 1], 1.0) == pytest.approx(5.25)
+    assert logic_settle_time(TL, lines, VS, [1, 0], 7.0) == 0.0
+
+
+def test_logic_settle_swapped_level_fails():
+    lines = np.column_stack([step(3.5, True), step(6.25, False)])
+    with pytest.raises(MeasureError, match="end off"):
+        logic_settle_time(TL, lines, VS, [0, 1], 1.0)
+
+
+def test_logic_settle_follows_the_supply():
+    # 1.2 V is high against a 2 V supply, low against a 3 V one
+    lines = np.full((TL.size, 1), 1.2)
+    assert logic_settle_time(TL, lines, VS, [1], 0.0) == 0.0
+    with pytest.raises(MeasureError):
+        logic_settle_time(TL, lines, VS * 1.5, [1], 0.0)
+
+
+@pytest.mark.parametrize("lines, expected, t0", [
+    (np.full((TL.size, 2), np.nan), [1, 1], 0.0),
+    (np.full((TL.size - 1, 2), 2.0), [1, 1], 0.0),
+    (np.full((TL.size, 2), 2.0), [1], 0.0),
+    (np.full((TL.size, 2), 2.0), [1, 2], 0.0),
+    (np.full((TL.size, 2), 2.0), [1, 1], 11.0),
+    (np.full(TL.size, 2.0), [1], 0.0),
+])
+def test_logic_settle_bad_input(lines, expected, t0):
+    with pytest.raises(MeasureError):
+        logic_settle_time(TL, lines, VS, expected, t0)
+
+
+def test_first_high_known_answer():
+    assert first_high(TL, step(3.5, True), VS, 1.0) == pytest.approx(2.5)
+    assert first_high(TL, step(3.5, True), VS, 5.0) == 0.0
+    with pytest.raises(MeasureError, match="never"):
+        first_high(TL, step(3.5, False), VS, 5.0)
+    with pytest.raises(MeasureError):
+        first_high(TL, np.full(TL.size, np.nan), VS, 0.0)
+    with pytest.raises(MeasureError):
+        first_high(TL[::-1], step(3.5, True), VS, 0.0)
 
 
 def two_pole(a0, f1, f2, f):

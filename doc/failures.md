@@ -253,3 +253,27 @@ simulations of the circuit as it then stood, on this machine.
   is high, 18.0 / 22.9 / 19.4 and 17.2 / 23.4 / 20.6 us. Fix: a quarter of
   OTA2's boost on ibo2, 15.7 / 22.2 / 18.4 us. Ff with high R at 125 C
   stays open (doc/crossings.md).
+
+## Start-up bench with the OTP read path (d_cosim)
+- **Time reversal in the Icarus shim.** The first ramp run with the read
+  path (tt) logged "Error: time reversal (1.2689425e-05->1.268936495e-05)
+  in Icarus Shim VPI!" at the clock edge that ends the second strobe, so
+  the run failed. d_cosim's output delay was 0.5 ns. From d_cosim's source
+  (not traced): where the step SPICE takes after an input is longer than
+  that delay, d_cosim cuts the step back after the logic has run to the
+  input's time, and a retry rejected again landed 60 ps behind it. Fix: a
+  delay of 5 ns, 4 % of the 125 ns cycle. The same deck then ran without
+  a warning, the one at time zero ("output scheduled with impossible
+  delay") included.
+- **Clock edges are costly.** With the clock running through the whole
+  50 us ramp run, that run took 202 s against 51 s with static pins (11,800
+  time points against 2,100, ~26 steps of the whole circuit a cycle); from
+  1 us before the reset release to the end it still took 146 s. Fix: 40
+  cycles from 1 us before the release, after which the logic is idle; the
+  run takes 84 s at tt.
+- **Peak supply current from the pin cells.** With the pins driven by
+  buf_2 cells on vdd, peak_idd_ua rose from 665 to 1,822 uA at tt: at the
+  code step the cells draw 1.2 mA for less than 1 ns. The cells now take
+  vdd through their own 0 V source and are left out. The circuit's own
+  trim switches still add ~0.9 mA for less than 1 ns there, so the figure
+  is 1,498 uA at tt.
