@@ -87,7 +87,7 @@ def logic_settle_time(t, lines, supply, expected, t0):
     d = (v - vs[:, None] / 2) * np.where(bits == 1, 1.0, -1.0)   # > 0 at its level
     wrong = d <= 0
     if wrong[-1].any():
-        raise MeasureError(f"lines {list(np.nonzero(wrong[-1])[0])} end off their expected levels")
+        raise MeasureError(f"lines {[int(j) for j in np.nonzero(wrong[-1])[0]]} end off their expected levels")
     last = t0
     for j in range(v.shape[1]):
         idx = np.nonzero(wrong[:, j] & (t >= t0))[0]

@@ -264,7 +264,7 @@ simulations of the circuit as it then stood, on this machine.
   input's time, and a retry rejected again landed 60 ps behind it. Fix: a
   delay of 5 ns, 4 % of the 125 ns cycle. The same deck then ran without
   a warning, the one at time zero ("output scheduled with impossible
-  delay") included.
+  delay") included, and so did the bench at tt, ss_cold and ff_hot.
 - **Clock edges are costly.** With the clock running through the whole
   50 us ramp run, that run took 202 s against 51 s with static pins (11,800
   time points against 2,100, ~26 steps of the whole circuit a cycle); from
