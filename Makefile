@@ -11,10 +11,15 @@
 #   make flow   OTP read path through the stock ORFS flow (build/flow)
 #   make mismatch   mismatch record of the block benches, doc/mismatch.md
 #               (outside CI, a few minutes on 2 cores)
+#   make yield  trim yield on the error model over mismatch draws, doc/yield.md
+#               (outside CI: block benches at three corners, then the model)
+#   make sweep  trimmed drift against each model parameter, doc/sweep.md
+#   make plots RUN=dir  datasheet curves (doc/*.png) from a sign-off run's
+#               spec folder, e.g. build/signoff/cedaro/spec
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch
+.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch yield sweep plots
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -47,6 +52,15 @@ crossings: layout
 
 mismatch: layout
 	$(PYTHON) tools/mismatch.py -j 2
+
+yield: layout
+	$(PYTHON) tools/model_records.py yield
+
+sweep: layout
+	$(PYTHON) tools/model_records.py sweep
+
+plots:
+	$(PYTHON) tools/plots.py $(RUN) "$(or $(LABEL),$(RUN))"
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -85,7 +85,7 @@ def cases():
             add(flipped & 0xFF, flipped >> 8, must_fail=True)
     for c, l in SWAPPED:
         byte0, byte1 = otp_bytes(c, l)
-        add(byte1, byte0)
+        add(byte1, byte0, must_fail=byte0 != byte1)
 
     for pins in PINS:
         add(*otp_bytes(44, 31), pin_mode=1, pins=pins)

@@ -320,14 +320,23 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
+def _rol(nibble):
+    return ((nibble << 1) | (nibble >> 3)) & 0xF
+
+
+CHECK_SEED = 0b0111
+
+
 def otp_word(c, l):
     """The 16-bit OTP word (doc/otp_read_path.md): s in bits 5:0, l in 11:6,
-    check in 15:12 = NOT (W[3:0] ^ W[7:4] ^ W[11:8])."""
+    check in 15:12 = W[3:0] ^ rol(W[7:4]) ^ rol(W[11:8]) ^ 0111, rol a
+    rotation left by one. The rotations make a word read with its bytes
+    swapped fail, and the seed a blank or all-ones array."""
     for name, v in (("slope", c), ("level", l)):
         if not (isinstance(v, (int, np.integer)) and 0 <= v <= CODE_MAX):
             raise TrimError(f"{name} code {v!r} is not an integer in 0..{CODE_MAX}")
     w = int(c) | (int(l) << 6)
-    check = ~((w & 0xF) ^ ((w >> 4) & 0xF) ^ ((w >> 8) & 0xF)) & 0xF
+    check = (w & 0xF) ^ _rol((w >> 4) & 0xF) ^ _rol((w >> 8) & 0xF) ^ CHECK_SEED
     return w | (check << 12)
 
 

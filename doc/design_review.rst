@@ -113,9 +113,12 @@ named in the README and in ``doc/attempts.md``.
      - Codes loaded from OTP can step the output after the 20 us settling
        limit when the read ends late.
      - medium
-     - Not built yet: the rule (read finished by 4 us after the ramp ends)
-       is in the OTP read path's description, ``doc/otp_read_path.md``.
-     - pending (logic bench, and the code step in the start-up bench).
+     - The read path (``rtl/cedaro_otp_read.sv``) ends its read 7 cycles
+       after reset release (875 ns at 8 MHz); the start-up bench runs it in
+       ngspice (d_cosim) with reset released 2 us after the ramp, so the
+       codes step at 2.82 us after the ramp at every corner.
+     - bench ``logic`` (``read_cycles``), bench ``startup`` (ramp run,
+       ``codes_loaded_us``, fails after 4 us) at every corner.
    * - R2-4
      - The OTP word and its check are undefined, so programmer and logic
        can disagree.
@@ -123,8 +126,11 @@ named in the README and in ``doc/attempts.md``.
      - The word, byte order and check are defined in
        ``doc/otp_read_path.md``; ``cedaro/trim.py`` emits the two bytes
        (``otp_bytes``).
-     - ``tests/test_trim.py`` (known words); the logic bench is not built
-       yet (pending).
+     - ``tests/test_otp_word.py`` (known words, swapped bytes, single-bit
+       errors); bench ``logic`` reads the words that ``otp_bytes`` gives.
+       The logic bench found that the first check (NOT of the nibbles'
+       parity) passed every word with swapped bytes; the check now rotates
+       two nibbles and every swapped word fails.
    * - R3-1
      - Released from zero current at a steady 1.8 V, the kickers lose
        against the OTA output stages, whose bias follows vgp; the detector
@@ -223,8 +229,10 @@ named in the README and in ``doc/attempts.md``.
        temperature coefficient (~0.1-0.2 % of linear TC missing).
      - low
      - No circuit change: the slope trim absorbs a linear error. The error
-       model, still to be built, carries the heads' share as its own term.
-     - the error model (pending).
+       model carries the heads (~299 ohm of R_P's 20.8 k) as their own term,
+       with zero TC to agree with ngspice and the reference model's
+       -4.3e-4 / 12e-6 for the datasheet's estimate.
+     - bench ``model`` (``share_heads_pp_pct``); the datasheet.
 
 2. Review of the start-up and bias plan
 ---------------------------------------

@@ -20,6 +20,7 @@ module cedaro_otp_read (
 
   localparam logic [5:0] SLOPE_FALLBACK = 6'd31;
   localparam logic [5:0] LEVEL_FALLBACK = 6'd32;
+  localparam logic [3:0] CHECK_SEED     = 4'b0111;
 
   typedef enum logic [2:0] {IDLE, READ0, WAIT0, READ1, WAIT1, FINISHED} state_t;
 
@@ -40,8 +41,14 @@ module cedaro_otp_read (
   assign rst_sync_n = sync[1];
 
   // Word check
+  // The middle and high nibbles are rotated, so a word read with its bytes
+  // swapped fails; the seed makes a blank and an all-ones array fail.
+  function automatic logic [3:0] rol(input logic [3:0] x);
+    return {x[2:0], x[3]};
+  endfunction
+
   assign word    = {otp_data, byte0};
-  assign word_ok = word[15:12] == ~(word[3:0] ^ word[7:4] ^ word[11:8]);
+  assign word_ok = word[15:12] == (word[3:0] ^ rol(word[7:4]) ^ rol(word[11:8]) ^ CHECK_SEED);
 
   // Read sequence
   // Byte 0 is sampled at the end of WAIT0, byte 1 at the end of WAIT1: the

@@ -15,13 +15,13 @@ def log(name):
 
 
 def test_decode_known_words():
-    # otp_word(45, 24) = 0x662D (test_otp_word.py)
-    assert decode(0x2D, 0x66) == (45, 24, 0)
-    # the check is the XOR of all four nibbles, so swapped bytes pass it
-    assert decode(0x66, 0x2D) == (38, 53, 0)
+    # otp_word(45, 24) = 0x262D (test_otp_word.py)
+    assert decode(0x2D, 0x26) == (45, 24, 0)
+    # swapped bytes fail the check (rotated nibbles)
+    assert decode(0x26, 0x2D) == (31, 32, 1)
     assert decode(0x00, 0x00) == (31, 32, 1)
     assert decode(0xFF, 0xFF) == (31, 32, 1)
-    assert decode(0x2D, 0x66 ^ 0x80) == (31, 32, 1)
+    assert decode(0x2D, 0x26 ^ 0x80) == (31, 32, 1)
 
 
 def test_decode_slope_and_level_not_swapped():
@@ -47,7 +47,7 @@ def test_cases():
         flipped = (byte0 | byte1 << 8) ^ 1 << bit
         assert decode(flipped & 0xFF, flipped >> 8) == (31, 32, 1)
     faults = [r for r in rows if r[0] == 0 and r[5] == 0 and r[8] == 1]
-    assert len(faults) == 2 + 2 * 16
+    assert len(faults) == 2 + 2 * 16 + 6          # blank, all ones, flips, six swapped words
     # off pin mode the pins differ from the expected codes in every bit
     assert all(r[3] == r[6] ^ 0x3F and r[4] == r[7] ^ 0x3F for r in rows if r[0] == 0)
     assert {r[5] for r in rows} == set(range(10))

@@ -6,9 +6,28 @@ from cedaro.trim import TrimError, otp_bytes, otp_word
 
 def test_known_word():
     # c = 45 = 101101b, l = 24 = 011000b: W[11:0] = 0110 0010 1101b = 0x62D;
-    # nibbles D, 2, 6: D ^ 2 ^ 6 = 9, check = NOT 9 = 6 -> 0x662D
-    assert otp_word(45, 24) == 0x662D
-    assert otp_bytes(45, 24) == (0x2D, 0x66)
+    # nibbles D, 2, 6; rol 2 = 4, rol 6 = C: D ^ 4 ^ C ^ 7 = 2 -> 0x262D
+    assert otp_word(45, 24) == 0x262D
+    assert otp_bytes(45, 24) == (0x2D, 0x26)
+
+
+def check_ok(word):
+    return otp_word(word & 0x3F, (word >> 6) & 0x3F) == word
+
+
+def test_swapped_bytes_fail():
+    # every word whose two bytes differ fails when read swapped
+    for c in range(64):
+        for l in range(64):
+            b0, b1 = otp_bytes(c, l)
+            if b0 != b1:
+                assert not check_ok((b0 << 8) | b1), (c, l)
+
+
+def test_single_bit_errors_fail():
+    for c, l in ((44, 31), (0, 0), (63, 63)):
+        w = otp_word(c, l)
+        assert all(not check_ok(w ^ (1 << b)) for b in range(16))
 
 
 def test_slope_and_level_not_swapped():

@@ -51,3 +51,63 @@ def test_garbled_log_fails(tmp_path):
     write_logs(tmp_path, "startup failed: no convergence\n")
     with pytest.raises(results.ResultsError):
         results.startup_rows(tmp_path)
+
+
+VALUES = """row,where,value,unit,netlist
+trimmed_accuracy,tt,-0.1817,%,schematic
+trimmed_accuracy,ss_cold,-0.0943,%,schematic
+trimmed_accuracy,ff_hot,-0.3355,%,schematic
+line,tt temp=-40,0.02,%,schematic
+line,tt temp=125,0.09,%,schematic
+"""
+
+
+def test_characteristics_known_answer(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    rows = results.characteristics(tmp_path)
+    acc = next(r for r in rows if r.startswith("| After trim, output error from 10 uA at 27 C, every corner"))
+    assert acc.split(" | ")[1:5] == ["-0.1817", "-0.0943", "-0.3355", "-2 .. 2"]
+    line = next(r for r in rows if r.startswith("| Output change over"))
+    assert line.split(" | ")[1:5] == ["0.02 .. 0.09", "", "", "<= 1"]
+
+
+def test_characteristics_garbled_value_fails(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES.replace("-0.0943", "n/a"))
+    with pytest.raises(results.ResultsError):
+        results.characteristics(tmp_path)
+
+
+MODEL = """err_m40_pct = 0.1101
+err_p27_pct = -0.0631
+err_p125_pct = 0.0493
+err_max_pct = 0.1101
+tr_c_star = 44
+tr_l_star = 31
+model_c_star = 45
+model_l_star = 30
+model_untrim_err27_pct = -12.5
+model_untrim_drift_pp_pct = 7.6
+model_err27_pct = 0.21
+model_drift_pp_pct = 0.86
+share_tc2_pp_pct = 0.40
+"""
+
+
+def test_model_rows_known_answer_and_missing_share(tmp_path):
+    for c in results.CORNERS:
+        (tmp_path / "model" / c).mkdir(parents=True)
+        (tmp_path / "model" / c / "command.log").write_text(MODEL)
+    rows = results.model_rows(tmp_path)
+    assert rows[2] == ("| tt | 44 / 31 | +0.11 / -0.06 / +0.05 % | 0.11 % | 45 / 30 | -12.50 % / 7.60 % "
+                       "| +0.21 % / 0.86 % |")
+    shares = results.share_rows(tmp_path)
+    assert "| resistor TC2 | +0.40 | +0.40 | +0.40 |" in shares
+    assert "| OTA offsets | no trim | no trim | no trim |" in shares
+
+
+def test_model_rows_missing_figure_fails(tmp_path):
+    for c in results.CORNERS:
+        (tmp_path / "model" / c).mkdir(parents=True)
+        (tmp_path / "model" / c / "command.log").write_text(MODEL.replace("err_max_pct", "err_max"))
+    with pytest.raises(results.ResultsError):
+        results.model_rows(tmp_path)

@@ -118,7 +118,7 @@ def test_otp_holds_the_trim_bytes():
     # (44, 31): byte 0 = 0xEC, byte 1 = 0xA7
     bits = {int(m[1]): m[2] for m in (re.fullmatch(r"aotp(\d) (\S+) otp_rd .*", x)
                                       for x in otp_lines(44, 31)) if m}
-    assert bits == {7: "otp_1", 6: "otp_na", 5: "otp_1", 4: "otp_0",
+    assert bits == {7: "otp_1", 6: "otp_na", 5: "otp_na", 4: "otp_0",
                     3: "otp_na", 2: "otp_1", 1: "otp_a", 0: "otp_a"}
 
 

@@ -278,9 +278,11 @@ simulations of the circuit as it then stood, on this machine.
 - **Swapped bytes pass the check.** The check is the XOR of all four
   nibbles against 1111, which does not see their order, so each of the 4096
   words read with its bytes swapped gives other codes without a fault
-  (44/31 reads as 39/50). Not mended: the word is shared with the trim and
-  the programmer. The bench expects the codes that a swapped word decodes
-  to, so a byte-order slip in the logic still shows as wrong codes.
+  (44/31 reads as 39/50). Fix: the middle and high nibbles enter the
+  check rotated left by one, with a seed of 0111 in place of the NOT
+  (otp_word, the RTL and the OTP read path datasheet changed together);
+  every swapped word now fails, found by brute force over all rotations
+  and seeds, and the bench requires it.
 
 ## Start-up bench with the OTP read path (d_cosim)
 - **Time reversal in the Icarus shim.** The first ramp run with the read

@@ -35,20 +35,17 @@ W[7:0] and byte 1 (address 1) holds W[15:8]. Its fields are listed below.
 |---|---|
 | 5:0 | slope code s |
 | 11:6 | level code l |
-| 15:12 | check = NOT (W[3:0] XOR W[7:4] XOR W[11:8]) |
+| 15:12 | check = W[3:0] XOR rol(W[7:4]) XOR rol(W[11:8]) XOR 0111 |
 
-`otp_bytes(c, l)` in `cedaro/trim.py` gives the two bytes for the chosen
-codes, and the programmer writes exactly those. A blank array (all 0) gives
-a computed check of 1111 against a stored 0000, and an all-ones array a
-computed 0000 against a stored 1111, so both fail, as does every single-bit
-error.
-
-Note that the check amounts to the XOR of all four nibbles being 1111, which
-does not depend on their order. A word written with its two bytes swapped
-therefore passes the check with other codes (true of all 4096 words, for
-example 44/31 reads as 39/50). Byte order must be held by the programmer and
-by the read path itself, and the logic bench checks the codes as well as the
-fault flag.
+Here rol rotates a nibble left by one bit. `otp_bytes(c, l)` in
+`cedaro/trim.py` gives the two bytes for the chosen codes, and the
+programmer writes exactly those. The check fails for a blank array (all 0,
+computed 0111 against a stored 0000), for an all-ones array (computed 1000
+against 1111), for every single-bit error, and for every word whose two
+bytes are written swapped (the bytes of a word are never equal). The
+rotations are there for the last case: a plain parity of the nibbles does
+not depend on their order, so with it every swapped word loaded other
+codes without a fault.
 
 ## 3. Operation
 
@@ -98,8 +95,11 @@ the step from the fallback to the read codes can be 14 % of the output. So
 the read must end by 4 us after the ramp ends: reset released at most 2 us
 after the ramp, then a read of at most 16 clock cycles at 8 MHz or more
 (2 us), which leaves 16 us for the current to settle on the loaded codes.
-The block takes 7 cycles (875 ns at 8 MHz). The start-up bench applies the
-code step at 4 us after the ramp.
+The block takes 7 cycles (875 ns at 8 MHz). The start-up bench runs the
+block in ngspice (d_cosim with Icarus) at every corner, with an 8 MHz
+clock, reset released 2 us after the ramp and the OTP holding the corner's
+trimmed word: the codes are loaded 2.82 us after the ramp and the output
+still settles within the start-up row.
 
 ## 5. Verification
 
@@ -108,7 +108,7 @@ The logic bench (`python3 -m cedaro.logic_bench`, bench `logic`) runs
 `otp_bytes`: the trimmed codes of the three corners (44/31, 44/47, 46/11),
 43/49, 45/13, 0/0, 63/63, 31/32, every slope code and every level code, a
 blank and an all-ones array, all 16 single-bit errors of two words, six
-swapped words, pin mode, and reset asserted again 1 to 9 cycles after a
+words with swapped bytes (each must fail), pin mode, and reset asserted again 1 to 9 cycles after a
 release. The expected result of a word is its own codes when `otp_word`
 gives back the same word, else the fallback with fault. The testbench's
 OTP model drives each byte only in the cycle after its strobe and X
@@ -127,8 +127,9 @@ logic --corner tt`, commit 4f0980a).
 | unknown_outputs | 0 | 0 |
 | read_cycles (worst case) | 7 | 16 |
 
-The planted fault `tests/faults/otp_check_without_not.patch` (the check
-without its NOT) gives 1944 failures.
+The planted fault `tests/faults/otp_check_without_rotation.patch` (the
+check without its rotations) gives 1548 failures (`signoff sim` of a
+patched copy, after the check gained its rotations).
 
 ## 6. Implementation
 
