@@ -17,17 +17,17 @@ Compensation Current Mirror", B.-D. Yang, 2009, sections II and III).
            vdd ──────────────┬────────────────┬──────────────────┬───────────────┐
        ┌──────────┐     ┌────┴─────┐     ┌────┴─────┐      ┌─────┴──────┐  ┌─────┴────┐
        │ startup  │─vgp─│ ptat     │─vgp─│ ctat     │─vgc──│ slope_dac  │  │ bias     │
-       │ pulls vgp│     │ Q1:Q2 1:8│     │ Q3 (PTAT │      │ 63 units   │  │ vcp vcn  │
-       │ vgc low  │─vgc─│ R_P      │     │ fed), R_C│      │ s[5:0]     │  │ ib1 ib2  │
-       └──────────┘     └─pa──pb───┘     └─ca──cb───┘      └─────┬──────┘  └──────────┘
-                          │    │           │    │                │ k*I_C
+       │ senses   │     │ Q1:Q2 1:8│     │ Q3 (PTAT │      │ 63 units   │  │ vcp vcn  │
+       │ I_P, I_C │─vgc─│ R_P      │     │ fed), R_C│      │ s[5:0]     │  │ ib1 ib2  │
+       └──────────┘     └─pa──pb───┘     └─ca──cb───┘      └─────┬──────┘  │ ibo2     │
+                          │    │           │    │                │ k*I_C   └──────────┘
                         ┌─┴────┴─┐       ┌─┴────┴─┐   ┌──────────┴─────────────┐
                         │ ota #1 │─vgp   │ ota #2 │─vgc│ sink: isum = I_P+k*I_C │
-                        │ cc1    │       │ cc2    │   │ -> vgl level reference │
-                        └────────┘       └────────┘   │ <- level_dac g(L)*isum │──► iout
+                        └────────┘       └────────┘   │ level_dac g(L)*isum    │──► iout
                                                       │ cascoded NMOS, x2      │  (sinks 10 uA)
-                                                      └───────────┬────────────┘
-                                                        level_dac l[5:0] (on vgl)
+       ┌──────────────────┐   s[5:0], l[5:0]          └───────────┬────────────┘
+       │ otp_read (logic) │──────────────────────────────────────►│
+       └──────────────────┘
 
 The leaves are SPICE subcircuits in `cells/`, one a file, and
 `cells/cedaro.spice` is the top. The trim mirrors and the unit blocks of
@@ -113,6 +113,14 @@ The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml, 
 | Slope-trim mirror: trim model error at the trimmable codes, every mismatch sample, -40 C | at most 0.5 | 0.2877 | LSB | tt temp=-40 sample 10 | 0.0322 | 0.2877 | met |
 <!-- end of results -->
 
+## Not met
+
+The items below are open after the CI run named above. `signoff/pending`
+holds them with their figures and reasons.
+
+<!-- not met: typed from signoff/pending after the CI run -->
+<!-- end of not met -->
+
 ## Commands
 
     make trim    # trim the whole circuit at the typical corner: codes, the
@@ -120,26 +128,58 @@ The drawn slope-trim mirror's own configuration (signoff/cedaro_slope_dac.toml, 
     make layout  # draw the slope-trim mirror: build/gds and its PNG in doc/
     make test    # unit tests, the layout, `signoff run` on each configuration
                  # in signoff/, then the list of what is still open
+    make logic   # the OTP read path's Icarus bench and reset test
+    make flow    # the OTP read path through the stock ORFS flow (build/flow)
     make crossings  # trim, startup, stab and line at the 16 crossings of
                  # crossings/cedaro_crossings.toml, outside CI: doc/crossings.md
     make mismatch   # block benches ota_offset, mirrors and passives over 100
                  # mismatch samples at tt, 27 and -40 C, outside CI:
                  # doc/mismatch.md and doc/mismatch.csv (~2 min on 2 cores)
+    make yield   # the error model's parameters at the three corners (bench
+                 # model_blocks), then 2000 mismatch draws a corner, each
+                 # trimmed: doc/yield.md and doc/yield.csv
+    make sweep   # trimmed drift against each model parameter at tt:
+                 # doc/sweep.md and doc/sweep.csv
+    make plots RUN=build/signoff/cedaro/spec LABEL="..."
+                 # the datasheet's curves (doc/*.png) from a run's folders
     python3 tools/results.py BUILD COMMIT DATE
-                 # the results section above, from the build/ folder of a
-                 # CI run of COMMIT
+                 # the results section above and the datasheet's tables,
+                 # from the build/ folder of a CI run of COMMIT
 
-`bash .ci/run` installs what the project uses and runs `make test`. A CI run
-took 21 minutes on 8 cores in all (clean clone of b09b47e). Every bench
-trims first; each ngspice run starts from the node voltages of a verified
-point of the same part (`sim.seed_guess`) and changes codes without
-reparsing the deck, so a trim takes ~75 s at tt.
+`bash .ci/run` installs what the project uses and runs `make test`. Every
+bench of the whole circuit trims first; each ngspice run starts from the
+node voltages of a verified point of the same part (`sim.seed_guess`) and
+changes codes without reparsing the deck.
 
-Two circuit faults are planted in copies by `signoff run`: OTA1's nulling
-resistor at OTA2's value, caught by pm_ptat, and the sink's output devices
-ten times too wide, which the trim refuses, so it is not caught as a failed
-row and stands in `signoff/pending`. A layout fault of the slope-trim mirror
-is caught by LVS.
+Planted faults, each applied to a copy by `signoff run`: OTA1's nulling
+resistor at OTA2's value (caught by pm_ptat); R_P drawn 60 um long instead
+of 63 um (caught by model_agreement: the trim still finds codes, the model
+does not follow); the sink's output devices ten times too wide, which the
+trim refuses, so it is not caught as a failed row and stands in
+`signoff/pending`; the OTP word check without its rotations (caught by
+logic_bench); and a layout fault of the slope-trim mirror (caught by LVS).
+
+## Error model
+
+`cedaro/model.py` predicts the output from block figures: res_high_po at
+R_P's and R_C's designed sizes, a pnp_05v5 at five currents, each OTA's
+offset, the slope and level mirrors' ratios and the sink's PTAT copy, all
+simulated alone at the corner by the bench `model` (`cedaro/blocks.py`).
+The model is trimmed by the trim procedure and compared with the
+transistors at the transistors' codes at -40, 27 and 125 C (row
+model_agreement, at most 0.5 %). The datasheet gives the share of each
+error term. The kit's ngspice model gives the resistor heads no TC, while
+its reference model does (design review R3-10). The model carries that term
+on its own, so the datasheet can state its effect.
+
+## OTP read path
+
+`rtl/cedaro_otp_read.sv` loads the codes at power-up from two OTP bytes,
+checks them, and falls back to 31/32 with a fault flag when the check fails.
+Its Icarus bench with the reset test is the bench `logic`, and `flow/run.sh`
+takes it through the stock ORFS flow on sky130hd (bench `flow`). The
+start-up bench runs it in ngspice (d_cosim) at every corner, so the output
+settles after the code step within the start-up row.
 
 ## Sign-off
 
@@ -148,10 +188,13 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cedaro.limits.toml` and judges every row. Only a run whose last line
 is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list, `signoff/pending`, which holds every row, part
-and planted fault not yet met or built, with its reason.
+and planted fault not yet met, with its reason.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet (characteristics over corners, trim
+  codes, error model and budget, curves, OTP word, layout, limits not met).
+- `doc/otp_read_path.md`: the OTP read path's datasheet.
 - `doc/design_review.rst`: the review tables (DR1-DR7, R2, R3 and the
   start-up plan's review S1-S4).
 - `doc/failures.md`: design failures met, with cause and fix.
@@ -161,4 +204,6 @@ and planted fault not yet met or built, with its reason.
 - `doc/mismatch.md`, `doc/mismatch.csv`: sigma of the OTA offsets, the vgp
   copies, R_C/R_P, the pnp pair and the trim units over mismatch samples
   (generated by `make mismatch`).
-- `doc/otp_read_path.md`: the OTP word and read timing, for the logic to come.
+- `doc/yield.md`, `doc/sweep.md` (and their CSV): the error model's trim
+  yield over mismatch draws and its trimmed drift against each parameter
+  (generated by `make yield` and `make sweep`).
