@@ -113,6 +113,14 @@ def header(kind, cmd):
             "extracted slope array); do not edit")
 
 
+def write_csv(name, text, key, case, rows):
+    with (ROOT / "doc" / name).open("w", newline="") as f:
+        f.write(f"# {text}\n")
+        w = csv.writer(f)
+        w.writerow([key, case, "c_star", "l_star", "err27_pct", "drift_pp_pct", "refused"])
+        w.writerows(rows)
+
+
 def do_yield(params, s, n, cmd):
     rng = np.random.default_rng(SEED)
     rows, summary = [], []
@@ -136,11 +144,7 @@ def do_yield(params, s, n, cmd):
         print(f"{corner}: {ok} of {n} within both rows, {len(refused)} refused", flush=True)
 
     text = header("yield", cmd)
-    with (ROOT / "doc" / "yield.csv").open("w", newline="") as f:
-        f.write(f"# {text}\n")
-        w = csv.writer(f)
-        w.writerow(["corner", "sample", "c_star", "l_star", "err27_pct", "drift_pp_pct", "refused"])
-        w.writerows(rows)
+    write_csv("yield.csv", text, "corner", "sample", rows)
 
     lines = ["# Cedaro trim yield on the error model", "", f"<!-- {text} -->", "",
              "## 1. Yield", "",
@@ -192,11 +196,7 @@ def do_sweep(params, cmd):
             rows.append([name, f"{x:g}"] + (["", "", "", "", r] if isinstance(r, str) else
                                               [r[0], r[1], f"{r[2]:.4f}", f"{r[3]:.4f}", ""]))
     text = header("sweep", cmd)
-    with (ROOT / "doc" / "sweep.csv").open("w", newline="") as f:
-        f.write(f"# {text}\n")
-        w = csv.writer(f)
-        w.writerow(["parameter", "value", "c_star", "l_star", "err27_pct", "drift_pp_pct", "refused"])
-        w.writerows(rows)
+    write_csv("sweep.csv", text, "parameter", "value", rows)
     lines = ["# Cedaro trimmed drift against each parameter", "", f"<!-- {text} -->", "",
              "## 1. Sweeps", "",
              "The model at the typical corner is moved one parameter at a time, trimmed by the "
