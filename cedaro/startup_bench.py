@@ -83,6 +83,9 @@ N_LOGIC = 3 + len(PINS)
 # cuts the step back after the logic has moved on, and a retry rejected
 # again can land behind the logic's time (ivlng: time reversal), as at tt
 # with 0.5 ns. 5 ns is a slow clock-to-output but 4 % of the cycle.
+# ngspice lowercases the netlist, sim_args too, so the compiled logic is
+# named relative to the run's folder, ngspice's working directory: by its
+# full path it was not found in a folder with capitals in its name.
 MODELS = [
     ".model read_path d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=5n",
     ".model logic_in  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=0.1n fall_delay=0.1n",
@@ -164,7 +167,10 @@ def read_path(c, l, vvp):
     lines += [f"abin [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
               f"aread [{' '.join(digital_in)}] [{' '.join(digital_out)}] read_path",
               f"about [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_out"]
-    models = [m.format(vvp=vvp, access=f"{T_ACCESS:g}") for m in MODELS]
+    name = Path(vvp).name
+    if name != name.lower():
+        raise sim.SimError(f"{name}: ngspice would lowercase the compiled logic's name")
+    models = [m.format(vvp=name, access=f"{T_ACCESS:g}") for m in MODELS]
     return lines + otp_lines(c, l) + models
 
 

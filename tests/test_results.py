@@ -111,3 +111,24 @@ def test_model_rows_missing_figure_fails(tmp_path):
         (tmp_path / "model" / c / "command.log").write_text(MODEL.replace("err_max_pct", "err_max"))
     with pytest.raises(results.ResultsError):
         results.model_rows(tmp_path)
+
+
+def test_param_rows_known_answer_and_missing(tmp_path):
+    import numpy as np
+    from cedaro import model
+    codes = np.arange(64)
+    p = model.Params("tt", model.Resistor(20e3, 0.0, 0.0, 0.0), model.Resistor(400e3, 0.0, 0.0, 0.0),
+                     model.Pnp(1.2, 0.62, 3.5, np.array([0.0, 0.0, 1.0]), np.zeros(3)),
+                     np.array([0.0, 0.0, 1e-4]), np.zeros(3),
+                     np.vstack([np.zeros((2, 64)), codes / 32]), np.vstack([np.zeros((2, 64)), (96 + codes) / 128]))
+    with pytest.raises(results.ResultsError):
+        results.param_rows(tmp_path)
+    for c in results.CORNERS:
+        (tmp_path / "model" / c).mkdir(parents=True)
+        (tmp_path / "model" / c / "model_params.json").write_text(p.to_json())
+    rows = results.param_rows(tmp_path)
+    assert "| R_P at 27 C, kohm | 20.000 | 20.000 | 20.000 |" in rows
+    assert any(r.startswith("| OTA1 offset at -40 / 27 / 125 C, mV | +0.100 / +0.100 / +0.100 |") for r in rows)
+    (tmp_path / "model" / "tt" / "model_params.json").write_text("{garbled")
+    with pytest.raises(results.ResultsError):
+        results.param_rows(tmp_path)

@@ -136,3 +136,12 @@ def test_read_path_vectors_match_the_wrapper(monkeypatch):
                                   "od7 od6 od5 od4 od3 od2 od1 od0")
     about = next(x for x in lines if x.startswith("about "))
     assert about.split("] [")[1].startswith("rd addr s5in s4in s3in s2in s1in s0in l5in")
+
+
+def test_compiled_logic_named_from_the_run_folder(monkeypatch):
+    # ngspice lowercases sim_args: a full path with capitals was not found
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    model = next(x for x in read_path(44, 31, "/tmp/Run.Ab/otp_read_cosim.vvp") if "d_cosim" in x)
+    assert 'sim_args=["otp_read_cosim.vvp"]' in model
+    with pytest.raises(sim.SimError):
+        read_path(44, 31, "/tmp/run/Otp.vvp")

@@ -89,12 +89,13 @@ The table gives the procedure's steps and result at each corner.
 
 ## 6. Accuracy before and after trim, and the error model
 
-Untrimmed, the output at 27 C spreads from about -22 % (ss_cold) to +1.5 %
-(ff_hot) at codes 32/32, and drifts 7 to 9 % p-p, mostly the linear PTAT
-slope. After trim the error at 27 C is set by the level code's half LSB
-(0.39 %) and the drift by what a first-order trim leaves: the curvature of
-VBE and the resistors' TC2, the slope code's quantisation and the mirrors'
-errors.
+Untrimmed (codes 32/32), the output at 27 C lies between about -22 %
+(ss_cold) and +1.5 % (ff_hot) of 10 uA and drifts 7 to 9 % p-p, mostly the
+PTAT slope (section 5 and the table below give each corner's figures and
+their sources). After trim the error at 27 C is set by the level code's
+half LSB (0.39 %) and the level mirror's errors, and the drift by what a
+first-order trim leaves: the curvature of VBE and the resistors' TC2, the
+slope code's quantisation and the mirrors' errors.
 
 The error model (`cedaro/model.py`) predicts the output from block figures
 at each corner, each error term a named parameter:
@@ -130,8 +131,21 @@ results are in the trim yield record (`make yield`), and the trimmed drift
 against each parameter alone is in the sweep record (`make sweep`). Both
 records name their runs and list any refused trim.
 
-<!-- yield: typed from the trim yield record -->
-<!-- end of yield -->
+The table below is typed from the trim yield record (`make yield` on
+commit dcc112b, 2000 draws a corner, the model with the block benches'
+parameters of that run). Every figure in it is from the model.
+
+| corner | within ±2 % and 2 % p-p | refused | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 1 % (stretch) |
+|---|---|---|---|---|---|
+| tt | 2000 of 2000 | 0 | -1.35 / +1.08 % | 0.91 / 1.02 % | 10 of 2000 |
+| ss_cold | 2000 of 2000 | 0 | -0.72 / +0.76 % | 1.07 / 1.19 % | 1990 of 2000 |
+| ff_hot | 2000 of 2000 | 0 | -1.22 / +1.30 % | 0.53 / 0.66 % | 0 of 2000 |
+
+The draws hold OTA1's offset with the pnp pair's delta-VBE, OTA2's offset,
+the vgp copies, R_C against R_P, and each bit group, fixed block and
+reference of both trim mirrors, with the 27 C sigmas of the mismatch record
+held over temperature. They leave out the sink's NMOS mirrors and any
+process spread beyond the three corners.
 
 ## 7. Typical curves
 

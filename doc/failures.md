@@ -307,3 +307,43 @@ simulations of the circuit as it then stood, on this machine.
   vdd through their own 0 V source and are left out. The circuit's own
   trim switches still add ~0.9 mA for less than 1 ns there, so the figure
   is 1,498 uA at tt.
+
+- **The compiled logic not found in CI.** The first CI run of the start-up
+  bench with the read path failed at every corner: the pins sat at 0/0
+  before reset release and the output never settled. ngspice lowercases
+  the netlist, d_cosim's sim_args too, and the run folder of that CI clone
+  had capitals in its name, so ivlng could not open the vvp file (its log:
+  "Unable to open input file") and d_cosim ran with no inputs or outputs.
+  Fix: the vvp file is named relative to the run's folder, ngspice's
+  working directory, and the bench refuses a name with capitals; a run in
+  a folder with capitals then settled as before (13.39 us at tt).
+
+## Error model (bench model)
+- **A diode-connected slope reference read the ratio high.** The first
+  slope-mirror bench fed its 32 reference units as a diode through their
+  cascodes, so their cascodes sat at ~0.55 V of VSD against ~1 V in the
+  CTAT core, where the units drain into R_C at VBE3. At ff, 1.98 V, 125 C
+  the model's slope current came out 1.7 % above the circuit's (2.078
+  against 2.042 uA, read by an ammeter put into a copy of the top) and the
+  model missed the row there (1.06 % at 125 C). Fix: the reference units'
+  drains are held at VBE3 and a bench loop sets their gate; the ratio is
+  taken to the current they deliver.
+- **The sink's PTAT copy leaked into the level bench.** With the sink's
+  vgp copy switched off by its gate at vdd, the 54/6 lvt device still
+  leaked ~25 nA into the sum at ff, 125 C, so the level path read 0.45 %
+  high (the sum node's voltage equalled the circuit's at a current 0.4 %
+  lower). Fix: the copy's gate is held 0.3 V beyond its source in the
+  bench. Model against transistors at ff_hot then agreed within 0.09 %.
+- **The reference loop ran away at ss, -40 C.** A current-controlled
+  source of 1e10 V/A set the reference gate; Newton took it to -17 kV,
+  where the model gives almost no current, and the copy read 5.6 % of I_P.
+  A clamped behavioural source converged but took over three minutes a
+  corner. Fix: 10 M of gain, and the reference current is taken as the
+  target plus what the holding source carries.
+- **64 operating points a temperature were too slow for CI.** Each op
+  starts afresh (~1 s, ~8 s at -40 C), and a DC sweep of a code that
+  stepped the pins through floor() functions was slower still. Fix: the
+  mirrors are simulated at codes 0, 1, 2, 4, .., 32 and 63 and the other
+  codes are sums of bit groups (each unit conducts at every code and is
+  only steered), with code 63 as the check (0.06 % at -40 C). The block
+  benches take ~50 s a corner.
