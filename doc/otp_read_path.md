@@ -117,8 +117,8 @@ reset test samples all 16 output bits after reset assertion, during reset,
 through full and interrupted reads, with X and then Z on the idle OTP port,
 and in pin mode.
 
-The bench gave the following figures (`signoff sim signoff/cedaro.toml
-logic --corner tt`, commit 4f0980a).
+The bench gave the following figures in the CI run of commit 79b18a1
+(`bash .ci/run`, bench logic).
 
 | Figure | Result | Limit |
 |---|---|---|
@@ -151,19 +151,18 @@ are listed below.
 | Slack margins, setup / hold | 0.5 / 0.1 ns |
 | Die | 70 x 70 um |
 
-The flow gave the following results (`signoff sim signoff/cedaro.toml flow
---corner tt`, commit 4f0980a, 94 s on 2 cores). The slacks are the worst of
+The flow gave the following results in the CI run of commit 79b18a1
+(`bash .ci/run`, bench flow, 64 s on 2 cores). The slacks are the worst of
 the slow and fast corners after routing, with the derate.
 
 | Result | Value | Limit |
 |---|---|---|
 | Routing violations (DRC and antenna) | 0 | 0 |
-| Worst setup slack | 37.03 ns | 0 or more |
-| Worst hold slack | 0.077 ns | 0 or more |
+| Worst setup slack | 37.02 ns | 0 or more |
+| Worst hold slack | 0.080 ns | 0 or more |
 | Flip-flops | 31 | |
 | Standard cells (taps and fill aside) | 143 | |
-| Cell area (taps included, fill aside) | 2003 um2 | |
-| Core utilisation | 60 % | |
+| Cell area (taps included, fill aside) | 1976 um2 | |
 
 The worst hold path is the removal check from the synchroniser to the
 fault register at the fast corner. 49 of the cells are hold buffers on the
