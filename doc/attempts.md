@@ -37,3 +37,10 @@ row stand unmet at a release.
 | 2026-12-25 | 3F: as 3C, OTA2 boost 8x in place of 16x | ss_cold 23.1 us (the release at 1.62 V slowed), ff_hot 18.8 us | signoff sim startup, schematic |
 | 2026-12-25 | 3I (kept): as 3C, with the vbp diode's sink xmb1 at 16/4 (lighter ibn line for the boost to charge) | settle_us 19.70 (ss_cold), 19.04 (ff_hot); ramp 10.6 / 9.7 us; ramp peak supply 438 / 446 uA | signoff sim startup --corner ss_cold and ff_hot, schematic leaves with the extracted slope array |
 
+
+## model_agreement (<= 0.5 %), bench model (met after attempt 3)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 1: first cut; slope mirror against a diode-connected 32-unit reference, level path with the sink's PTAT copy gated off at vdd | 0.36 % (tt), 0.14 % (ss_cold), 1.06 % (ff_hot, 125 C) | signoff sim model --corner tt, then ss_cold and ff_hot, schematic leaves, extracted slope array |
+| 2026-12-25 | 2: the reference units drain at VBE3 as into R_C, their gate set by a bench loop | 0.44 % at ff_hot, 125 C (the slope current now within 0.005 % of the circuit's) | a copy of the bench at ff_hot, codes 46/11 |
+| 2026-12-25 | 3 (kept): the sink's PTAT copy held 0.3 V beyond its source in the level bench (it leaked ~25 nA at ff, 125 C); the reference loops at 10 M with the reference current read from their holding source | 0.110 % (tt), 0.097 % (ss_cold), 0.088 % (ff_hot) | signoff sim model --corner tt,ss_cold,ff_hot; the same in bash .ci/run on a clean clone of 79b18a1 |
