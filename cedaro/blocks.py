@@ -48,13 +48,6 @@ def tag(t):
     return f"m{-t:g}" if t < 0 else f"p{t:g}"
 
 
-def mos(name, d, g, s, model, w, l):
-    a, p = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
-    body = "vdd" if "pfet" in model else "0"
-    return (f"{name} {d} {g} {s} {body} sky130_fd_pr__{model} "
-            f"w={w:g} l={l:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}")
-
-
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -120,7 +113,7 @@ def _bias():
             "* bias: the core PMOS as a diode at I_P sets vgp, from which",
             "* cedaro_bias makes the OTA tails, vcp and vcn as in the circuit",
             "iref vgpf 0 2.6u",
-            mos("xref", "vgpf", "vgpf", "vdd", "pfet_01v8_lvt", 54, 6),
+            sim.mos("xref", "vgpf", "vgpf", "vdd", "pfet_01v8_lvt", 54, 6),
             "xbias vdd 0 vgpf vcp vcn ib1 ib2 ibo2 cedaro_bias"]
 
 
@@ -138,7 +131,7 @@ def _ota_deck():
         f"xo2 vdd 0 in2 cm out2 ib2 ibo2 cedaro_ota {OTA2}",
         "",
         "* vgc target: the slope reference's 32 units as one diode at I_C",
-        mos("xrefc", "vgc", "vgc", "vdd", "pfet_01v8_lvt", 36.48, 6),
+        sim.mos("xrefc", "vgc", "vgc", "vdd", "pfet_01v8_lvt", 36.48, 6),
         "iic vgc 0 1.7u",
         ".option reltol=1e-6"]
 
@@ -161,8 +154,8 @@ def _slope_deck():
                        "* at ff, 1.98 V, 125 C. With a gain of 1e10 Newton took the gate to",
                        "* -17 kV at ss, -40 C, where the model gives almost no current."]
     for u in range(32):
-        lines.append(mos(f"xmr_{u}", f"nr_{u}", "vgc", "vdd", "pfet_01v8_lvt", 1.14, 6))
-        lines.append(mos(f"xcr_{u}", "cbr", "vcp", f"nr_{u}", "pfet_01v8_lvt", 0.42, 1))
+        lines.append(sim.mos(f"xmr_{u}", f"nr_{u}", "vgc", "vdd", "pfet_01v8_lvt", 1.14, 6))
+        lines.append(sim.mos(f"xcr_{u}", "cbr", "vcp", f"nr_{u}", "pfet_01v8_lvt", 0.42, 1))
     lines += ["vcb  cbr 0 0.7",
               "iic  cbr 0 1.7u",
               "vgr  gr  vdd -0.55",
@@ -171,10 +164,10 @@ def _slope_deck():
               "* the sink's PTAT copy against R_P's source: both 54/6 with their",
               "* cascodes, R_P's drain held at pb (vpb) and set near I_P by a bench",
               "* loop (hgp, as hgc), the copy's drain at the sum's level (vcopy)",
-              mos("xm2",  "c2",  "vgpc", "vdd", "pfet_01v8_lvt", 54, 6),
-              mos("xm2c", "pbr", "vcp",  "c2",  "pfet_01v8_lvt", 18, 2),
-              mos("xmp",  "cp",  "vgpc", "vdd", "pfet_01v8_lvt", 54, 6),
-              mos("xmpc", "cpi", "vcp",  "cp",  "pfet_01v8_lvt", 18, 2),
+              sim.mos("xm2",  "c2",  "vgpc", "vdd", "pfet_01v8_lvt", 54, 6),
+              sim.mos("xm2c", "pbr", "vcp",  "c2",  "pfet_01v8_lvt", 18, 2),
+              sim.mos("xmp",  "cp",  "vgpc", "vdd", "pfet_01v8_lvt", 54, 6),
+              sim.mos("xmpc", "cpi", "vcp",  "cp",  "pfet_01v8_lvt", 18, 2),
               "vpb  pbr 0 0.7",
               "ipb  pbr 0 2.6u",
               "vgr2 gr2 vdd -0.6",
@@ -183,7 +176,7 @@ def _slope_deck():
               "",
               "* slope mirror into isum held at the sink diode's voltage (replica",
               "* nfet_01v8 40/4 at the sum), read by vsum",
-              mos("xsk", "sk", "sk", "0", "nfet_01v8", 40, 4),
+              sim.mos("xsk", "sk", "sk", "0", "nfet_01v8", 40, 4),
               "isk 0 sk 5u",
               "esum sv 0 sk 0 1",
               "vsum sd sv 0",

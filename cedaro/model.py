@@ -181,21 +181,23 @@ def fit(corner, temps, dev, loop, r_p_w=1.0, r_c_w=1.0):
     return Params(corner, r_p, r_c, pnp, vos1, vos2, k, g, a_s=a_s)
 
 
-def first_guess(t, dev_t):
-    """(I_P, I_C, VBE3, I_sum) from one temperature's devices run alone: the
-    reference currents of the loops run."""
-    pts = np.asarray(dev_t["pnp"], float)
-    c2, c1, c0 = np.polyfit(np.log(pts[:, 0] / 1e-6), pts[:, 1], 2)
-
-    def vbe(i):
-        x = math.log(i / 1e-6)
-        return c0 + c1 * x + c2 * x * x
-
-    i_p = 2.6e-6
-    for _ in range(20):
-        i_p = (vbe(i_p) - vbe(i_p / 8)) / dev_t["r_p"]
-    i_c = vbe(i_p) / dev_t["r_c"]
-    return i_p, i_c, vbe(i_p), i_p + 1.4 * i_c
+def first_guess(temps, dev, r_p_w=1.0, r_c_w=1.0):
+    """{T: (I_P, I_C, VBE3, I_sum)} from the devices run alone, offsets
+    nil and mirrors ideal: the reference currents of the loops run."""
+    temps = tuple(float(t) for t in temps)
+    try:
+        r_p = Resistor.fit(temps, [dev[t]["r_p"] for t in temps], r_p_w)
+        r_c = Resistor.fit(temps, [dev[t]["r_c"] for t in temps], r_c_w)
+        pnp = Pnp.fit(temps, [dev[t]["pnp"] for t in temps])
+    except KeyError as e:
+        raise ModelError(f"block value missing: {e}") from None
+    p = without(Params("guess", r_p, r_c, pnp, np.zeros(3), np.zeros(3),
+                       np.zeros((3, 64)), np.zeros((3, 64))), "mirrors")
+    out = {}
+    for t in temps:
+        i_p = float(i_ptat(p, t))
+        out[t] = (i_p, float(i_ctat(p, t, i_p)), float(p.pnp(t, i_p)), i_p + 1.4 * float(i_ctat(p, t, i_p)))
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -242,13 +244,7 @@ def points(p, c, l=L0):
 def trim_model(p, refine_runs=4):
     """(c*, L*, predicted drift %) of the trim procedure run on the model."""
     fit_ = trim.solve_slope({C1: points(p, C1), C2: points(p, C2)}, C1, C2)
-    measured, c_at = {}, fit_.c_star
-    for _ in range(refine_runs):
-        if c_at in measured:
-            break
-        measured[c_at] = points(p, c_at)
-        c_next, _ = trim.refine_slope(fit_.b_coef, measured, c_at)
-        c_at = trim.block_step(c_at, c_next)
+    measured, _ = trim.refine_search(fit_.b_coef, fit_.c_star, lambda c: points(p, c), refine_runs)
     c_star, drift = trim.best_measured(measured)
     l_star = trim.pick_level(measured[c_star][27.0], L0, TARGET)
     return c_star, l_star, drift
@@ -259,17 +255,18 @@ def drift_pp_pct(p, c, l, temps=SWEEP):
     return float((y.max() - y.min()) / y.mean() * 100)
 
 
-def drift_pp_pct_real(p, temps=SWEEP):
-    """Trimmed drift with a real slope code (chord through codes 16 and 48,
-    no rounding): the drift less quantisation."""
-    y16, y48 = i_out(p, temps, C1, L0), i_out(p, temps, C2, L0)
-    b = (y48 - y16) / (C2 - C1)
+def drift_pp_pct_real(p, l, temps=SWEEP):
+    """Least drift over real slope codes at level l, each between the
+    output curves of its two neighbouring codes: the trimmed drift less its
+    quantisation."""
+    curves = np.array([i_out(p, temps, c, l) for c in range(64)])
 
     def pp(c):
-        y = y16 + (c - C1) * b
+        lo = min(int(c), 62)
+        y = curves[lo] + (c - lo) * (curves[lo + 1] - curves[lo])
         return (y.max() - y.min()) / y.mean() * 100
 
-    return float(min(pp(c) for c in np.arange(-0.5, 63.51, 0.01)))
+    return float(min(pp(c) for c in np.arange(0.0, 63.001, 0.01)))
 
 
 def agreement(p, c, l, transistor):

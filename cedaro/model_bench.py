@@ -22,7 +22,7 @@ from cedaro.trim_bench import measure, trim_part
 
 def block_params(corner):
     dev = blocks.devices()
-    est = {t: model.first_guess(t, dev[t]) for t in blocks.TEMPS}
+    est = model.first_guess(blocks.TEMPS, dev, blocks.R_P_WL[0], blocks.R_C_WL[0])
     loop = blocks.loops(est)
     return model.fit(corner, blocks.TEMPS, dev, loop, blocks.R_P_WL[0], blocks.R_C_WL[0])
 
@@ -38,7 +38,7 @@ def report_model(p):
     print(f"model_drift_pp_pct = {drift_m:.4f}")
     print(f"model_untrim_err27_pct = {(model.i_out(p, 27.0, 32, 32) / model.TARGET - 1) * 100:.4f}")
     print(f"model_untrim_drift_pp_pct = {model.drift_pp_pct(p, 32, 32):.4f}")
-    print(f"share_quantisation_pp_pct = {drift_m - model.drift_pp_pct_real(p):.4f}")
+    print(f"share_quantisation_pp_pct = {drift_m - model.drift_pp_pct_real(p, l_m):.4f}")
     for term in model.TERMS:
         try:
             print(f"share_{term}_pp_pct = {drift_m - model.trimmed(model.without(p, term))[3]:.4f}")

@@ -97,6 +97,14 @@ def env(name):
     return value
 
 
+def mos(name, d, g, s, model, w, l):
+    """A bench MOSFET line with its junctions (0.29 um of diffusion), body
+    on vdd for a PMOS and on ground for an NMOS."""
+    a, p = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
+    return (f"{name} {d} {g} {s} {'vdd' if 'pfet' in model else '0'} sky130_fd_pr__{model} "
+            f"w={w:g} l={l:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}")
+
+
 def bits(code):
     if not 0 <= int(code) <= 63:
         raise SimError(f"code {code} outside 0..63")

@@ -40,12 +40,6 @@ def ptat_current(t, at27):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def mos(name, d, g, s, model, w, l):
-    a, p = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
-    return (f"{name} {d} {g} {s} {'vdd' if 'pfet' in model else '0'} sky130_fd_pr__{model} "
-            f"w={w:g} l={l:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}")
-
-
 def deck(t):
     i_c = core_current(t)
     lines = ["* supply",
@@ -54,20 +48,20 @@ def deck(t):
              "* vgc reference: 32 units as in cedaro_ctat, diode-connected through",
              "* their cascodes, fed I_C by a source of 100 M"]
     for u in range(UNITS):
-        lines.append(mos(f"xmr_{u}", f"nr_{u}", "vgc", "vdd", "pfet_01v8_lvt", 1.14, 6))
-        lines.append(mos(f"xcr_{u}", "vgc", "vcp", f"nr_{u}", "pfet_01v8_lvt", 0.42, 1))
+        lines.append(sim.mos(f"xmr_{u}", f"nr_{u}", "vgc", "vdd", "pfet_01v8_lvt", 1.14, 6))
+        lines.append(sim.mos(f"xcr_{u}", "vgc", "vcp", f"nr_{u}", "pfet_01v8_lvt", 0.42, 1))
     lines += [f"iic   vgc 0   {i_c:.5e}",
               "ric   vgc 0   100meg",
               "",
               "* vcp as cedaro_bias makes it: PMOS diode at 0.3 uA/sq plus 0.5 uA PTAT",
               "* through 400 k of res_high_po (vdd - 0.78 V at tt, 27 C)",
-              mos("xpd", "pd", "pd", "vdd", "pfet_01v8_lvt", 10, 6),
+              sim.mos("xpd", "pd", "pd", "vdd", "pfet_01v8_lvt", 10, 6),
               "xrcp  pd vcp 0 sky130_fd_pr__res_high_po w=1 l=1200",
               f"icp   vcp 0   {ptat_current(t, 0.5e-6):.5e}",
               "",
               "* isum held at the sink's diode voltage: a replica of its nfet_01v8 40/4 at",
               "* I_P + 1.4 I_C (~5 uA), copied through 10 ohm; vsum reads the output",
-              mos("xsk", "sk", "sk", "0", "nfet_01v8", 40, 4),
+              sim.mos("xsk", "sk", "sk", "0", "nfet_01v8", 40, 4),
               f"isk   0 sk    {ptat_current(t, 2.7e-6) + 1.4 * i_c:.5e}",
               "esum  sv 0    sk 0 1",
               "vsum  sd sv   0",

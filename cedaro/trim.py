@@ -193,6 +193,21 @@ def block_step(c_at, c_next, block=8):
     return (c_at // block + 1) * block if c_next > c_at else (c_at // block) * block - 1
 
 
+def refine_search(b_coef, c_start, points_at, runs=4):
+    """The refinement of the slope code: measures c_start, steps by
+    refine_slope and block_step, and stops at a code measured before or
+    after `runs` measurements. points_at(code) gives {temp_C: current_A} at
+    that code. Returns ({code: points}, the last real code)."""
+    measured, c_at, c_real = {}, c_start, float(c_start)
+    for _ in range(runs):
+        if c_at in measured:
+            break
+        measured[c_at] = points_at(c_at)
+        c_next, c_real = refine_slope(b_coef, measured, c_at)
+        c_at = block_step(c_at, c_next)
+    return measured, c_real
+
+
 def best_measured(points, max_drift_pct=2.0):
     """The measured code of least drift, each from its own three points:
     returns (code, predicted drift % p-p). A part whose best code drifts

@@ -113,13 +113,8 @@ def trim_part(report=print):
     report(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid):.4f}")
     report(f"c_chord = {fit.c_star}")
     report(f"c_real = {fit.c_real:.4f}")
-    measured, c_at = {}, fit.c_star
-    for _ in range(REFINE_RUNS):
-        if c_at in measured:
-            break
-        measured[c_at] = measure([(f"s{c_at}", c_at, L0)])[f"s{c_at}"]["points"]
-        c_next, c_real = trim.refine_slope(fit.b_coef, measured, c_at)
-        c_at = trim.block_step(c_at, c_next)
+    measured, c_real = trim.refine_search(
+        fit.b_coef, fit.c_star, lambda c: measure([(f"s{c}", c, L0)])[f"s{c}"]["points"], REFINE_RUNS)
     c_star, drift = trim.best_measured(measured)
     report(f"c_refined_real = {c_real:.4f}")
     report(f"c_star = {c_star}")

@@ -125,3 +125,26 @@ def test_curvature_removed_keeps_the_ends():
     assert mid == pytest.approx((q.pnp(-40.0, 1e-6) + q.pnp(125.0, 1e-6)) / 2, abs=1e-9)
     with pytest.raises(ModelError):
         model.without(p, "nonsense")
+
+
+def test_first_guess_from_devices_alone():
+    pnp = ideal_pnp()
+    dev = {t: {"r_p": 20e3 + model.head_ohm(1.0), "r_c": 400e3 + model.head_ohm(1.0),
+               "pnp": [(i, float(pnp(t, i))) for i in (0.2e-6, 0.5e-6, 1e-6, 2.5e-6, 5e-6)]} for t in TEMPS}
+    est = model.first_guess(TEMPS, dev)
+    for t in TEMPS:
+        i_p, i_c, vbe, i_sum = est[t]
+        assert i_p == pytest.approx(model.vt(t) * math.log(8) / dev[t]["r_p"], rel=1e-6)
+        assert vbe == pytest.approx(float(pnp(t, i_p)), abs=1e-9)
+        assert i_c == pytest.approx(vbe / dev[t]["r_c"], rel=1e-6) and i_sum == pytest.approx(i_p + 1.4 * i_c)
+    del dev[27.0]
+    with pytest.raises(ModelError):
+        model.first_guess(TEMPS, dev)
+
+
+def test_real_code_drift_no_worse_than_integer_codes():
+    p = ideal()
+    c, l, _ = model.trim_model(p)
+    real = model.drift_pp_pct_real(p, l)
+    assert real <= min(model.drift_pp_pct(p, x, l) for x in range(64)) + 1e-12
+    assert real > 0

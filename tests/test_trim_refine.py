@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cedaro import trim
 from cedaro.trim import (TEMPS, TrimError, best_measured, check_common_points,
                          load_points, refine_slope)
 
@@ -111,3 +112,21 @@ def test_block_step(c_at, c_next, want):
 def test_common_points_name_their_unit():
     with pytest.raises(TrimError, match="disagree at 1.8 V"):
         check_common_points([("verified", 1.8, 9.8736e-6), ("sweep", 1.8, 9.8759e-6)], 2e-4, unit="V")
+
+
+def test_refine_search_steps_and_stops():
+    # I(T, c) = A(T) + c B(T) + a bow: the flattest code is 40.3 and the
+    # chord's guess 37; the search measures 37, then 40, and stops there
+    temps = trim.TEMPS
+    b = np.polyfit(temps, [1e-8 * (1 - t / 100) for t in temps], 2)
+    calls = []
+
+    def points_at(c):
+        calls.append(c)
+        return {t: 1e-5 + (c - 40.3) * 1e-8 * (1 - t / 100) + 1e-10 * (t - 42.5) ** 2 / 100 for t in temps}
+
+    measured, c_real = trim.refine_search(b, 37, points_at, runs=4)
+    assert calls == [37, 40] and set(measured) == {37, 40}
+    assert c_real == pytest.approx(40.3, abs=0.01)
+    one, _ = trim.refine_search(b, 37, points_at, runs=1)
+    assert set(one) == {37}
