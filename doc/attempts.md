@@ -43,4 +43,4 @@ row stand unmet at a release.
 |---|---|---|---|
 | 2026-12-25 | 1: first cut; slope mirror against a diode-connected 32-unit reference, level path with the sink's PTAT copy gated off at vdd | 0.36 % (tt), 0.14 % (ss_cold), 1.06 % (ff_hot, 125 C) | signoff sim model --corner tt, then ss_cold and ff_hot, schematic leaves, extracted slope array |
 | 2026-12-25 | 2: the reference units drain at VBE3 as into R_C, their gate set by a bench loop | 0.44 % at ff_hot, 125 C (the slope current now within 0.005 % of the circuit's) | a copy of the bench at ff_hot, codes 46/11 |
-| 2026-12-25 | 3 (kept): the sink's PTAT copy held 0.3 V beyond its source in the level bench (it leaked ~25 nA at ff, 125 C); the reference loops at 10 M with the reference current read from their holding source | 0.110 % (tt), 0.097 % (ss_cold), 0.088 % (ff_hot) | signoff sim model --corner tt,ss_cold,ff_hot; the same in bash .ci/run on a clean clone of 79b18a1 |
+| 2026-12-25 | 3 (kept): the sink's PTAT copy held 0.3 V beyond its source in the level bench (it leaked ~25 nA at ff, 125 C); the reference loops at 10 M with the reference current read from their holding source | 0.110 % (tt), 0.097 % (ss_cold), 0.088 % (ff_hot) | signoff sim model --corner tt,ss_cold,ff_hot; the same in bash .ci/run on clean clones of 79b18a1 and a805b76 |

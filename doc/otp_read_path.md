@@ -117,7 +117,7 @@ reset test samples all 16 output bits after reset assertion, during reset,
 through full and interrupted reads, with X and then Z on the idle OTP port,
 and in pin mode.
 
-The bench gave the following figures in the CI run of commit 79b18a1
+The bench gave the following figures in the CI run of commit a805b76
 (`bash .ci/run`, bench logic).
 
 | Figure | Result | Limit |
@@ -151,8 +151,8 @@ are listed below.
 | Slack margins, setup / hold | 0.5 / 0.1 ns |
 | Die | 70 x 70 um |
 
-The flow gave the following results in the CI run of commit 79b18a1
-(`bash .ci/run`, bench flow, 64 s on 2 cores). The slacks are the worst of
+The flow gave the following results in the CI run of commit a805b76
+(`bash .ci/run`, bench flow, 76 s on 2 cores). The slacks are the worst of
 the slow and fast corners after routing, with the derate.
 
 | Result | Value | Limit |
