@@ -48,7 +48,7 @@ T_RELEASE = 40e-6     # s, release runs
 T_MAX = 50e-9         # s, largest time step
 R_SUPPLY = 10         # ohm, series resistance of the supply source
 SUPPLIES = (1.62, 1.98)   # V, release supplies besides the corner's vdd
-T_SKIP = 1e-6         # s, left out of a release run's peak supply current
+T_SKIP = 1e-6         # s, left out of a release run's peaks, and of the ramp's peak output
 
 # Gear integration: no trapezoidal ringing on the stiff start from 0 V.
 TRAN_OPTIONS = [".option method=gear"]
@@ -356,6 +356,11 @@ def peak_supply(w, t_from):
     return float(w[w[:, 0] >= t_from, 2].max())
 
 
+def peak_output(w, t_from):
+    """Largest output current (A) of a run from t_from on."""
+    return float(w[w[:, 0] >= t_from, 1].max())
+
+
 def worst(ratios):
     """The ratio farthest from 1."""
     return max(ratios, key=lambda r: abs(r - 1))
@@ -407,6 +412,12 @@ def main():
     # than 1 ns and set the ramp's peak.
     peak = max(peak_supply(w, 0.0 if name == "ramp" else T_SKIP) for name, w, _, _ in runs)
     print(f"peak_idd_ua = {peak * 1e6:.3f}")
+    # The ramp's first sample is an operating point at 0 V of supply with
+    # the output node held at 0.9 V, not a start-up current.
+    peaks = {name: peak_output(w, T_SKIP) for name, w, _, _ in runs}
+    for name, value in peaks.items():
+        print(f"{name}_peak_out_ua = {value * 1e6:.3f}")
+    print(f"peak_out_ratio = {max(peaks.values()) / idc:.3f}")
     if errors:
         errors += [f"{k} alone settles in {v[0] * 1e6:.2f} us" for k, v in found.items()]
         raise sim.SimError("; ".join(errors))

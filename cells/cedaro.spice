@@ -13,11 +13,13 @@ xptat  vdd vss vgp vcp pa pb cedaro_ptat
 xctat  vdd vss vgp vgc vcp ca cb cedaro_ctat
 * OTA1 forces pb = pa (PTAT loop); OTA2 forces cb = ca (CTAT loop). Each has
 * its own compensation (DR1): OTA2 through input degeneration (rdl = 3000 um,
-* 1 M) and a larger Miller capacitor (9.8 pF); OTA1's long nulling resistor
+* 1 M) and a larger Miller capacitor (7.2 pF); OTA1's long nulling resistor
 * (rzl = 1100 um, 367 k) puts its zero near 140 kHz (bench stab, all corners).
 * OTA2's output-stage load is biased from ibo2, clear of the start-up boost.
+* At 9.8 pF the CTAT loop's last approach took 22.6 us at ff, high R, 125 C;
+* at 7.2 pF 17.6 us, with pm_ctat 63.6 deg at its lowest crossing.
 xota1  vdd vss pb pa vgp ib1 ib1  cedaro_ota ccw=40 ccl=40 rzl=1100 rdl=60
-xota2  vdd vss cb ca vgc ib2 ibo2 cedaro_ota ccw=70 ccl=70 rzl=450 rdl=3000
+xota2  vdd vss cb ca vgc ib2 ibo2 cedaro_ota ccw=60 ccl=60 rzl=450 rdl=3000
 xslope vdd vss vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac
 xlevel vdd vss vgl vcp isnk l0 l1 l2 l3 l4 l5 cedaro_level_dac
 xsink  vdd vss vgp vcp vcn isum vgl isnk iout cedaro_sink

@@ -1,20 +1,21 @@
 * ---------------------------------------------------------------------------
 * cedaro_startup.spice: static start-up of both core loops
 * ---------------------------------------------------------------------------
-* st is high, and the kick on, until I_P is above ~1/3 of nominal (against
-* the floor) and I_C is above I_P/4 (I_C/32 against I_P/128). The kick sinks
-* a little from vgp and vgc and lifts pa and ca, so that each OTA drives its
-* own gate line low with the kick and then takes its loop over near nominal.
-* Every copy of a core current is cascoded on vcp like the core, so a core
-* starved by its cascodes reads as off. Nothing is capacitive, so a DC sweep
-* or a slow ramp cannot rest at zero current.
+* st is high, and the kick on, until I_P is above ~4 I_f and I_C is above
+* ~I_P/5; once st has fallen, both thresholds halve. The kick sinks a little
+* from vgp and vgc and lifts pa and ca, so that each OTA drives its own gate
+* line low with the kick and then takes its loop over near nominal. Every
+* copy of a core current is cascoded on vcp like the core, so a core starved
+* by its cascodes reads as off. At zero current st is high whatever the
+* hysteresis switches hold, since both pull-downs of st hang from the I_P
+* copy, so a DC sweep or a slow ramp cannot rest at zero current.
 .subckt cedaro_startup vdd vss vgp vgc vcp pa ca ib1 ib2 ibo2
 
 * ---------------------------------------------------------------------------
 * Floor
 * ---------------------------------------------------------------------------
 * Six pfet_01v8 0.42/8 in series with gates on vss need no start-up of their
-* own. Floor I_f = 0.13 / 0.23 / 0.35 uA at ss_cold / tt / ff_hot. L = 8 um
+* own. Floor I_f = 0.13 / 0.24 / 0.37 uA at ss_cold / tt / ff_hot. L = 8 um
 * keeps the chain out of the 0.42/20 bin, whose Pclm is negative at ss.
 xmf1 f1  vss vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
 xmf2 f2  vss f1  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
@@ -24,27 +25,42 @@ xmf5 f5  vss f4  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 
 xmf6 nf  vss f5  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
 xmnf nf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; floor diode, I_f
 xmnp pf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f into the PMOS diode
-xmpf pf  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; PMOS diode, I_f
+xmpf pf  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; PMOS diode, I_f
 
 * ---------------------------------------------------------------------------
 * Detector
 * ---------------------------------------------------------------------------
-* copies at the 0.3 uA/sq density of the core
-xmcp cp  vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7  l=6 ad=0.493  as=0.493  pd=3.98  ps=3.98  ; I_P/32 (core 54/6)
-xmqp np  vcp cp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.56 l=2 ad=0.1624 as=0.1624 pd=1.7   ps=1.7   ; cascode (core 18/2)
-xmdp np  np  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode, I_P/32
-xmcc cc  vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86  ps=2.86  ; I_C/32 (one slope unit)
-xmqc y   vcp cc  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; cascode (unit 0.42/1)
-xmyn y   np  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=4 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; I_P/128 against it
+* Ratios below are simulated (op at tt 27 C, ss_cold, ff_hot and tt 125 C,
+* y and st held at 0.9 V), not drawn. The 1.14 um slope units carry more per
+* width than the 24 um copy, so xmcc reads 0.41-0.48 I_C where 0.66 is drawn.
+* Thresholds, I_f = 0.13 / 0.24 / 0.37 uA at ss_cold / tt / ff_hot:
+*   I_P > 4.2 I_f before release (28-39 % of nominal), > 2.1 I_f after
+*   I_C/I_P > 0.18-0.21 before release, > 0.09-0.105 after
+* I_C/I_P is 0.97 at -40 C, 0.64 at 27 C and 0.36 at 125 C, so the released
+* threshold sits 3.4x under the hot ratio (R4-1: the landed detector had
+* 1.06x). Comparison devices are 8 um2 or more, out of the narrow bins.
+xmcp  cp  vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=6  ad=2.61   as=2.61   pd=18.58 ps=18.58 ; I_P/6.0 (core 54/6)
+xmqp  np  vcp cp  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2  ad=0.87   as=0.87   pd=6.58  ps=6.58  ; cascode
+xmdp1 np  np  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode unit, I_P/12.1
+xmdp2 np  np  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode unit, I_P/12.1
+xmcc  cc  vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=6  ad=6.96   as=6.96   pd=48.58 ps=48.58 ; 0.41-0.48 I_C
+xmqc  y   vcp cc  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1  ad=2.32   as=2.32   pd=16.58 ps=16.58 ; cascode
 
-* y is high while I_C/32 > I_P/128, that is I_C/I_P > 0.25. I_C/I_P is 1.00 at
-* -40 C, 0.67 at 27 C and 0.375 at 125 C at every process corner, so the
-* threshold sits at 25 % to 67 % of the nominal I_C. The st pull-down is
-* I_P/4 (8 x I_P/32) against I_f, so I_P must exceed 32 I_f/8: 27 / 35 / 36 %
-* of the nominal I_P at ss_cold / tt / ff_hot.
-xms1 st  np  s1  vss sky130_fd_pr__nfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 8 x xmdp, I_P/4
-xms2 s1  y   vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on while I_C/I_P > 0.25
-xmpu st  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pull-up, I_f
+* y is high while the I_C copy beats I_P/23.3, twice that while st is high
+xmy1  y   np  vss vss sky130_fd_pr__nfet_01v8     w=2    l=16 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/23.3
+xmy2  y   np  yh  vss sky130_fd_pr__nfet_01v8     w=2    l=16 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; as much again while st is high
+xmy3  yh  st  vss vss sky130_fd_pr__nfet_01v8     w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
+
+* st pull-down: I_P/4.2, twice that once st has fallen, through the y switch
+xms1a st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
+xms1b st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
+xms1c st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
+xmh1a sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
+xmh1b sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
+xmh1c sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
+xmh2  st  stb sh  vss sky130_fd_pr__nfet_01v8     w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
+xms2  s1  y   vss vss sky130_fd_pr__nfet_01v8     w=4    l=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; on while I_C is up
+xmpu  st  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pull-up, I_f
 
 * ---------------------------------------------------------------------------
 * Buffer
@@ -71,9 +87,9 @@ xkc2 kc  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=4 ad=0.58   as=0.58   
 * 1.5 x I_f into each OTA's inn (pa, ca): 0.19 / 0.34 / 0.52 uA. It lifts
 * inn above inp at zero current, so each OTA turns its PMOS output off and
 * drives its gate line down with the kick.
-xip3 ip  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=4 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5 x I_f
+xip3 ip  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=4 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; 1.5 x I_f
 xis3 pa  stb ip  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into pa while st is high
-xip4 ic  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=4 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5 x I_f
+xip4 ic  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=4 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; 1.5 x I_f
 xis4 ca  stb ic  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ca while st is high
 
 * ---------------------------------------------------------------------------
@@ -85,17 +101,17 @@ xis4 ca  stb ic  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 
 * I_P is above 64 I_f (4.3 / 5.6 / 5.9 x nominal at ss_cold / tt / ff_hot).
 * A like limiter on vgc (I_C against 2.5 I_P) slowed the release at ff_hot
 * from 22 to 26 us and is left out.
-xlp1 hp  np  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/32
-xlp2 hp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; against 2 I_f
+xlp1 hp  np  vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=16 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; I_P/31-32
+xlp2 hp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=4 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; against 2 I_f
 xlp3 vgp hp  vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls vgp up while hp is low
-xlp4 lp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8 x I_f
+xlp4 lp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 8 x I_f
 xlp5 ib1 hp  lp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ib1 while hp is low
 
 * ---------------------------------------------------------------------------
 * Bias boost
 * ---------------------------------------------------------------------------
 * From zero the floor alone charges the ~11 pF of an OTA's bias line in tens
-* of us, and OTA2 slews vgc at I_tail/9.8 pF. Each OTA gets a multiple of
+* of us, and OTA2 slews vgc at I_tail/7.2 pF. Each OTA gets a multiple of
 * (I_f - k I), with I its own loop's current, fading to nothing as the
 * current comes up, so that no step reaches the loops. The copy k I feeds the
 * diode's own sink, so a faded boost draws only I_f. Each gets 16 x, 2.0 /

@@ -11,7 +11,7 @@ import pytest
 
 from cedaro import sim
 from cedaro.startup_bench import (FALLBACK, N_LOGIC, T_RAMP, _pins_follow, _swap_sources,
-                                  code_load, final_ratios, otp_lines, peak_supply, read_path,
+                                  code_load, final_ratios, otp_lines, peak_output, peak_supply, read_path,
                                   worst)
 
 
@@ -33,6 +33,14 @@ def test_final_ratios_known_and_not_swapped():
 def test_worst_ratio_either_side_both_orders():
     assert worst([0.99, 1.03]) == 1.03 and worst([1.03, 0.99]) == 1.03
     assert worst([0.95, 1.01]) == 0.95 and worst([1.01, 0.95]) == 0.95
+
+
+def test_peak_output_is_the_output_column_after_t_from():
+    w = waves()
+    w[:, 1] = 10e-6
+    w[1, 1], w[60, 1] = 500e-6, 30e-6        # spike at 0.4 us, overshoot at 24 us
+    assert peak_output(w, 1e-6) == pytest.approx(30e-6)
+    assert peak_output(w, 0.0) == pytest.approx(500e-6)
 
 
 def test_peak_supply_skips_before_t_from():
