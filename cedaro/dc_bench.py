@@ -16,8 +16,13 @@ from cedaro.measure import MeasureError, equilibrium_shift
 from cedaro.trim_bench import trim_part
 
 # ---- line ----
-# Supply swept out from 1.8 V both ways; the three supplies of the range are
-# verified points, and the sweep must agree with them.
+# The three supplies of the range are verified points; the supply is then
+# swept out from 1.8 V both ways, started from the node voltages of the
+# verified state at 1.8 V, and the sweep must agree with the points. From
+# the starting guess alone, at slow FETs, low resistors, 1.98 V and 125 C
+# the sweep's first point sat 0.15 % low and later points alternated by
+# up to 0.5 % (the sink's cascode line vcn); from the verified state each
+# end lay within 0.01 % of its verified point and the curve was smooth.
 V_NOM, V_LO, V_HI, V_STEP = 1.8, 1.62, 1.98, 0.02
 
 # ---- outv ----
@@ -31,20 +36,35 @@ RAMP = [(0, 0.9), (T_HOLD, 0.9), (180e-6, 0.4), (380e-6, 1.2), (480e-6, 0.9), (5
 L_TOP = 63
 
 
-def line(c, l, temp):
+def line_points(c, l, temp):
+    """Verified output currents at V_NOM, V_LO, V_HI (A); the state at
+    V_NOM is left in line_180.ic."""
     def job(first):
         control = list(first)
-        for k, end in enumerate((V_HI, V_LO)):
-            step = V_STEP if end > V_NOM else -V_STEP
-            control += [f"dc vdd {V_NOM} {end} {step}", f"wrdata line_{k}.txt {sim.PROBES}"]
         for v in (V_NOM, V_LO, V_HI):
             control += sim.verify_lines(f"line_{v * 100:.0f}", temp, [f"alter vdd dc = {v}"])
-        body = [x if x != "vdd vdd 0 {vdd}" else f"vdd vdd 0 dc {V_NOM}"
-                for x in sim.dut(c, l, temp, follow=True, kick=True)]
-        sim.run("line", body, control)
+            if v == V_NOM:
+                control.append("wrnodev line_180.ic")
+        sim.run("line_points", supply_body(c, l, temp, kick=True), control)
         return [sim.check_verified(f"line_{v * 100:.0f}") for v in (V_NOM, V_LO, V_HI)]
 
-    verified = sim.with_retry(job)
+    return sim.with_retry(job)
+
+
+def supply_body(c, l, temp, **dut):
+    return [x if x != "vdd vdd 0 {vdd}" else f"vdd vdd 0 dc {V_NOM}"
+            for x in sim.dut(c, l, temp, follow=True, **dut)]
+
+
+def line(c, l, temp):
+    verified = line_points(c, l, temp)
+    start = sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / "line_180.ic", skip=())
+    control = [f"option temp={temp:g}"]
+    for k, end in enumerate((V_HI, V_LO)):
+        step = V_STEP if end > V_NOM else -V_STEP
+        control += [f"dc vdd {V_NOM} {end} {step}", f"wrdata line_{k}.txt {sim.PROBES}"]
+    sim.run("line", supply_body(c, l, temp, guess=start), control)
+
     d = np.vstack([sim.table(f"line_{k}.txt") for k in range(2)])
     sim.check_loops(d, "line")
     volts, amps = d[:, 0], -d[:, 1]
@@ -84,7 +104,8 @@ def outv_run(c, l, temp, tag):
             raise sim.NotEquilibrium(f"{tag}: {e}") from None
         return t, v, i
 
-    t, v, i = sim.with_retry(job)
+    # the hold of the ramp run is its own check, with no settled step
+    t, v, i = sim.with_retry(job, settle=False)
     i_ref = i[0]
     ramp = (t > T_HOLD) & (t <= RAMP[-2][0])
     if abs(v[ramp].min() - 0.4) > 5e-3 or abs(v[ramp].max() - 1.2) > 5e-3:

@@ -71,23 +71,63 @@ def check_loops(d, what):
 # settles to (OTA1's mirror node md 1 mV off), and at 1e-6 on it.
 TIGHT = ["option reltol=1e-6"]
 
+# Where every operating point fails, the point is settled by transient: each
+# verification runs T_SETTLE from the operating point of the attempt that
+# moved least, then kicks, and the state at T_SETTLE is the point (R4-4:
+# plain, tight and optran points 0.17 % above the state that a transient
+# reached). The line of SETTLE only sets the variable that verify_lines
+# tests, so a job passes it on with its other first lines.
+SETTLE = ["set settle"]
+T_SETTLE = 300e-6
 
-def with_retry(job):
+
+def with_retry(job, settle=True):
     """job(first_control_lines) once plainly; where a point was no
     equilibrium, once more at a tighter tolerance; where a loop was lost or
-    the point is still no equilibrium, once more by optran."""
-    try:
-        return job([])
-    except NotEquilibrium as e:
-        print(f"note: {e}; operating point again at reltol 1e-6", file=sys.stderr)
+    the point is still no equilibrium, once more by optran; where that fails
+    too (or ngspice fails in it), once more settled by transient from the
+    best of them. The last error is raised where every way fails."""
+    failed = []
+
+    def attempt(first):
         try:
-            return job(TIGHT)
-        except (LoopLost, NotEquilibrium) as e2:
-            last = e2
-    except LoopLost as e:
-        last = e
-    print(f"note: {last}; operating point again by transient", file=sys.stderr)
-    return job(OPTRAN)
+            return True, job(first)
+        except (LoopLost, NotEquilibrium) as e:
+            failed.append((first, e))
+            return False, None
+
+    done, out = attempt([])
+    if not done and isinstance(failed[-1][1], NotEquilibrium):
+        print(f"note: {failed[-1][1]}; operating point again at reltol 1e-6", file=sys.stderr)
+        done, out = attempt(TIGHT)
+    if done:
+        return out
+    print(f"note: {failed[-1][1]}; operating point again by transient", file=sys.stderr)
+    try:
+        done, out = attempt(OPTRAN)
+    except SimError as e:
+        if not settle:
+            raise
+        failed.append((OPTRAN, e))
+    if done:
+        return out
+    if not settle:
+        raise failed[-1][1]
+
+    first = best_start(failed)
+    print(f"note: {failed[-1][1]}; settled by a {T_SETTLE * 1e6:g} us transient from "
+          f"the operating point {START_NAMES[tuple(first)]}", file=sys.stderr)
+    return job(first + SETTLE)
+
+
+START_NAMES = {(): "solved plainly", tuple(TIGHT): "at reltol 1e-6", tuple(OPTRAN): "by optran"}
+
+
+def best_start(failed):
+    """The first control lines of the attempt whose point moved least in its
+    kicked transient; the plain attempt's where no point held its loops."""
+    moved = [(e.moved, first) for first, e in failed if isinstance(e, NotEquilibrium)]
+    return min(moved, key=lambda x: x[0])[1] if moved else []
 
 
 def env(name):
@@ -124,14 +164,15 @@ def nodeset(t=27.0):
             "v(xdut.isum)=0.583 v(xdut.isnk)=0.583"]
 
 
-def dut(c, l, t=27.0, follow=False, kick=False):
+def dut(c, l, t=27.0, follow=False, kick=False, guess=None):
     """The whole circuit at slope code c and level code l: supply from
     {vdd}, output held at 0.9 V through 1 k (the output current is
     -i(vout)). Code pins through 1 k from sources at 0 or {vdd}; with
     follow, from sources that follow the supply node, as logic on the same
     supply would drive them. With kick, two current pulses pull 0.3 uA
     from vgp and vgc for 1 us at 1 us into a transient (zero in DC): the
-    perturbation of verify_lines."""
+    perturbation of verify_lines. guess: .nodeset lines in place of the
+    starting guess kept for t."""
     lines = [f".include {ROOT}/cells/cedaro.spice",
              "vdd vdd 0 {vdd}"]
     for name, code in (("s", c), ("l", l)):
@@ -146,7 +187,9 @@ def dut(c, l, t=27.0, follow=False, kick=False):
               "xdut vdd 0 out s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5 cedaro"]
     if kick:
         lines += KICKS
-    return lines + GUESS.get(float(t), nodeset(t)) + OPTIONS
+    if guess is None:
+        guess = GUESS.get(float(t), nodeset(t))
+    return lines + list(guess) + OPTIONS
 
 
 # ---- starting guess ----
@@ -206,39 +249,62 @@ def seed_guess(c, l, temp=27.0):
 # review R3-3: 8.381 uA with a 22.6 mV CTAT loop error, 8.414 uA after a
 # transient), fails. The loop-error bound of check_loops is a first screen.
 KICK_A = "0.3u"
-KICKS = [f"ikickp xdut.vgp 0 dc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)",
-         f"ikickc xdut.vgc 0 dc 0 pulse(0 {KICK_A} 1u 0.1u 0.1u 1u 1)"]
+
+
+def kick_pulse(delay):
+    return f"0 {KICK_A} {delay:g} 0.1u 0.1u 1u 1"
+
+
+KICKS = [f"ikick{x} xdut.vg{x} 0 dc 0 pulse({kick_pulse(1e-6)})" for x in "pc"]
 T_VERIFY = 60e-6
+T_STEP = 0.5e-6
 EQ_TOL = 2e-4
 
 
 class NotEquilibrium(SimError):
-    """An operating point that the circuit does not hold."""
+    """An operating point that the circuit does not hold; moved is how far
+    its kicked transient ended from it (relative)."""
+
+    def __init__(self, message, moved=float("inf")):
+        super().__init__(message)
+        self.moved = moved
 
 
 def verify_lines(tag, temp, pre=()):
     """Control lines: the kicked transient at temp from its operating point
-    (after the lines in pre, e.g. an alter of the supply). A separate op
-    command would cost a second solve: ngspice starts every operating point
-    afresh from the .nodeset guess. A dc sweep must not follow these lines
-    in the same run without a reset: after a transient, a temperature sweep
-    started 8 % high (tt, 27 C, codes 16 and 44); sweeps come first."""
+    (after the lines in pre, e.g. an alter of the supply), or, where SETTLE
+    came first in the run, from the state T_SETTLE after it, the kicks
+    moved there. A separate op command would cost a second solve: ngspice
+    starts every operating point afresh from the .nodeset guess. A dc sweep
+    must not follow these lines in the same run without a reset: after a
+    transient, a temperature sweep started 8 % high (tt, 27 C, codes 16 and
+    44); sweeps come first."""
+    settled = [f"alter @ikick{x}[pulse] = [ {kick_pulse(T_SETTLE + 1e-6)} ]" for x in "pc"]
     return ([f"option temp={temp:g}"] + list(pre) +
-            [f"tran 0.2u {T_VERIFY:g} 0 0.5u", f"wrdata {tag}_tr.txt {PROBES}"])
+            ["if $?settle"] + settled +
+            [f"tran 0.2u {T_SETTLE + T_VERIFY:g} {T_SETTLE:g} {T_STEP:g}",
+             "else",
+             f"tran 0.2u {T_VERIFY:g} 0 {T_STEP:g}",
+             "end",
+             f"wrdata {tag}_tr.txt {PROBES}"])
 
 
 def check_verified(tag):
     """Reads what verify_lines wrote: the output current (A, sinking
-    positive) at a verified operating point, or NotEquilibrium / LoopLost."""
+    positive) at a verified operating point, or NotEquilibrium / LoopLost.
+    A settled run's first sample lies within one step after T_SETTLE."""
     tr = table(f"{tag}_tr.txt")
     check_loops(tr[:1], f"{tag} operating point")
     check_loops(tr[-1:], f"{tag} end of the kicked transient")
-    if tr.shape[0] < 20 or abs(tr[-1, 0] - T_VERIFY) > 1e-9:
-        raise SimError(f"{tag}: kicked transient spans {tr[0, 0]:g}..{tr[-1, 0]:g} s, {tr.shape[0]} points")
+    t0, t1 = tr[0, 0], tr[-1, 0]
+    start = T_SETTLE if t0 >= T_SETTLE else 0.0
+    if tr.shape[0] < 20 or not 0 <= t0 - start < T_STEP or abs(t1 - start - T_VERIFY) > 1e-9:
+        raise SimError(f"{tag}: kicked transient spans {t0:g}..{t1:g} s, {tr.shape[0]} points")
     try:
         equilibrium_shift(-tr[0, 1], -tr[:, 1], EQ_TOL)
     except MeasureError as e:
-        raise NotEquilibrium(f"{tag}: {e}") from None
+        moved = float(abs(tr[-1, 1] / tr[0, 1] - 1)) if tr[0, 1] else float("inf")
+        raise NotEquilibrium(f"{tag}: {e}", moved if moved >= 0 else float("inf")) from None
     return -tr[0, 1]
 
 

@@ -3,7 +3,12 @@
 # ----------------------------------------------------------------------------
 """sim.alter_codes: each pin source's gain by its bit, LSB first, codes
 outside 0..63 refused; sim.guess_lines: the trim mirrors' nodes left out,
-a garbled file refused; sim.with_retry: plain, tighter, then by transient."""
+a garbled file refused; sim.with_retry: plain, tighter, by optran, then
+settled by transient from the point that moved least; sim.check_verified on
+the kicked transients of tests/cases (make_verify_cases.py)."""
+import shutil
+from pathlib import Path
+
 import pytest
 
 from cedaro import sim
@@ -60,3 +65,106 @@ def test_retry_order():
     job, seen = fails_until(["never"], sim.LoopLost)
     with pytest.raises(sim.LoopLost):
         sim.with_retry(job)
+    assert seen == [[], sim.OPTRAN, sim.SETTLE]
+
+
+def moving(moved, settles=True, optran_fails=False):
+    """A job whose operating points are no equilibria, each having moved by
+    moved[k] at the k-th attempt; its settled point passes if settles."""
+    seen = []
+
+    def job(first):
+        seen.append(list(first))
+        if sim.SETTLE[0] in first:
+            if settles:
+                return "settled"
+            raise sim.NotEquilibrium("settled point moved", 1e-3)
+        if optran_fails and first == sim.OPTRAN:
+            raise sim.SimError("optran: ngspice failed: timestep too small")
+        raise sim.NotEquilibrium("no", moved[len(seen) - 1])
+    return job, seen
+
+
+@pytest.mark.parametrize("moved, best", [((3e-3, 1e-3, 2e-3), sim.TIGHT),
+                                         ((1e-3, 3e-3, 2e-3), []),
+                                         ((3e-3, 2e-3, 1e-3), sim.OPTRAN)])
+def test_settled_from_the_point_that_moved_least(moved, best):
+    job, seen = moving(moved)
+    assert sim.with_retry(job) == "settled"
+    assert seen == [[], sim.TIGHT, sim.OPTRAN, best + sim.SETTLE]
+
+
+def test_settled_after_lost_loops():
+    seen = []
+
+    def job(first):
+        seen.append(list(first))
+        if sim.SETTLE[0] not in first:
+            raise sim.LoopLost("lost")
+        return "settled"
+    assert sim.with_retry(job) == "settled"
+    assert seen == [[], sim.OPTRAN, sim.SETTLE]
+
+
+def test_settled_after_optran_failed():
+    job, seen = moving((2e-3, 1e-3), optran_fails=True)
+    assert sim.with_retry(job) == "settled"
+    assert seen == [[], sim.TIGHT, sim.OPTRAN, sim.TIGHT + sim.SETTLE]
+    job, seen = moving((2e-3, 1e-3), optran_fails=True)
+    with pytest.raises(sim.SimError, match="timestep"):
+        sim.with_retry(job, settle=False)
+
+
+def test_every_way_fails():
+    job, seen = moving((3e-3, 1e-3, 2e-3), settles=False)
+    with pytest.raises(sim.NotEquilibrium, match="settled point"):
+        sim.with_retry(job)
+    assert len(seen) == 4
+    job, seen = moving((3e-3, 1e-3, 2e-3))
+    with pytest.raises(sim.NotEquilibrium):
+        sim.with_retry(job, settle=False)
+    assert seen == [[], sim.TIGHT, sim.OPTRAN]
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def verified(case, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    shutil.copy(CASES / f"verify_{case}_tr.txt", tmp_path / "p_tr.txt")
+    return sim.check_verified("p")
+
+
+@pytest.mark.parametrize("case", ["plain", "settled"])
+def test_verified_point_is_the_first_sample(case, tmp_path, monkeypatch):
+    assert verified(case, tmp_path, monkeypatch) == pytest.approx(9.8736e-6, rel=1e-9)
+
+
+def test_settled_point_that_moves_fails(tmp_path, monkeypatch):
+    with pytest.raises(sim.NotEquilibrium) as e:
+        verified("settled_drift", tmp_path, monkeypatch)
+    assert e.value.moved == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["settled_short", "settled_late"])
+def test_settled_span_checked(case, tmp_path, monkeypatch):
+    with pytest.raises(sim.SimError, match="spans"):
+        verified(case, tmp_path, monkeypatch)
+
+
+def test_missing_transient_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        sim.check_verified("p")
+
+
+def test_settled_verification_lines():
+    lines = sim.verify_lines("p", 125, ["alter vdd dc = 1.62"])
+    assert lines[:3] == ["option temp=125", "alter vdd dc = 1.62", "if $?settle"]
+    branch = lines[3:lines.index("else")]
+    assert branch == ["alter @ikickp[pulse] = [ 0 0.3u 0.000301 0.1u 0.1u 1u 1 ]",
+                      "alter @ikickc[pulse] = [ 0 0.3u 0.000301 0.1u 0.1u 1u 1 ]",
+                      "tran 0.2u 0.00036 0.0003 5e-07"]
+    assert lines[lines.index("else") + 1:] == ["tran 0.2u 6e-05 0 5e-07", "end",
+                                              f"wrdata p_tr.txt {sim.PROBES}"]
+    assert sim.SETTLE == ["set settle"]

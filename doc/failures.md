@@ -142,6 +142,32 @@ simulations of the circuit as it then stood, on this machine.
   iterations for an operating point, ~450 for a sweep start (tt, code 16
   to 44, the same currents); codes change by `alter` of the pin sources'
   gains, without reset. A trim takes 75 s at tt, with the same figures.
+- **A supply sweep from the starting guess (line, ss, low R, 1.98 V,
+  125 C).** The bench refused its own run: the verified point at 1.8 V
+  (9.8736 uA) and the sweep there (9.8759 uA) differed by 0.023 %, over
+  the 0.02 % check. Rerun at codes 44/11, the sweep down to 1.62 V
+  alternated between 9.82 and 9.92 uA from one step to the next, while
+  both OTA inputs moved smoothly. The alternation sat in the sink's
+  cascode line vcn. A sweep alone from the same guess started 0.15 % low
+  (9.859 uA) and still alternated by about 0.02 %. At reltol 1e-6 its
+  first point was a false state (13.4 uA) and the rest alternated by
+  0.1 %; `option bypass=0` changed nothing. Kicked transients held
+  9.8736, 9.8762 and 9.8710 uA at 1.8, 1.62 and 1.98 V. Fix: bench line
+  verifies its three points first and writes the node voltages of the
+  1.8 V state, then sweeps in a second run started from all of them, the
+  trim mirrors' nodes included (`dc_bench.line`). The sweep is then
+  smooth and meets the verified points within 0.01 %, and the row reads
+  0.05315 %, the figure of the 1.62 V crossing at the same codes.
+- **Operating points that no retry places (design review R4-4).** At a
+  corner outside the crossings, the plain operating point, the one at
+  reltol 1e-6 and the one by optran all sat 0.17 % above the state that a
+  transient reached, so bench startup had no reference point. Fix: a
+  fourth step in `sim.with_retry`. Each verification then runs 300 us from
+  the operating point of the attempt that moved least, the kicks moved to
+  301 us, and the state at 300 us is the point, which must come back
+  within 0.02 % as any other. A run forced into that step at the line
+  crossing above gave 9.87357, 9.87623 and 9.87098 uA, the sweep's own
+  figures there within 0.001 %. Where it fails too, the bench fails.
 
 - **Planted fault no longer caught (open).** With idd run at the trimmed
   codes, the planted sink fault (output devices 400 um in place of 40 um)
