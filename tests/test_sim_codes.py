@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sim_codes.py: code pins and starting guesses
+# test_sim_codes.py: code pins, guesses, retries and verified points
 # ----------------------------------------------------------------------------
 """sim.alter_codes: each pin source's gain by its bit, LSB first, codes
 outside 0..63 refused; sim.guess_lines: the trim mirrors' nodes left out,
