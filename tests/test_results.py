@@ -15,6 +15,7 @@ spec.loader.exec_module(results)
 
 LOG = """untrim_err27_pct = -22.3007
 peak_idd_ua = 438.306
+peak_out_ratio = 17.862
 ramp_settle_us = 10.6182
 release_1v62_settle_us = 18.4570
 release_1v98_settle_us = 19.6958
@@ -32,7 +33,7 @@ def write_logs(root, text):
 def test_startup_row_known_answer(tmp_path):
     write_logs(tmp_path, LOG)
     rows = results.startup_rows(tmp_path)
-    assert rows[2] == "| tt | 10.6 | 18.5 | not run | 19.7 | 19.7 | 438 |"
+    assert rows[2] == "| tt | 10.6 | 18.5 | not run | 19.7 | 19.7 | 438 | 17.9 |"
     assert len(rows) == 2 + len(results.CORNERS)
 
 
@@ -132,3 +133,28 @@ def test_param_rows_known_answer_and_missing(tmp_path):
     (tmp_path / "model" / "tt" / "model_params.json").write_text("{garbled")
     with pytest.raises(results.ResultsError):
         results.param_rows(tmp_path)
+
+
+DETECTOR = "row,where,value,unit,netlist\n" + "".join(
+    f"detector_margin,{c} temp=125.0 sample {k},{v},nA,schematic\n"
+    for c, vals in (("tt", (400, 410, 420)), ("ss_cold", (380, 390)), ("ff_hot", (430, 410)))
+    for k, v in enumerate(vals, 1)) + "trimmed_accuracy,tt,-0.18,%,schematic\n"
+
+
+def test_detector_rows_known_answer(tmp_path):
+    (tmp_path / "values.csv").write_text(DETECTOR)
+    rows = results.detector_rows(tmp_path)
+    assert rows[2] == "| tt | 3 | 410.0 | 10.00 | 400.0 | 41 |"
+    assert rows[4] == "| ff_hot | 2 | 420.0 | 14.14 | 410.0 | 30 |"
+
+
+def test_detector_rows_need_each_corner_and_numbers(tmp_path):
+    (tmp_path / "values.csv").write_text(DETECTOR.replace("ss_cold temp=125.0 sample 2", "tt temp=125.0 sample 9"))
+    with pytest.raises(results.ResultsError, match="ss_cold"):
+        results.detector_rows(tmp_path)
+    (tmp_path / "values.csv").write_text(DETECTOR.replace(",410,", ",4x0,"))
+    with pytest.raises(results.ResultsError, match="4x0"):
+        results.detector_rows(tmp_path)
+    (tmp_path / "values.csv").unlink()
+    with pytest.raises(results.ResultsError):
+        results.detector_rows(tmp_path)

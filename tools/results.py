@@ -15,6 +15,7 @@ log."""
 import csv
 import json
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -85,7 +86,7 @@ def trim_rows(spec):
 def startup_rows(spec):
     runs = ("ramp", "release_1v62", "release_1v80", "release_1v98")
     rows = ["| corner | ramp | release 1.62 V | release 1.80 V | release 1.98 V | settle_us (row) | "
-            "peak supply |", "|---|---|---|---|---|---|---|"]
+            "peak supply | peak output, x DC |", "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         f = figures(spec / "startup" / c / "command.log")
         cells = [f"{float(f[r + '_settle_us']):.1f}" if r + "_settle_us" in f else "not run"
@@ -93,7 +94,8 @@ def startup_rows(spec):
         if cells[0] == "not run":
             raise ResultsError(f"startup {c}: no ramp figure")
         rows.append(f"| {c} | " + " | ".join(cells) +
-                    f" | {float(need(f, 'settle_us', c)):.1f} | {float(need(f, 'peak_idd_ua', c)):.0f} |")
+                    f" | {float(need(f, 'settle_us', c)):.1f} | {float(need(f, 'peak_idd_ua', c)):.0f} | "
+                    f"{float(need(f, 'peak_out_ratio', c)):.1f} |")
     return rows
 
 
@@ -228,6 +230,32 @@ def characteristics(spec):
     return rows
 
 
+def detector_rows(spec, row="detector_margin"):
+    """Per corner: samples, mean, sigma (n - 1), least and mean over sigma
+    of the detector's trip current, from a run's values.csv."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no values")
+    got = {}
+    for r in csv.DictReader(path.open()):
+        if r["row"] != row:
+            continue
+        try:
+            got.setdefault(r["where"].split()[0], []).append(float(r["value"]))
+        except ValueError:
+            raise ResultsError(f"{path}: value {r['value']!r} of row {row}") from None
+    rows = ["| corner | samples | mean, nA | sigma, nA | least, nA | mean / sigma |",
+            "|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        v = got.get(c, [])
+        if len(v) < 2:
+            raise ResultsError(f"{path}: {len(v)} values of row {row} at {c}")
+        mean, sigma = statistics.mean(v), statistics.stdev(v)
+        ratio = f"{mean / sigma:.0f}" if sigma > 0 else "no spread"
+        rows.append(f"| {c} | {len(v)} | {mean:.1f} | {sigma:.2f} | {min(v):.1f} | {ratio} |")
+    return rows
+
+
 def section(build, commit, date):
     top, dac = build / "signoff" / "cedaro", build / "signoff" / "cedaro_slope_dac"
     v_top, v_dac = verdict(top / "report.json"), verdict(dac / "report.json")
@@ -246,7 +274,8 @@ def section(build, commit, date):
               "the final temperature sweep at the chosen codes).", ""] + trim_rows(spec) + [""]
     lines += ["Start-up in the same run (bench startup: the 10 us ramp and releases from the "
               "zero-current state at a steady supply, at the corner's supply and at 1.62 and 1.98 V; "
-              "settle times in us after the ramp or the release, peak supply current in uA).", ""]
+              "settle times in us after the ramp or the release, peak supply current in uA, peak output "
+              "current over its DC value, the first 1 us of each run left out).", ""]
     lines += startup_rows(spec) + [""]
     lines += ["Output noise from 10 Hz to 100 kHz in the same run (bench noise, an estimate from "
               ".noise), with the poly resistors' share of the noise power.", ""] + noise_rows(spec) + [""]
@@ -283,6 +312,7 @@ def datasheet(build, commit, date):
                       "trimmed by the procedure; for the heads, the change when their reference TC "
                       "is added). Same run, bench model, from the model.", ""] + share_rows(spec),
             "startup": [run, ""] + startup_rows(spec),
+            "detector": [run, ""] + detector_rows(spec),
             "logic": [run, ""] + logic_rows(spec)}
 
 
