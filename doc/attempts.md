@@ -44,3 +44,24 @@ row stand unmet at a release.
 | 2026-12-25 | 1: first cut; slope mirror against a diode-connected 32-unit reference, level path with the sink's PTAT copy gated off at vdd | 0.36 % (tt), 0.14 % (ss_cold), 1.06 % (ff_hot, 125 C) | signoff sim model --corner tt, then ss_cold and ff_hot, schematic leaves, extracted slope array |
 | 2026-12-25 | 2: the reference units drain at VBE3 as into R_C, their gate set by a bench loop | 0.44 % at ff_hot, 125 C (the slope current now within 0.005 % of the circuit's) | a copy of the bench at ff_hot, codes 46/11 |
 | 2026-12-25 | 3 (kept): the sink's PTAT copy held 0.3 V beyond its source in the level bench (it leaked ~25 nA at ff, 125 C); the reference loops at 10 M with the reference current read from their holding source | 0.110 % (tt), 0.097 % (ss_cold), 0.088 % (ff_hot) | signoff sim model --corner tt,ss_cold,ff_hot; the same in bash .ci/run on clean clones of 79b18a1 and a805b76 |
+
+## crossings_startup_ff_rh_125 (startup <= 20 us at fast FETs, high resistors, 125 C)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 1: OTA2's output-stage load on its own bias pin (ibo2), unboosted | 22.2 us at 1.62 and 1.98 V (was 39.6 us) | make crossings on b09b47e, schematic leaves |
+| 2026-12-25 | 2: new start-up detector (I_C/I_P ~1/5 before release, ~1/10 after), no other change | release 19.5 us at 1.62 V, 22.6 us at 1.98 V (codes 46/47); the last approach of I_C is OTA2 recharging its Miller capacitor, vbp and cb creeping with tau ~5 us | scratch release decks of the start-up bench's release_deck, schematic leaves |
+| 2026-12-25 | 3 (kept): OTA2's Miller capacitor 60 x 60 um (7.2 pF) in place of 70 x 70 (9.8 pF); the lowest pm_ctat of the crossings falls from 78.9 to 63.6 deg (ff, low R, 1.62 V, -40 C) | release 14.8 us at 1.62 V, 17.6 us at 1.98 V; degeneration 2000 um in place of 3000 um gave 19.0 us at 1.98 V and was dropped | scratch release decks as in 2; signoff sim crossings/cedaro_crossings.toml stab --corner ff_rl_162_m40,ss_rl_162_m40 |
+
+## crossings_line_ss_rl_198_125 (line <= 1 %; the bench refused its own run)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 1: none (65ee5f8) | refused: the plain operating point at 1.8 V moved +0.147 %, the one at reltol 1e-6 at 1.62 V +0.221 %, the optran points held; then the sweep and the verified point disagreed at 1.8 V (9.8736 against 9.8759 uA) | signoff sim crossings/cedaro_crossings.toml line --corner ss_rl_198_125 --samples 0 |
+| 2026-12-25 | 2: hand decks: the supply sweep from the starting guess at reltol 1e-5, at 1e-6 and with bypass=0 | every one alternated by 0.1-0.15 % from point to point (the sink's cascode line vcn), one at 1e-6 started on a false state (13.4 uA); a sweep from a 360 us settled state was smooth | hand ngspice decks on the bench's run files, not the bench |
+| 2026-12-25 | 3 (kept): the line bench verifies its three supplies first and sweeps from every node voltage of the verified 1.8 V state | met, 0.05315 % (iref 9.87356 uA); the sweep within 0.01 % of the verified points | same command as 1 |
+
+## Start-up overshoot (design review R4-3; aim: peak output at most 3x nominal, recorded, no row)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 0: new detector, limiter as landed (I_P/32 against 2 I_f, 1/4 pull-up on vgp) | ramp peak 17.9x at ff_hot (177 uA, >3x for 3.2 us), 14.3x at ss_cold; releases stay within 1.2x after their first 1 us | scratch ramp decks with static pins (46/11 ff_hot, 44/47 ss_cold), schematic leaves |
+| 2026-12-25 | A: limiter at I_P/32 against I_f and a 4/1 pull-up on vgp | ff_hot 7.5x but above 3x for 5.2 us and settling 9.9 us after the ramp (was 8.8); ss_cold 11.6x, settling 17.0 us (was 9.9) | same decks |
+| 2026-12-25 | B: limiter threshold as landed, 4/1 pull-up | ff_hot 12.9x, ss_cold 11.8x settling 14.5 us; ff, high R, 1.62 V, 125 C 8.9x settling 17.7 us | same decks; dropped, the limiter stays as landed |
