@@ -2,8 +2,9 @@
 # dc_bench.py: line and output-compliance benches at trimmed codes
 # ----------------------------------------------------------------------------
 """Benches 'line' and 'outv'. Each trims the circuit at its own corner first
-(trim_bench.trim_part) and runs at those codes, with the code pins driven
-from the supply node. Exits non-zero when a simulation or a check fails.
+(trim_bench.trim_part) and runs at those codes, a refused part at its
+nearest codes, with the code pins driven from the supply node. Exits
+non-zero when a simulation or a check fails.
 
     python3 -m cedaro.dc_bench line|outv
 """
@@ -107,13 +108,13 @@ def outv(c, l, temp, process):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("line", "outv"):
         raise sim.SimError("usage: python3 -m cedaro.dc_bench line|outv")
-    fit, l_star = trim_part()
+    part = trim_part()
     temp = float(sim.env("SIGNOFF_TEMP"))
-    sim.seed_guess(fit.c_star, l_star, temp)
+    sim.seed_guess(part.c_star, part.l_star, temp)
     if sys.argv[1] == "line":
-        line(fit.c_star, l_star, temp)
+        line(part.c_star, part.l_star, temp)
     else:
-        outv(fit.c_star, l_star, temp, sim.env("SIGNOFF_PROCESS"))
+        outv(part.c_star, part.l_star, temp, sim.env("SIGNOFF_PROCESS"))
     return 0
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Benches 'stab', 'noise' and 'idd': trims the circuit at this corner
 (trim_bench.trim_part), sets the deck's `.param sc=.. lc=..` line to the
-codes found, verifies its operating point (sim.verify_lines) and runs the
+codes found (a refused part's nearest codes), verifies its operating point (sim.verify_lines) and runs the
 deck's own control block after it. The deck's `name = value` lines are
 printed as they come; its `iout_ua` must equal the verified point.
 
@@ -77,16 +77,17 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
         raise sim.SimError("usage: python3 -m cedaro.deck_bench " + "|".join(DECKS))
     name = sys.argv[1]
-    fit, l_star = trim_part()
+    part = trim_part()
+    c_star, l_star = part.c_star, part.l_star
     temp = float(sim.env("SIGNOFF_TEMP"))
-    body, control = split_deck((sim.ROOT / "benches" / f"{name}.sp").read_text(), fit.c_star, l_star)
+    body, control = split_deck((sim.ROOT / "benches" / f"{name}.sp").read_text(), c_star, l_star)
 
     # Run 1 settles the circuit by a transient and saves every node; run 2
     # starts the deck from that state, verifies its operating point and
     # runs the deck's own block. From the coarse guess alone, the .noise
     # analysis's own operating point failed gmin and source stepping at
     # ss_cold, and an operating point by optran had not settled in 300 us.
-    sim.seed_guess(fit.c_star, l_star, temp)
+    sim.seed_guess(c_star, l_star, temp)
     if temp in sim.GUESS:
         body = [x for x in body if not x.startswith(".nodeset")] + sim.GUESS[temp]
     sim.run(f"{name}_settle", body, [f"option temp={temp:g}", f"tran 0.5u {T_SETTLE:g} 0 1u",

@@ -242,12 +242,11 @@ def points(p, c, l=L0):
 
 
 def trim_model(p, refine_runs=4):
-    """(c*, L*, predicted drift %) of the trim procedure run on the model."""
-    fit_ = trim.solve_slope({C1: points(p, C1), C2: points(p, C2)}, C1, C2)
-    measured, _ = trim.refine_search(fit_.b_coef, fit_.c_star, lambda c: points(p, c), refine_runs)
-    c_star, drift = trim.best_measured(measured)
-    l_star = trim.pick_level(measured[c_star][27.0], L0, TARGET)
-    return c_star, l_star, drift
+    """The trim procedure run on the model: a trim.Trim, whose refused
+    lists the reasons of a part that the trim refuses."""
+    return trim.run_procedure({C1: points(p, C1), C2: points(p, C2)}, lambda c: points(p, c),
+                              lambda c, levels: {x: float(i_out(p, 27.0, c, x)) for x in levels},
+                              C1, C2, L0, TARGET, refine_runs)
 
 
 def drift_pp_pct(p, c, l, temps=SWEEP):
@@ -320,7 +319,12 @@ def without(p, term):
 TERMS = ("tc2", "vbe_curvature", "ota_offset", "mirrors", "heads")
 
 
-def trimmed(p):
-    """(c*, L*, error at 27 C %, drift %) of the model trimmed as the part is."""
-    c, l, _ = trim_model(p)
+def trimmed(p, carry=False):
+    """(c*, L*, error at 27 C %, drift %) of the model trimmed as the part
+    is. A part that the trim refuses raises TrimError, or with carry is
+    given at its nearest codes."""
+    t = trim_model(p)
+    if t.refused and not carry:
+        raise trim.TrimError("; ".join(t.refused))
+    c, l = t.c_star, t.l_star
     return c, l, float((i_out(p, 27.0, c, l) / TARGET - 1) * 100), drift_pp_pct(p, c, l)

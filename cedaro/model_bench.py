@@ -31,7 +31,11 @@ def report_model(p):
     """The model trimmed alone, its untrimmed figures and the share of each
     error term in its trimmed drift (the drift less that with the term
     removed, both trimmed)."""
-    c_m, l_m, err_m, drift_m = model.trimmed(p)
+    refused = model.trim_model(p).refused
+    print(f"model_trim_refused = {int(bool(refused))}")
+    for reason in refused:
+        print(f"note: the model's own trim refuses the part: {reason}", file=sys.stderr)
+    c_m, l_m, err_m, drift_m = model.trimmed(p, carry=True)
     print(f"model_c_star = {c_m}")
     print(f"model_l_star = {l_m}")
     print(f"model_err27_pct = {err_m:.4f}")
@@ -55,9 +59,9 @@ def main():
         return 0
 
     # the transistors, trimmed, at their codes
-    fit, l_star = trim_part(report=lambda line: print("tr_" + line))
-    fin = measure([("final", fit.c_star, l_star)])["final"]
-    err = model.agreement(p, fit.c_star, l_star, fin["points"])
+    part = trim_part(report=lambda line: print("tr_" + line))
+    fin = measure([("final", part.c_star, part.l_star)])["final"]
+    err = model.agreement(p, part.c_star, part.l_star, fin["points"])
     for t, e in sorted(err.items()):
         print(f"err_{blocks.tag(t)}_pct = {e:.4f}")
     print(f"err_max_pct = {max(abs(e) for e in err.values()):.4f}")

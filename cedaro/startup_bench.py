@@ -368,17 +368,23 @@ def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     t_start = time.time()
     vvp = compile_read_path()
-    fit, l_star = trim_part()
-    c_star = fit.c_star
+    part = trim_part()
+    c_star, l_star = part.c_star, part.l_star
     vdd = float(sim.env("SIGNOFF_VDD"))
     others = [v for v in SUPPLIES if abs(v - vdd) > 1e-6]
     sim.seed_guess(c_star, l_star, temp)
     ref = dc_reference(c_star, l_star, temp, vdd, others)
     idc = ref[vdd][0]
     print(f"idc_ua = {idc * 1e6:.5f}")
+
+    # A refused part is far off 10 uA by what it is, not by a failed run;
+    # it still settles into the band of its own DC output.
     if not abs(idc / TARGET - 1) <= IDC_TOL:
-        raise sim.SimError(f"idc = {idc * 1e6:.4f} uA at (c, L) = ({c_star}, {l_star}), "
-                           f"{temp:g} C: more than {IDC_TOL:.0%} off {TARGET * 1e6:g} uA")
+        text = (f"idc = {idc * 1e6:.4f} uA at (c, L) = ({c_star}, {l_star}), "
+                f"{temp:g} C: more than {IDC_TOL:.0%} off {TARGET * 1e6:g} uA")
+        if not part.refused:
+            raise sim.SimError(text)
+        print(f"note: {text}, a part the trim refused", file=sys.stderr)
     ramp = transient("startup_ramp", ramp_deck(c_star, l_star, vvp), T_RAMP + T_AFTER,
                      "-i(vsup)-i(vbuf)", [f"wrdata startup_ramp_logic.txt {LOGIC}"])
     runs = [("ramp", ramp, T_RAMP, ref[vdd])]

@@ -23,11 +23,20 @@ block (block_step), and the code programmed is the measured one of least
 drift on its own three points (best_measured).
 
 Level step, from I27 measured at (c*, L0):
-    L* = round(128 g(L0) I_target / I27 - 96),  which must lie in 0..63.
+    L_solved = round(128 g(L0) I_target / I27 - 96),  which must lie in 0..63,
+then the 27 C current is measured at L_solved and at its neighbour toward
+the target (L_solved + 1 under it, L_solved - 1 over it, inside 0..63), and
+the code nearest the target is kept (refine_level). Where the two
+straddle the target, the 27 C error is then at most half their measured
+step, and the level mirror's INL no longer enters through the prediction.
 
-Two measurements of one point that disagree (check_common_points) refuse
-the part: one of them is a false state. Every rejection raises TrimError (a
-ValueError) with the reason in its text. Rounding is half up.
+A part whose solved code lies outside 0..63, or whose best code drifts over
+max_drift_pct, raises Refused, which holds the result at the nearest code:
+the procedure (run_procedure) goes on there and lists the reason, so that
+the part is measured as a failed part. Two measurements of one point that
+disagree (check_common_points) refuse the data, not the part: one of them
+is a false state. Every rejection raises TrimError (a ValueError) with the
+reason in its text. Rounding is half up.
 """
 import argparse
 import math
@@ -44,6 +53,20 @@ CODE_MAX = 63                  # 6-bit slope and level codes
 
 class TrimError(ValueError):
     """The part or its data cannot be trimmed; the text says why."""
+
+
+class Refused(TrimError):
+    """A failed part: its solved code lies outside 0..63 or its drift is
+    over the bound. result is what the function returns at the nearest
+    code, for a caller that runs the part there."""
+
+    def __init__(self, text, result):
+        super().__init__(text)
+        self.result = result
+
+
+def _clamp(code):
+    return min(max(_round(code), 0), CODE_MAX)
 
 
 def g(L):
@@ -133,18 +156,19 @@ def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
 
     c_real = float(minimize_scalar(pp, bracket=(c1, c2), method="brent",
                                    options={"xtol": 1e-10}).x)
-    if not -0.5 <= c_real <= CODE_MAX + 0.5:
-        raise TrimError(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}")
-    c_star = min(max(_round(c_real), 0), CODE_MAX)
+    c_star = _clamp(c_real)
 
     mean = _mean(a_coef + c_star * b_coef)
     if mean <= 0:
         raise TrimError(f"mean output at code {c_star} is {mean:.3g} A: must be > 0")
     drift = pp(c_star) / mean * 100
+    fit = SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS)
+    if not -0.5 <= c_real <= CODE_MAX + 0.5:
+        raise Refused(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}", fit)
     if drift > max_drift_pct:
-        raise TrimError(f"predicted drift {drift:.3f} % p-p at code {c_star} exceeds "
-                        f"{max_drift_pct:g} %: part refused")
-    return SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS)
+        raise Refused(f"predicted drift {drift:.3f} % p-p at code {c_star} exceeds "
+                      f"{max_drift_pct:g} %: part refused", fit)
+    return fit
 
 
 def _drift_pct(coef):
@@ -178,8 +202,9 @@ def refine_slope(b_coef, points, c_at):
                               options={"xtol": 1e-10}).x)
     c_real = c_at + d
     if not -0.5 <= c_real <= CODE_MAX + 0.5:
-        raise TrimError(f"refined slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}")
-    return min(max(_round(c_real), 0), CODE_MAX), c_real
+        raise Refused(f"refined slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}",
+                      (_clamp(c_real), c_real))
+    return _clamp(c_real), c_real
 
 
 def block_step(c_at, c_next, block=8):
@@ -197,14 +222,23 @@ def refine_search(b_coef, c_start, points_at, runs=4):
     """The refinement of the slope code: measures c_start, steps by
     refine_slope and block_step, and stops at a code measured before or
     after `runs` measurements. points_at(code) gives {temp_C: current_A} at
-    that code. Returns ({code: points}, the last real code)."""
-    measured, c_at, c_real = {}, c_start, float(c_start)
+    that code. Returns ({code: points}, the last real code); where that
+    lies outside 0..63, raises Refused with them, the search having gone
+    on at the nearest code."""
+    measured, c_at, c_real, refusal = {}, c_start, float(c_start), None
     for _ in range(runs):
         if c_at in measured:
             break
         measured[c_at] = points_at(c_at)
-        c_next, c_real = refine_slope(b_coef, measured, c_at)
+        try:
+            c_next, c_real = refine_slope(b_coef, measured, c_at)
+            refusal = None
+        except Refused as e:
+            refusal = e
+            c_next, c_real = e.result
         c_at = block_step(c_at, c_next)
+    if refusal is not None:
+        raise Refused(str(refusal), (measured, c_real))
     return measured, c_real
 
 
@@ -217,8 +251,8 @@ def best_measured(points, max_drift_pct=2.0):
     drifts = {c: _drift_pct(_curve(points, c)) for c in sorted(points)}
     code = min(drifts, key=drifts.get)
     if drifts[code] > max_drift_pct:
-        raise TrimError(f"predicted drift {drifts[code]:.3f} % p-p at code {code} exceeds "
-                        f"{max_drift_pct:g} %: part refused")
+        raise Refused(f"predicted drift {drifts[code]:.3f} % p-p at code {code} exceeds "
+                      f"{max_drift_pct:g} %: part refused", (code, drifts[code]))
     return code, drifts[code]
 
 
@@ -243,8 +277,8 @@ def check_common_points(points, tol_rel=2e-4, unit="C"):
 
 
 def _csv_rows(path, header):
-    """(line number, fields, text) of each data line of a 3-column CSV whose
-    first line is header (# comments and blank lines skipped)."""
+    """(line number, fields, text) of each data line of a CSV whose first
+    line is header (# comments and blank lines skipped)."""
     seen = False
     with open(path) as f:
         for n, line in enumerate(f, 1):
@@ -257,8 +291,8 @@ def _csv_rows(path, header):
                     raise TrimError(f"{path}:{n}: header {s!r}, expected {','.join(header)!r}")
                 seen = True
                 continue
-            if len(fields) != 3:
-                raise TrimError(f"{path}:{n}: {len(fields)} columns, expected 3: {s!r}")
+            if len(fields) != len(header):
+                raise TrimError(f"{path}:{n}: {len(fields)} columns, expected {len(header)}: {s!r}")
             yield n, fields, s
 
 
@@ -286,8 +320,134 @@ def pick_level(i27, l0=32, target=10e-6):
         raise TrimError(f"level code L0 = {l0} outside 0..{CODE_MAX}")
     x = 128 * g(l0) * target / i27 - 96
     if not -0.5 <= x < CODE_MAX + 0.5:
-        raise TrimError(f"level code {x:.2f} for I(27 C) = {i27:.4g} A is outside 0..{CODE_MAX}")
+        raise Refused(f"level code {x:.2f} for I(27 C) = {i27:.4g} A is outside 0..{CODE_MAX}", _clamp(x))
     return _round(x)
+
+
+def level_neighbour(level, i27, target=10e-6):
+    """The level code next to level toward the target: level + 1 where
+    i27 is under it, else level - 1; None outside 0..63."""
+    nxt = level + 1 if i27 < target else level - 1
+    return nxt if 0 <= nxt <= CODE_MAX else None
+
+
+def _level_current(currents, level):
+    try:
+        i = float(currents[level])
+    except KeyError:
+        raise TrimError(f"no 27 C current at level code {level}") from None
+    except (TypeError, ValueError):
+        raise TrimError(f"27 C current at level code {level} is not a number") from None
+    if not math.isfinite(i) or i <= 0:
+        raise TrimError(f"27 C current at level code {level} is {i!r}: must be finite and > 0")
+    return i
+
+
+def refine_level(currents, l_solved, target=10e-6):
+    """Level refinement: currents = {level: A at 27 C} holds the solved
+    level code and its neighbour toward the target (level_neighbour of the
+    current measured at the solved code), or the solved code alone where
+    that neighbour is outside 0..63. Returns the code whose current is
+    nearest the target, the solved one on a tie."""
+    for level in currents:
+        if not (isinstance(level, (int, np.integer)) and 0 <= level <= CODE_MAX):
+            raise TrimError(f"level code {level!r} is not an integer in 0..{CODE_MAX}")
+    i_solved = _level_current(currents, l_solved)
+    want = level_neighbour(l_solved, i_solved, target)
+    others = sorted(set(currents) - {l_solved})
+    if len(others) > 1 or any(abs(x - l_solved) != 1 for x in others):
+        raise TrimError(f"level codes {sorted(currents)} are not the solved code {l_solved} and a neighbour")
+    if others and others != [want]:
+        raise TrimError(f"level code {others[0]} is on the wrong side: {i_solved * 1e6:.4f} uA at "
+                        f"{l_solved} calls for {want}")
+    if want is None:
+        return int(l_solved)
+    i_next = _level_current(currents, want)
+    return int(want) if abs(i_next - target) < abs(i_solved - target) else int(l_solved)
+
+
+def measure_levels(c, l_solved, i_guess, levels_at, target=10e-6):
+    """{level: A at 27 C} at slope code c: the solved level code and the
+    neighbour toward the target that i_guess, its predicted current, calls
+    for, measured together by levels_at(c, levels); where the current
+    measured at the solved code calls for the other neighbour, that one is
+    measured after."""
+    guess = level_neighbour(l_solved, i_guess, target)
+    levels = dict(levels_at(c, [l_solved] + ([guess] if guess is not None else [])))
+    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
+    if want is not None and want not in levels:
+        levels.update(levels_at(c, [want]))
+    return levels
+
+
+@dataclass
+class Trim:
+    fit: SlopeFit          # the chord's solution
+    measured: dict         # {slope code: {temp_C: A}} at L0
+    c_real: float          # last real code of the refinement
+    c_star: int            # slope code to program
+    drift_pp_pct: float    # predicted, from c_star's own three points
+    l_solved: int          # level code from c_star's 27 C current
+    levels: dict           # {level code: A at 27 C} measured at c_star
+    l_star: int            # level code to program
+    refused: tuple         # reasons; empty for a trimmed part
+
+
+def run_procedure(chord, points_at, levels_at, c1=16, c2=48, l0=32, target=10e-6,
+                  runs=4, max_drift_pct=2.0):
+    """The whole procedure on one part. chord = {c1: points, c2: points}
+    at level l0; points_at(c) gives {temp_C: A} at (c, l0); levels_at(c,
+    levels) gives {level: A at 27 C} at slope code c. A refused part is
+    carried on at its nearest codes with the reasons in Trim.refused, so
+    that it can be measured; bad data still raise TrimError."""
+    refused = []
+    try:
+        fit = solve_slope(chord, c1, c2, max_drift_pct)
+    except Refused as e:
+        # The chord only guides: the refinement measures the code and
+        # judges the part, so a chord beyond 63 starts it at 63.
+        fit = e.result
+    try:
+        measured, c_real = refine_search(fit.b_coef, fit.c_star, points_at, runs)
+    except Refused as e:
+        refused.append(str(e))
+        measured, c_real = e.result
+    try:
+        c_star, drift = best_measured(measured, max_drift_pct)
+    except Refused as e:
+        refused.append(str(e))
+        c_star, drift = e.result
+
+    # level
+    i27 = _current(measured, c_star, 27.0)
+    try:
+        l_solved = pick_level(i27, l0, target)
+    except Refused as e:
+        refused.append(str(e))
+        l_solved = e.result
+    levels = measure_levels(c_star, l_solved, i27 * g(l_solved) / g(l0), levels_at, target)
+    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
+    pair = {x: levels[x] for x in (l_solved, want) if x in levels}
+    l_star = refine_level(pair, l_solved, target)
+    return Trim(fit, measured, c_real, c_star, drift, l_solved, levels, l_star, tuple(refused))
+
+
+def load_levels(path):
+    """Read `level,current_a` CSV (# comments allowed) into {level: current}."""
+    data = {}
+    for n, fields, s in _csv_rows(path, ["level", "current_a"]):
+        try:
+            level, cur = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        if not level.is_integer():
+            raise TrimError(f"{path}:{n}: level {fields[0]!r} is not an integer")
+        if int(level) in data:
+            raise TrimError(f"{path}:{n}: second current for level {int(level)}")
+        data[int(level)] = cur
+    if not data:
+        raise TrimError(f"{path}: no data")
+    return data
 
 
 def load_curves(path):

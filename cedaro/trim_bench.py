@@ -5,9 +5,12 @@
 mismatch sample, then a final temperature sweep at the chosen codes.
 The 27 C current of each measured code is a verified operating point
 (sim.verify_lines); its -40 and 125 C currents come from the two halves of
-a sweep started at 27 C, which must agree with the verified point there. Exits non-zero when a simulation or the procedure fails.
+a sweep started at 27 C, which must agree with the verified point there.
+A part that the procedure refuses is run at its nearest codes and printed
+with trim_refused = 1. Exits non-zero when a simulation fails or the
+procedure finds its data bad.
 """
-import dataclasses
+import sys
 
 import numpy as np
 
@@ -23,6 +26,16 @@ REFINE_RUNS = 4
 UP = (27, 125, 2)
 DOWN = (27, -40, -1)
 N_POINTS = 50 + 68 - 1
+
+# Output range. A verified 27 C point under START_MIN of the target is taken
+# for a circuit that did not start: the zero-current state can hold through
+# the kick with no loop error, so the verification cannot tell it from a
+# part. A sweep point off SWEEP_SPAN of its own verified 27 C point ran away
+# from it. Both are failures of the bench. A verified point far from the
+# target is a part all the same (its sink copying ten times over, say):
+# the procedure refuses it by its codes and the benches measure it there.
+START_MIN = 0.3
+SWEEP_SPAN = (0.3, 3.0)
 
 
 def measure(tag_codes, sweep=None):
@@ -60,7 +73,7 @@ def _measure(tag_codes, sweep, first):
     out = {}
     for tag, _, _ in tag_codes:
         i27 = sim.check_verified(f"{tag}_27")
-        points, curve, amps = {27.0: i27}, None, [i27]
+        points, curve = {27.0: i27}, None
         if sweep is None or tag in sweep:
             curve = read_sweep(tag)
             trim.check_common_points([(f"{tag} verified", 27, i27),
@@ -68,13 +81,22 @@ def _measure(tag_codes, sweep, first):
                                       (f"{tag} up sweep", 27, curve[2])], sim.EQ_TOL)
             points = {t: at(curve, t) for t in trim.TEMPS}
             points[27.0] = i27
-            amps = np.append(amps, curve[1])
-        amps = np.asarray(amps)
-        if np.any(amps < 0.3 * TARGET) or np.any(amps > 3 * TARGET):
-            raise sim.SimError(f"{tag}: output off its range ({amps.min():.3e} .. {amps.max():.3e} A): "
-                               "the circuit did not start or runs away")
+        check_range(tag, i27, () if curve is None else curve[1])
         out[tag] = {"points": points, "curve": curve}
     return out
+
+
+def check_range(tag, i27, amps=()):
+    """SimError where the verified 27 C current i27 (A) shows a circuit
+    that did not start, or a sweep's currents amps ran away from it."""
+    if not i27 >= START_MIN * TARGET:
+        raise sim.SimError(f"{tag}: {i27:.4g} A at 27 C, under {START_MIN:g} of "
+                           f"{TARGET * 1e6:g} uA: the circuit did not start")
+    amps = np.asarray(amps, float)
+    lo, hi = SWEEP_SPAN
+    if amps.size and not np.all((amps >= lo * i27) & (amps <= hi * i27)):
+        raise sim.SimError(f"{tag}: sweep spans {np.nanmin(amps):.4g} .. {np.nanmax(amps):.4g} A, "
+                           f"off {lo:g}..{hi:g} of its verified {i27:.4g} A at 27 C: it ran away")
 
 
 def read_sweep(tag):
@@ -100,36 +122,58 @@ def at(curve, t):
 
 
 def trim_part(report=print):
-    """The trim procedure on this corner's transistors: returns (fit,
-    l_star), fit.c_star being the code chosen, and reports the untrimmed
-    figures and each step."""
+    """The trim procedure on this corner's transistors: returns a
+    trim.Trim, whose c_star and l_star are the codes to run at, and
+    reports the untrimmed figures and each step. A part that the procedure
+    refuses comes back at its nearest codes (clamped into 0..63) with
+    trim_refused = 1 and each reason as a note, so that the bench's own
+    figures judge it as a failed part."""
     sim.seed_guess(C1, L0)
     runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
     report(f"untrim_err27_pct = {(runs['mid']['points'][27.0] / TARGET - 1) * 100:.4f}")
 
-    # slope: chord through c1, c2, then refined at the solved code
-    fit = trim.solve_slope({C1: runs["c1"]["points"], C2: runs["c2"]["points"]}, C1, C2)
+    # Slope from the chord through c1 and c2, refined at the solved code;
+    # level from the verified 27 C point at (c*, L0), then the solved level
+    # and its neighbour toward 10 uA measured as verified points in one run.
+    def levels_at(c, levels):
+        got = measure([(f"l{x}", c, x) for x in levels])
+        return {x: got[f"l{x}"]["points"][27.0] for x in levels}
+
+    part = trim.run_procedure({C1: runs["c1"]["points"], C2: runs["c2"]["points"]},
+                              lambda c: measure([(f"s{c}", c, L0)])[f"s{c}"]["points"],
+                              levels_at, C1, C2, L0, TARGET, REFINE_RUNS)
+
+    fit = part.fit
     mid = np.polyval(fit.a_coef + C_MID * fit.b_coef, np.arange(-40, 126))
     report(f"untrim_drift_pp_pct = {peak_to_peak_pct(mid):.4f}")
     report(f"c_chord = {fit.c_star}")
     report(f"c_real = {fit.c_real:.4f}")
-    measured, c_real = trim.refine_search(
-        fit.b_coef, fit.c_star, lambda c: measure([(f"s{c}", c, L0)])[f"s{c}"]["points"], REFINE_RUNS)
-    c_star, drift = trim.best_measured(measured)
-    report(f"c_refined_real = {c_real:.4f}")
-    report(f"c_star = {c_star}")
-    report(f"slope_codes_measured = {len(measured)}")
-    report(f"pred_drift_pp_pct = {drift:.4f}")
+    report(f"c_refined_real = {part.c_real:.4f}")
+    report(f"c_star = {part.c_star}")
+    report(f"slope_codes_measured = {len(part.measured)}")
+    report(f"pred_drift_pp_pct = {part.drift_pp_pct:.4f}")
 
-    # level, from the verified 27 C point at (c*, L0)
-    l_star = trim.pick_level(measured[c_star][27.0], L0, TARGET)
-    report(f"l_star = {l_star}")
-    return dataclasses.replace(fit, c_star=c_star, drift_pp_pct=drift), l_star
+    # level codes measured and kept
+    i_solved = part.levels[part.l_solved]
+    report(f"l_solved = {part.l_solved}")
+    report(f"i27_l_solved_ua = {i_solved * 1e6:.5f}")
+    neighbour = trim.level_neighbour(part.l_solved, i_solved, TARGET)
+    if neighbour is not None:
+        report(f"l_neighbour = {neighbour}")
+        report(f"i27_l_neighbour_ua = {part.levels[neighbour] * 1e6:.5f}")
+    report(f"level_codes_measured = {len(part.levels)}")
+    report(f"l_star = {part.l_star}")
+
+    report(f"trim_refused = {int(bool(part.refused))}")
+    for reason in part.refused:
+        print(f"note: trim refused the part, run at codes {part.c_star}/{part.l_star}: {reason}",
+              file=sys.stderr)
+    return part
 
 
 def main():
-    fit, l_star = trim_part()
-    fin = measure([("final", fit.c_star, l_star)])["final"]
+    part = trim_part()
+    fin = measure([("final", part.c_star, part.l_star)])["final"]
     for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
         print(f"iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
     print(f"err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from cedaro import model
+from cedaro import model, trim
 from cedaro.model import ModelError, Params, Pnp, Resistor
 
 TEMPS = (-40.0, 27.0, 125.0)
@@ -80,7 +80,9 @@ def test_agreement_sign_and_worst():
 
 def test_trim_finds_the_flattest_code():
     p = ideal()
-    c, l, drift = model.trim_model(p)
+    t = model.trim_model(p)
+    c, l = t.c_star, t.l_star
+    assert t.refused == ()
     around = [model.drift_pp_pct(p, x, l) for x in (c - 3, c + 3)]
     assert model.drift_pp_pct(p, c, l) < min(around)
     assert abs(model.i_out(p, 27.0, c, l) / 10e-6 - 1) < 0.01
@@ -144,7 +146,44 @@ def test_first_guess_from_devices_alone():
 
 def test_real_code_drift_no_worse_than_integer_codes():
     p = ideal()
-    c, l, _ = model.trim_model(p)
+    l = model.trim_model(p).l_star
     real = model.drift_pp_pct_real(p, l)
     assert real <= min(model.drift_pp_pct(p, x, l) for x in range(64)) + 1e-12
     assert real > 0
+
+
+def level_inl(p, share, codes):
+    """p with its level mirror off by share (0.006 = +0.6 %) at codes."""
+    g = p.g.copy()
+    g[2, list(codes)] *= 1 + share
+    return Params(**{**p.__dict__, "g": g})
+
+
+@pytest.mark.parametrize("share, step", [(-0.009, 1), (0.013, -1), (0.004, 0)])
+def test_level_refined_past_the_mirror_inl(share, step):
+    # The ideal part solves level 21 at -0.13 %, a level step being 0.85 %.
+    # With the mirror 0.9 % low at code 21 alone the code above is nearer,
+    # 1.3 % high the code below, 0.4 % high the solved code still.
+    p = ideal()
+    base = model.trim_model(p)
+    c, solved = base.c_star, base.l_solved
+    assert (c, solved, base.l_star) == (55, 21, 21)
+    q = level_inl(p, share, [solved])
+    t = model.trim_model(q)
+    assert (t.c_star, t.l_solved, t.l_star) == (c, solved, solved + step)
+    errs = {x: model.i_out(q, 27.0, c, x) / 10e-6 - 1 for x in range(64)}
+    pair = (solved, solved + (1 if errs[solved] < 0 else -1))
+    assert t.l_star == min(pair, key=lambda x: abs(errs[x]))
+    c2, l2, err27, _ = model.trimmed(q)
+    assert (c2, l2) == (c, t.l_star) and err27 == pytest.approx(errs[t.l_star] * 100)
+    if step:
+        assert abs(err27) < abs(errs[solved]) * 100 - 0.05
+
+
+def test_refused_model_part_raises_or_carries():
+    p = ideal(r_p=4e3, r_c=80e3)          # five times the current: level below 0
+    with pytest.raises(trim.TrimError, match="level code"):
+        model.trimmed(p)
+    c, l, err27, _ = model.trimmed(p, carry=True)
+    assert l == 0 and err27 > 100
+    assert model.trim_model(p).refused
