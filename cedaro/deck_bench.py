@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 """Benches 'stab', 'noise' and 'idd': trims the circuit at this corner
 (trim_bench.trim_part), sets the deck's `.param sc=.. lc=..` line to the
-codes found (a refused part's nearest codes), verifies its operating point (sim.verify_lines) and runs the
-deck's own control block after it. The deck's `name = value` lines are
-printed as they come; its `iout_ua` must equal the verified point.
+codes found (a refused part's nearest codes), verifies its operating point
+(sim.verify_lines) and runs the deck's own control block after it. The
+deck's `name = value` lines are printed as they come; its `iout_ua` must
+equal the verified point.
 
     python3 -m cedaro.deck_bench stab|noise|idd
 """

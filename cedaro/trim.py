@@ -476,15 +476,22 @@ def main(argv=None):
     ap.add_argument("--c2", type=int, default=48)
     ap.add_argument("--l0", type=int, default=32)
     ap.add_argument("--max-drift", type=float, default=2.0, help="refuse above this predicted p-p drift, %%")
-    ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also pick the level")
+    ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also solve the level")
+    ap.add_argument("--levels", help="level,current_a at 27 C and c*, the solved level and its "
+                                     "neighbour toward 10 uA: also keep the nearest (needs --i27)")
     args = ap.parse_args(argv)
     try:
         fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift)
         print(f"c_star = {fit.c_star}")
         print(f"c_real = {fit.c_real:.4f}")
         print(f"predicted_drift_pp_pct = {fit.drift_pp_pct:.4f}")
+        if args.levels is not None and args.i27 is None:
+            raise TrimError("--levels needs --i27, the current that solves the level")
         if args.i27 is not None:
-            print(f"l_star = {pick_level(args.i27, args.l0)}")
+            l_solved = pick_level(args.i27, args.l0)
+            print(f"l_solved = {l_solved}")
+            if args.levels is not None:
+                print(f"l_star = {refine_level(load_levels(args.levels), l_solved)}")
     except (TrimError, OSError) as e:
         print(f"trim: {e}", file=sys.stderr)
         return 1

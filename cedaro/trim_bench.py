@@ -136,7 +136,7 @@ def trim_part(report=print):
     # level from the verified 27 C point at (c*, L0), then the solved level
     # and its neighbour toward 10 uA measured as verified points in one run.
     def levels_at(c, levels):
-        got = measure([(f"l{x}", c, x) for x in levels])
+        got = measure([(f"l{x}", c, x) for x in levels], sweep=())
         return {x: got[f"l{x}"]["points"][27.0] for x in levels}
 
     part = trim.run_procedure({C1: runs["c1"]["points"], C2: runs["c2"]["points"]},

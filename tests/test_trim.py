@@ -146,8 +146,19 @@ def test_load_good():
 def test_cli(capsys):
     assert main([str(CASES / "trim_lin_rising_c37.csv"), "--i27", "10.5e-6"]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0] == "c_star = 37" and out[-1] == "l_star = 26"
+    assert out[0] == "c_star = 37" and out[-1] == "l_solved = 26"
     assert out[1].startswith("c_real = 37.0") and out[2].startswith("predicted_drift_pp_pct = ")
     assert main([str(CASES / "trim_beyond_63.csv")]) == 1
     assert "outside -0.5" in capsys.readouterr().err
     assert main([str(CASES / "trim_nothere.csv")]) == 1
+
+
+def test_cli_levels(capsys):
+    # 10.06 uA at (c*, 32) solves level 31.24, so 31; 31 reads 9.930 uA, 32 reads 10.012 uA
+    curves = str(CASES / "trim_lin_rising_c37.csv")
+    assert main([curves, "--i27", "10.06e-6", "--levels", str(CASES / "level_cli_31_32.csv")]) == 0
+    assert capsys.readouterr().out.splitlines()[-2:] == ["l_solved = 31", "l_star = 32"]
+    assert main([curves, "--i27", "10.06e-6", "--levels", str(CASES / "level_pair_over_keep_next.csv")]) == 1
+    assert "no 27 C current at level code 31" in capsys.readouterr().err
+    assert main([curves, "--levels", str(CASES / "level_cli_31_32.csv")]) == 1
+    assert "needs --i27" in capsys.readouterr().err

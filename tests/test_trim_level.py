@@ -271,6 +271,8 @@ def fake_bench(monkeypatch, current, bad_sweep=False):
 
     def measure(tag_codes, sweep=None):
         runs.append([tag for tag, _, _ in tag_codes])
+        swept = [tag for tag, _, _ in tag_codes if sweep is None or tag in sweep]
+        assert not any(tag.startswith("l") for tag in swept), "level codes need no sweep"
         out = {}
         for tag, c, l in tag_codes:
             points = {t: current(t, c, l) for t in trim.TEMPS}

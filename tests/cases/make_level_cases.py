@@ -52,6 +52,7 @@ CASES = {
     "pair_no_neighbour": ("solved 40 over 10 uA alone", {40: 10.060e-6}),
     "pair_top_alone": ("solved 63 under 10 uA alone: no code above", {63: 9.950e-6}),
     "pair_bottom_alone": ("solved 0 over 10 uA alone: no code below", {0: 10.300e-6}),
+    "cli_31_32": ("solved 31 under 10 uA, 32 nearer", {31: 9.930e-6, 32: 10.012e-6}),
 }
 
 # Garbled files, written as text

@@ -163,6 +163,21 @@ simulations of the circuit as it then stood, on this machine.
   degeneration typed 300 in place of 3000 gave pm_ctat 10.6 deg and also
   trimmed.
 
+- **A refused part gave no figures (open for the sink fault).** A part
+  whose solved codes fell outside 0..63 made every bench that trims first
+  exit without a figure, so a failed part looked like a failed bench. Fix:
+  the procedure carries a refused part on at its nearest codes
+  (`trim.run_procedure`), the benches run it there and print
+  `trim_refused = 1` with the reasons as notes. A point far from 10 uA but
+  verified is now a measured part; under 0.3 of 10 uA it is still taken for
+  a circuit that did not start, and a sweep point off 0.3 to 3 times its
+  own verified 27 C point for one that ran away. The planted sink fault
+  then runs at codes 0/0 (slope solved at -308, level at -68): bench trim
+  at tt gives 36.44 uA at 27 C (+264 %) and 50.4 % p-p of drift, and bench
+  idd gives idd_ua = 72.48 uA, under the 80 uA of supply_current, so that
+  row still does not catch it. The trimmed_tt, trimmed_accuracy and
+  trimmed_drift rows fail on that part by their figures.
+
 ## Slope-trim mirror (cedaro_slope_dac)
 - **Trim model error at the top-bit carries.** Bench slope (20 mismatch
   samples at -40 C, schematic) found the refined trim's step model,
