@@ -37,6 +37,12 @@ N_POINTS = 50 + 68 - 1
 START_MIN = 0.3
 SWEEP_SPAN = (0.3, 3.0)
 
+# The start-up detector's st over every temperature sweep, as a share of
+# the supply. A sweep point with st above half the supply has the kick on
+# (design review R4-1) and fails the run; the highest st is printed.
+ST = "v(xdut.xstart.st) v(vdd)"
+ST_SEEN = []
+
 
 def measure(tag_codes, sweep=None):
     """One run: for each (tag, c, l), the verified operating point at 27 C
@@ -63,7 +69,8 @@ def _measure(tag_codes, sweep, first):
         if sweep is None or tag in sweep:
             codes(c, l)
             for half, (a, b, step) in (("dn", DOWN), ("up", UP)):
-                control += [f"dc temp {a} {b} {step}", f"wrdata {tag}_{half}.txt {sim.PROBES}"]
+                control += [f"dc temp {a} {b} {step}", f"wrdata {tag}_{half}.txt {sim.PROBES}",
+                            f"wrdata {tag}_{half}_st.txt {ST}"]
     for tag, c, l in tag_codes:
         codes(c, l)
         control += sim.verify_lines(f"{tag}_27", 27)
@@ -110,7 +117,25 @@ def read_sweep(tag):
     if abs(up[0, 0] - 27) > 1e-6 or abs(dn[0, 0] - 27) > 1e-6:
         raise sim.SimError(f"{tag}: sweep halves do not start at 27 C")
     sim.check_loops(d, tag)
+    ST_SEEN.append(st_share(tag, [sim.table(f"{tag}_{half}_st.txt") for half in ("dn", "up")]))
     return temps, amps, -up[0, 1]
+
+
+def st_share(tag, tables):
+    """Highest st over the supply in a sweep's st tables (temp, st, temp,
+    vdd); SimError where st is above half the supply at any point."""
+    worst = None
+    for d in tables:
+        if d.ndim != 2 or d.shape[1] != 4 or d.shape[0] < 2:
+            raise sim.SimError(f"{tag}: st table of shape {d.shape}")
+        share = d[:, 1] / d[:, 3]
+        k = int(np.argmax(share))
+        if worst is None or share[k] > worst[0]:
+            worst = (float(share[k]), float(d[k, 0]))
+    if not worst[0] <= 0.5:
+        raise sim.SimError(f"{tag}: st at {worst[0]:.2f} of the supply at {worst[1]:g} C: "
+                           "the start-up kick is on at a sweep point")
+    return worst[0]
 
 
 def at(curve, t):
@@ -129,6 +154,7 @@ def trim_part(report=print):
     trim_refused = 1 and each reason as a note, so that the bench's own
     figures judge it as a failed part."""
     sim.seed_guess(C1, L0)
+    ST_SEEN.clear()
     runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
     report(f"untrim_err27_pct = {(runs['mid']['points'][27.0] / TARGET - 1) * 100:.4f}")
 
@@ -164,6 +190,7 @@ def trim_part(report=print):
     report(f"level_codes_measured = {len(part.levels)}")
     report(f"l_star = {part.l_star}")
 
+    report(f"st_max_trim = {max(ST_SEEN):.4f}")
     report(f"trim_refused = {int(bool(part.refused))}")
     for reason in part.refused:
         print(f"note: trim refused the part, run at codes {part.c_star}/{part.l_star}: {reason}",
@@ -173,7 +200,9 @@ def trim_part(report=print):
 
 def main():
     part = trim_part()
+    ST_SEEN.clear()
     fin = measure([("final", part.c_star, part.l_star)])["final"]
+    print(f"st_max_final = {max(ST_SEEN):.4f}")
     for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
         print(f"iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
     print(f"err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")

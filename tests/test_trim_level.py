@@ -273,6 +273,7 @@ def fake_bench(monkeypatch, current, bad_sweep=False):
         runs.append([tag for tag, _, _ in tag_codes])
         swept = [tag for tag, _, _ in tag_codes if sweep is None or tag in sweep]
         assert not any(tag.startswith("l") for tag in swept), "level codes need no sweep"
+        trim_bench.ST_SEEN.extend(0.01 for _ in swept)
         out = {}
         for tag, c, l in tag_codes:
             points = {t: current(t, c, l) for t in trim.TEMPS}
@@ -294,6 +295,7 @@ def test_trim_part_carries_a_refused_part(monkeypatch, capsys):
     part = trim_bench.trim_part(report=lines.append)
     assert part.l_star == 0 and 0 <= part.c_star <= 63 and part.refused
     assert "trim_refused = 1" in lines and "l_star = 0" in lines and "l_solved = 0" in lines
+    assert "st_max_trim = 0.0100" in lines
     assert not any(x.startswith("l_neighbour") for x in lines)
     assert "note: trim refused the part" in capsys.readouterr().err
     assert runs[-1] == ["l0"]                     # level 0 alone: no code below
