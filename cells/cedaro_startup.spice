@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * cedaro_startup.spice: static start-up of both core loops
 * ---------------------------------------------------------------------------
-* st is high, and the kick on, until I_P is above ~4 I_f and I_C is above
+* st is high, and the kick on, until I_P is above ~2 I_f and I_C is above
 * ~I_P/5; once st has fallen, both thresholds halve. The kick sinks a little
 * from vgp and vgc and lifts pa and ca, so that each OTA drives its own gate
 * line low with the kick and then takes its loop over near nominal. Every
@@ -23,9 +23,10 @@ xmf3 f3  vss f2  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 
 xmf4 f4  vss f3  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
 xmf5 f5  vss f4  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
 xmf6 nf  vss f5  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; floor chain
-xmnf nf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; floor diode, I_f
-xmnp pf  nf  vss vss sky130_fd_pr__nfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; I_f into the PMOS diode
-xmpf pf  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; PMOS diode, I_f
+xmnf nf  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; floor diode, I_f
+xmnp pf  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_f into the PMOS diode
+xmpfa pf pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; PMOS diode unit, I_f/2
+xmpfb pf pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; PMOS diode unit, I_f/2
 
 * ---------------------------------------------------------------------------
 * Detector
@@ -34,11 +35,15 @@ xmpf pf  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4 ad=0.58   as=0.58   
 * y and st held at 0.9 V), not drawn. The 1.14 um slope units carry more per
 * width than the 24 um copy, so xmcc reads 0.41-0.48 I_C where 0.66 is drawn.
 * Thresholds, I_f = 0.13 / 0.24 / 0.37 uA at ss_cold / tt / ff_hot:
-*   I_P > 4.2 I_f before release (28-39 % of nominal), > 2.1 I_f after
+*   I_P > 2.15 I_f before release (14-20 % of nominal), > 1.08 I_f after
 *   I_C/I_P > 0.18-0.21 before release, > 0.09-0.105 after
+* The pull-up is I_f/2: against the whole I_f the release needed 89 % of
+* I_P at ff, high R, 1.98 V, -40 C, where I_f is 0.41 uA (1.3x, ~3.4 sigma);
+* now 44 %.
 * I_C/I_P is 0.97 at -40 C, 0.64 at 27 C and 0.36 at 125 C, so the released
 * threshold sits 3.4x under the hot ratio (R4-1: the landed detector had
-* 1.06x). Comparison devices are 8 um2 or more, out of the narrow bins.
+* 1.06x). Comparison devices are 8 um2 or more, out of the narrow bins;
+* the switches are L = 2 um, since the 1 um bins warn of a negative Eta0 at ss.
 xmcp  cp  vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=6  ad=2.61   as=2.61   pd=18.58 ps=18.58 ; I_P/6.0 (core 54/6)
 xmqp  np  vcp cp  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2  ad=0.87   as=0.87   pd=6.58  ps=6.58  ; cascode
 xmdp1 np  np  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode unit, I_P/12.1
@@ -49,18 +54,18 @@ xmqc  y   vcp cc  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1  ad=2.32   as=2.32 
 * y is high while the I_C copy beats I_P/23.3, twice that while st is high
 xmy1  y   np  vss vss sky130_fd_pr__nfet_01v8     w=2    l=16 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/23.3
 xmy2  y   np  yh  vss sky130_fd_pr__nfet_01v8     w=2    l=16 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; as much again while st is high
-xmy3  yh  st  vss vss sky130_fd_pr__nfet_01v8     w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
+xmy3  yh  st  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
 
-* st pull-down: I_P/4.2, twice that once st has fallen, through the y switch
+* st pull-down: I_P/4.2-4.4, twice that once st has fallen, through the y switch
 xms1a st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
 xms1b st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
 xms1c st  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12
 xmh1a sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
 xmh1b sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
 xmh1c sh  np  s1  vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; I_P/12 once released
-xmh2  st  stb sh  vss sky130_fd_pr__nfet_01v8     w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
-xms2  s1  y   vss vss sky130_fd_pr__nfet_01v8     w=4    l=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; on while I_C is up
-xmpu  st  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pull-up, I_f
+xmh2  st  stb sh  vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; switch
+xms2  s1  y   vss vss sky130_fd_pr__nfet_01v8     w=4    l=2  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; on while I_C is up
+xmpu  st  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pull-up, I_f/2
 
 * ---------------------------------------------------------------------------
 * Buffer
@@ -87,9 +92,9 @@ xkc2 kc  nf  vss vss sky130_fd_pr__nfet_01v8     w=2    l=4 ad=0.58   as=0.58   
 * 1.5 x I_f into each OTA's inn (pa, ca): 0.19 / 0.34 / 0.52 uA. It lifts
 * inn above inp at zero current, so each OTA turns its PMOS output off and
 * drives its gate line down with the kick.
-xip3 ip  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=4 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; 1.5 x I_f
+xip3 ip  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=4 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 1.5 x I_f
 xis3 pa  stb ip  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into pa while st is high
-xip4 ic  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=4 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; 1.5 x I_f
+xip4 ic  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=4 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 1.5 x I_f
 xis4 ca  stb ic  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ca while st is high
 
 * ---------------------------------------------------------------------------
@@ -102,9 +107,9 @@ xis4 ca  stb ic  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 
 * A like limiter on vgc (I_C against 2.5 I_P) slowed the release at ff_hot
 * from 22 to 26 us and is left out.
 xlp1 hp  np  vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=16 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; I_P/31-32
-xlp2 hp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=4 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; against 2 I_f
+xlp2 hp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; against 2 I_f
 xlp3 vgp hp  vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls vgp up while hp is low
-xlp4 lp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=4 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; 8 x I_f
+xlp4 lp  pf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=4 ad=9.28   as=9.28   pd=64.58 ps=64.58 ; 8 x I_f
 xlp5 ib1 hp  lp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; into ib1 while hp is low
 
 * ---------------------------------------------------------------------------

@@ -7,7 +7,10 @@ simulated in the review itself). A second round of cases from reading the
 plan (R2-1 to R2-4) came after the first circuit existed, and a third
 (R3-1 to R3-10) from the netlists and waveforms of the first whole circuit.
 The redesigned start-up and bias were reviewed as a plan before they were
-built (S1 to S4, section 2). Each row names the
+built (S1 to S4, section 2). A fourth round (R4-1 to R4-4, section 3) read
+the finished specification, and the start-up detector built for R4-1 was
+read by a fresh reviewer before it was taken into the circuit (D1 to D11,
+section 4). Each row names the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures quoted here are schematic figures of the runs
 named in the README and in ``doc/attempts.md``.
@@ -291,3 +294,180 @@ the Q1 and Q3 nodes (the OTA then sinks 0.18-0.60 uA at floor bias and
 other way round the OTA sources 55 uA at tt even at 0.1 uA of bias), the
 loop signs while the core currents are low, and the kickers' leakage
 (23 pA at ff, 125 C).
+
+
+3. Review of the finished specification
+---------------------------------------
+
+Read from the netlists, the layout script and the CI run of the whole
+specification, with short decks at ff, 1.98 V, 125 C, codes 46/11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R4-1
+     - The start-up detector sat at its threshold when hot: its I_P copy
+       (1.7/6, a narrow bin) read 1.29x, so the comparison had 1.06x of
+       ratio margin (~2.5 sigma) at ff, 1.98 V, 125 C, and 2 of 200 mismatch
+       samples there had the kick back on, the output 3.6-4.8 % high.
+     - high
+     - New detector: copies of I_P (9/6) and I_C (24/6) in the core's width
+       bins, NMOS units of 2/8 and 2/16, every comparison device 8 um2 or
+       more; thresholds I_C/I_P ~0.2 before release and ~0.1 after
+       (hysteresis by two switched units), I_P 2.15 then 1.08 I_f. The
+       released threshold is 3.4x under the hot ratio. The cell's comments
+       give the simulated copy ratios.
+     - bench ``detector`` (trip of the I_C comparison by a bench current
+       out of node y), rows ``detector_margin`` (every sample above zero)
+       and ``detector_margin_sigma`` (sigma/mean at most 1/4), 50 mismatch
+       samples at 125 C at each corner; bench ``trim`` fails a temperature
+       sweep point with st above half the supply and prints the highest st
+       (``st_max_trim``, ``st_max_final``); the crossings run.
+   * - R4-2
+     - The trim yield table was made by the error model of dcc112b, before
+       the model changed in a805b76.
+     - low
+     - ``make yield`` and ``make sweep`` run again on this stage's tree,
+       with the level refinement; the datasheet says that the model has no
+       start-up or detector term.
+     - ``doc/yield.md`` and ``doc/sweep.md`` name the commit they ran on.
+   * - R4-3
+     - Start-up overshoot: after the release the output sat at 10-20x
+       nominal for 2-4 us while OTA1 slewed vgp back.
+     - medium
+     - Not bounded. Two limiter variants (a lower threshold, a 4x stronger
+       pull-up on vgp) cut the ff_hot peak to 7.5-12.9x but lengthened
+       settling at ss_cold to 14.5-17 us, because I_C overshoots as much as
+       I_P and vgc has no clamp; the limiter stays as it was
+       (``doc/attempts.md``). The releases at a steady supply stay within
+       1.2x after their first 1 us; the ramp is the case.
+     - bench ``startup`` prints each run's peak output and
+       ``peak_out_ratio`` (recorded, aim 3x); the miss stands in
+       ``signoff/pending``.
+   * - R4-4
+     - A bench could fail to find its own equilibrium: plain, reltol 1e-6
+       and optran points all 0.17 % off the state that a transient reached;
+       the line bench's sweep and verified point 0.023 % apart at slow FETs,
+       low resistors, 1.98 V, 125 C.
+     - medium
+     - ``sim.with_retry`` settles by a 300 us transient from the point that
+       moved least when every operating point fails, and checks the settled
+       state with the same kick and 0.02 %; the line bench sweeps from every
+       node voltage of its verified 1.8 V state.
+     - ``tests/test_sim_codes.py`` (retry order, a case whose operating
+       points all fail, one where everything fails); bench ``line`` at the
+       crossings (0.053 % at that crossing); benches ``startup`` and
+       ``line`` at every corner.
+
+4. Review of the new start-up detector
+--------------------------------------
+
+A reviewer who had no part in the design read the detector's first cut
+against R4-1's case (ff, 1.98 V, 125 C, codes 46/11) and R3-1's
+zero-current state, from the netlists, the kit's mismatch coefficients and
+26 short decks of its own (nominal, no mismatch samples). The findings and
+what was done with each follow. The cut read had a pull-up of the whole
+I_f, 1 um switches and a 1/4 floor mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D1
+     - The I_P-against-floor comparison before release, cold: at ff, high
+       R, 1.98 V, -40 C the floor is 0.41 uA, so release needed 89 % of
+       I_P; with the kick on the pull-down beat the pull-up by only 1.30x,
+       ~3.4 sigma of the floor mirrors and copies (7.8 %). A failing part
+       would keep its kick on, the output 5.3 % high.
+     - high
+     - The pull-up is I_f/2 (the PMOS diode made of two 2/4 units, xmpu one
+       of them) and the floor mirror 2/8 (16 um2): release now needs 44 % of
+       I_P there, a 2.3x margin.
+     - bench ``startup`` at every corner and the crossings run (every
+       release ends with both currents on); no bench puts this comparison
+       over mismatch samples (D3).
+   * - D2
+     - xmcc (24/6) is in another bin than the 1.14/6 units it copies: it
+       reads 0.41-0.48 I_C, not the 0.66 drawn, so the thresholds are
+       ~0.2 and ~0.1, not 1/8 and 1/16.
+     - medium
+     - Kept as one 24/6 device (a copy of 1.14/6 units would put devices
+       under 8 um2); the comments and the datasheet give the simulated
+       ratios and thresholds. The hot margin is 3.4x.
+     - the cell's comments; bench ``detector``.
+   * - D3
+     - The bench sees only the released state's I_C comparison; the
+       release side and the floor comparison are not measured over
+       mismatch.
+     - medium
+     - Not built: after D1 the reviewer's hand figures give the release
+       side 1.6x (I_C, ~17 sigma) and 2.3x (floor) at their worst cases.
+     - bench ``startup`` at every corner and crossing; written here as not
+       covered over mismatch.
+   * - D4
+     - No bench checked st during the sweeps.
+     - medium
+     - Bench ``trim`` reads st at every temperature sweep point and fails
+       above half the supply.
+     - ``tests/test_trim_st.py``; bench ``trim``.
+   * - D5
+     - A supply dip: np (~1.8 pF of gate) discharges only through its
+       diodes, so st stays low for 1.5-2.5 us with both currents at zero
+       (ff_hot); at ss_cold np held 0.37-0.41 V through a 250 us dip, and
+       the kick re-armed on the way back up at 1.15 V.
+     - medium
+     - Accepted: the kick re-arms on every dip the reviewer ran, no latch at
+       zero current.
+     - the reviewer's two slow ramp and dip decks only; no bench runs a dip.
+   * - D6
+     - Overshoot on a 500 us ramp and on a slow dip: 33-55 uA.
+     - medium
+     - As R4-3, not bounded.
+     - not covered by a bench (the start-up bench ramps in 10 us).
+   * - D7
+     - The rows leave out the crossings; the smallest released trip is
+       300-305 nA at ff, high R, 1.62 V, 125 C.
+     - low
+     - The crossings run includes bench ``detector`` at 125 C.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - D8
+     - trip_na is quantised by the 5 nA sweep step; the sigma of four
+       samples was mostly the grid.
+     - low
+     - Kept: a bisection cannot restart inside the hysteresis band. The
+       grid adds at most 2.5 nA to a trip of ~400 nA and inflates sigma,
+       which is the safe side of the sigma/mean row.
+     - ``tests/test_detector_bench.py``.
+   * - D9
+     - The 1 um switches sit in bins that warn of a negative Eta0 at ss.
+     - low
+     - Switches at L = 2 um.
+     - the cell.
+   * - D10
+     - Kick, boost and limiter copies cross bins and sit in narrow bins.
+     - low
+     - Floor mirror at 2/8; the other copies set currents whose exact value
+       no threshold depends on, so they stay.
+     - bench ``startup``.
+   * - D11
+     - xmcc adds ~1.1 pF to vgc.
+     - low
+     - pm_ctat rechecked with OTA2's smaller Miller capacitor.
+     - bench ``stab`` at every corner and at the crossings.
+
+Checked and found sound by the review: the released margin at R4-1's case
+(trip 420-425 nA, ~42-47 sigma by the kit's coefficients), the
+reinforcing action of the two hysteresis switches, no DC state with st low
+and a core current near zero within the supply range, headroom at ss,
+1.62 V, -40 C, and the added supply current (~0.4 uA).

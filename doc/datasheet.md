@@ -250,7 +250,7 @@ Figures from `bash .ci/run` in a clean clone of commit a805b76 on 2026-12-25, sc
 <!-- end of startup -->
 
 The start-up detector holds st, and with it the kick, high until I_P is
-above about 4.2 I_f (the floor current) and I_C is above about I_P/5. Once
+above about 2.15 I_f (the floor current) and I_C is above about I_P/5. Once
 st has fallen both thresholds halve, so that st stays low while the supply
 stays up, and a loss of either current brings the kick back. The ratios are
 simulated ones (cell comments of `cedaro_startup`). The table gives the
@@ -260,7 +260,7 @@ smallest.
 | | ss_cold (-40 C) | tt (27 C) | ff_hot (125 C) | tt, 125 C |
 |---|---|---|---|---|
 | floor I_f, uA | 0.13 | 0.24 | 0.37 | 0.24 |
-| I_P threshold before / after release, uA | 0.54 / 0.27 | 1.00 / 0.50 | 1.56 / 0.78 | 1.02 / 0.51 |
+| I_P threshold before / after release, uA | 0.28 / 0.14 | 0.51 / 0.26 | 0.80 / 0.40 | 0.52 / 0.26 |
 | I_C/I_P threshold before / after release | 0.18 / 0.09 | 0.19 / 0.10 | 0.21 / 0.105 | 0.20 / 0.10 |
 | I_C/I_P of the core | 0.97 | 0.64 | 0.36 | 0.36 |
 
