@@ -47,14 +47,33 @@ The procedure measures the output at -40, 27 and 125 C at slope codes 16
 and 48 (level 32), solves the slope code from the chord between them, then
 measures that code itself and refines it from its own curve, so the array's
 INL enters only through a step of a few codes inside a block of 8. The code
-programmed is the measured one of least drift, and the level code comes
-from its 27 C current. The 27 C current of each measured code is a verified
-operating point: a transient from the point, kicked by 0.3 uA on vgp and
-vgc, must return to it within 0.02 %. The -40 and 125 C currents come from
-the two halves of a temperature sweep, each started at 27 C, which must
-agree with the verified point there. `cedaro/trim.py` holds the procedure
-and its checks; the other benches verify their own operating points the
-same way.
+programmed is the measured one of least drift. The level code is solved
+from its 27 C current, then that code and its neighbour toward 10 uA are
+measured, and the one nearer 10 uA is kept, so the 27 C error is set by
+half a level step and not by the level mirror's INL. The 27 C current of
+each measured code is a verified operating point: a transient from the
+point, kicked by 0.3 uA on vgp and vgc, must return to it within 0.02 %.
+Where the operating points fail that check, the point is settled by a
+300 us transient and checked the same way. The -40 and 125 C currents come
+from the two halves of a temperature sweep, each started at 27 C, which
+must agree with the verified point there, and every sweep point must have
+the start-up detector's st low. A part whose codes fall outside 0..63 is a
+failed part: the benches run it at the nearest codes, print
+`trim_refused = 1`, and the rows judge its figures. `cedaro/trim.py` holds
+the procedure and its checks; the other benches verify their own operating
+points the same way.
+
+## Start-up detector
+
+The start-up cell keeps its kick on until I_P is above about 2.15 times the
+floor current and I_C above about I_P/5; once released, both thresholds
+halve, so that the kick cannot return while the supply stays up, and a
+loss of either current brings it back. Bench `detector` draws a current out
+of the I_C comparison node, swept from zero by continuation from the
+verified released state, until st rises; rows `detector_margin` and
+`detector_margin_sigma` judge that current over 50 mismatch samples at
+125 C at each corner, the second as a mean of at least 4 sigma (design
+review R4-1).
 
 ## Results
 

@@ -388,3 +388,56 @@ simulations of the circuit as it then stood, on this machine.
   codes are sums of bit groups (each unit conducts at every code and is
   only steered), with code 63 as the check (0.06 % at -40 C). The block
   benches take ~50 s a corner.
+
+## Start-up detector (cedaro_startup), third design, and bench detector
+- **The I_C copy read 0.41-0.48 of I_C, not the 0.66 drawn.** The copy is
+  one 24/6 device, the reference it copies 32 units of 1.14/6, in another
+  width bin; the units carry more per width. Found by an operating point
+  with the comparison nodes held at 0.9 V (tt 27 C, ss_cold, ff_hot, tt
+  125 C). Fix: none to the device (units would put each under 8 um2); the
+  cell's comments, the datasheet and the thresholds use the simulated
+  ratios (I_C/I_P ~0.2 before release, ~0.1 after).
+- **The floor comparison had 1.3x before release at ff, high R, 1.98 V,
+  -40 C** (design review D1). The first cut pulled st up with the whole
+  floor current, 0.41 uA there, against I_P/4.2, so the release needed
+  89 % of I_P. Fix: the pull-up is half the floor (the PMOS diode made of
+  two 2/4 units, the pull-up one of them); release needs 44 % of I_P there.
+- **A DC sweep of the bench current took 7 minutes under ngbehavior=hsa.**
+  As a plain deck, under signoff's start-up file, every point of the sweep
+  out of node y went through gmin stepping (216 times in one run). Fix:
+  the bench is a command bench with the project's start-up file: the same
+  sweep takes ~4 s.
+- **A stopped sweep left its source at the last value.** The sweep stops at
+  the first point with st high (ngspice's stop when); the kicked transient
+  after it then ran with the bench current still at the trip and started in
+  the kicked state (st at 0.9999 of the supply). Fix: the bench sets the
+  source to zero before the transient, and the transient's first point
+  must agree with the sweep's point at zero within 0.02 %.
+- **The sweep after the transient started 3.2 % off.** With the kicked
+  transient first and the sweep after it, the sweep's first point sat
+  3.16 % away from the verified point and took 3 minutes of gmin stepping,
+  the same hazard that keeps the trim's sweeps before its transients. Fix:
+  sweep first, transient after.
+- **A ramp of the bench current read the trip 10-20 % high.** A transient
+  ramp at 0.04 and 0.08 uA/us gave 504 and 557 nA at ff_hot, 125 C, where
+  the DC sweep gives 422 nA: node y (~50 fF) needs charge to swing once the
+  copy is beaten, so the reading lags by about sqrt(2 C dV r). Fix: the DC
+  sweep by continuation.
+
+## Crossings, this stage
+- **The CTAT loop's last approach set start-up at fast FETs, high
+  resistors, 125 C.** With the new detector the release took 19.5 us at
+  1.62 V and 22.6 us at 1.98 V: I_C came up to 76 % by the release and then
+  crept with tau ~5 us while OTA2's vbp line and cb settled, with 0.12 V
+  still across OTA2's inputs at 12 us. Fix: OTA2's Miller capacitor at
+  60 x 60 um (7.2 pF, was 9.8 pF): 14.8 and 17.6 us there, then 12.1 us at
+  1.98 V with the detector's half-floor pull-up; pm_ctat at its lowest
+  crossing 63.6 deg (was 78.9). A smaller degeneration (2000 um) gave
+  19.0 us and was dropped.
+
+## Start-up overshoot (design review R4-3)
+- **A stronger limiter on vgp alone does not bound the ramp's overshoot.**
+  I_C overshoots as far as I_P (vgc 0.84 V under the supply against 0.26 V
+  settled, ff_hot), and pulling vgp up harder lengthened the settling at
+  ss_cold from 9.9 to 14.5-17 us after the ramp. Not fixed; the figures are
+  in doc/attempts.md and the aim stands in signoff/pending.
