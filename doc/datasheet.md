@@ -204,14 +204,17 @@ against each parameter alone is in the sweep record (`make sweep`). Both
 records name their runs and list any refused trim.
 
 The table below is typed from the trim yield record (`make yield` on
-commit dcc112b, 2000 draws a corner, the model with the block benches'
-parameters of that run). Every figure in it is from the model.
+commit 8008352, 2000 draws a corner, the model with the block benches'
+parameters of that run and the trim procedure with its level refinement).
+Every figure in it is from the model. The 27 C error is now set by half a
+level step: the worst draws sit at the 31/32 and 15/16 carries of the level
+mirror, where one step is about 1.4 %.
 
 | corner | within ±2 % and 2 % p-p | refused | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 1 % (stretch) |
 |---|---|---|---|---|---|
-| tt | 2000 of 2000 | 0 | -1.35 / +1.08 % | 0.91 / 1.02 % | 10 of 2000 |
-| ss_cold | 2000 of 2000 | 0 | -0.72 / +0.76 % | 1.07 / 1.19 % | 1990 of 2000 |
-| ff_hot | 2000 of 2000 | 0 | -1.22 / +1.30 % | 0.53 / 0.66 % | 0 of 2000 |
+| tt | 2000 of 2000 | 0 | -0.73 / +0.76 % | 0.91 / 1.02 % | 11 of 2000 |
+| ss_cold | 2000 of 2000 | 0 | -0.56 / +0.58 % | 1.07 / 1.19 % | 1990 of 2000 |
+| ff_hot | 2000 of 2000 | 0 | -0.70 / +0.68 % | 0.53 / 0.66 % | 0 of 2000 |
 
 The draws hold OTA1's offset with the pnp pair's delta-VBE, OTA2's offset,
 the vgp copies, R_C against R_P, and each bit group, fixed block and
