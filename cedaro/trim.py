@@ -110,18 +110,28 @@ class SlopeFit:
     temps: tuple         # trim temperatures, C
 
 
-def _current(data, code, temp):
+def _positive(value, what):
+    """value as a float, finite and > 0, else TrimError naming what."""
     try:
-        i = float(data[code][temp])
+        i = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what} is not a number") from None
+    if not math.isfinite(i) or i <= 0:
+        raise TrimError(f"{what} is {i!r}: must be finite and > 0")
+    return i
+
+
+def _current(data, code, temp):
+    what = f"current at code {code}, {temp:g} C"
+    try:
+        value = data[code][temp]
     except KeyError:
         if code not in data:
             raise TrimError(f"no data for code {code}") from None
         raise TrimError(f"no data at {temp:g} C for code {code}") from None
-    except (TypeError, ValueError):
-        raise TrimError(f"current at code {code}, {temp:g} C is not a number") from None
-    if not math.isfinite(i) or i <= 0:
-        raise TrimError(f"current at code {code}, {temp:g} C is {i!r}: must be finite and > 0")
-    return i
+    except TypeError:
+        raise TrimError(f"{what} is not a number") from None
+    return _positive(value, what)
 
 
 def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
@@ -332,15 +342,14 @@ def level_neighbour(level, i27, target=10e-6):
 
 
 def _level_current(currents, level):
+    what = f"27 C current at level code {level}"
     try:
-        i = float(currents[level])
+        value = currents[level]
     except KeyError:
-        raise TrimError(f"no 27 C current at level code {level}") from None
-    except (TypeError, ValueError):
-        raise TrimError(f"27 C current at level code {level} is not a number") from None
-    if not math.isfinite(i) or i <= 0:
-        raise TrimError(f"27 C current at level code {level} is {i!r}: must be finite and > 0")
-    return i
+        raise TrimError(f"no {what}") from None
+    except TypeError:
+        raise TrimError(f"{what} is not a number") from None
+    return _positive(value, what)
 
 
 def refine_level(currents, l_solved, target=10e-6):
