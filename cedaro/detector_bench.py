@@ -9,65 +9,128 @@ current at which st crosses half the supply: what the I_C copy can lose
 before the kick comes back. The codes are fixed, since the detector sees
 the cores only.
 
-The sweep's point at zero must be the circuit's verified equilibrium (the
-kick of sim.dut returns within sim.EQ_TOL) with st low all along.
+The released state is a verified operating point (sim.verify_lines, with
+sim.with_retry's ways) with st low all along, and the sweep's point at zero
+must agree with it within sim.EQ_TOL. The sweep runs from the operating
+point, before the transient; where that point is no equilibrium, the point
+is found by sim.with_retry's ways and the sweep runs in a second deck from
+its node voltages.
 """
-from cedaro import sim, trim
-from cedaro.measure import MeasureError, equilibrium_shift, first_high
+import sys
+
+from cedaro import sim
+from cedaro.measure import MeasureError, first_high
 
 CODES = (44, 32)                # the detector sees the cores only
-I_TO, I_STEP = 2.0e-6, 5e-9     # A, bench current swept from zero
-T_KICK = 12e-6                  # s, kicked transient
+# The bench current rises by 25 nA a step to 250 nA, then by 5 nA to
+# 2 uA: each point costs 0.1-0.25 s of Newton iterations, and every trip
+# at 125 C lies above 290 nA.
+COARSE, FINE, KNEE = 25e-9, 5e-9, 10
+N_STEPS = KNEE + 350
 
 # The project's start-up file, not signoff's ngbehavior=hsa: under hsa every
 # point of this sweep went through gmin stepping (7 min against ~7 s).
-SWEEP = "v(xdut.xstart.st) v(vdd) i(vout)"
+SWEEP = "v(xdut.xstart.st) v(vdd) i(vout) i(vy)"
+BENCH = ["vsw sw 0 dc 0",
+         f"biy xdut.xstart.y ym i = v(sw) <= {KNEE} ? {COARSE:g}*v(sw) : "
+         f"{COARSE * KNEE:g} + {FINE:g}*(v(sw) - {KNEE})",
+         "vy ym 0 0"]
 
 
 def trip_current(d):
     """Bench current (A) at which st rises through half the supply, from
-    the sweep's wrdata table (iy, st, iy, vdd, iy, i(vout)). Raises
-    MeasureError where st is high at the sweep's start or never rises."""
-    if d.ndim != 2 or d.shape[1] != 6 or d.shape[0] < 3:
-        raise MeasureError(f"sweep table of shape {d.shape}, expected 6 columns and 3 rows or more")
-    iy, st, vdd = d[:, 0], d[:, 1], d[:, 3]
+    the sweep's wrdata table (x, st, x, vdd, x, i(vout), x, iy), x the
+    sweep's own variable. Raises MeasureError where st is high at the
+    sweep's start or never rises."""
+    if d.ndim != 2 or d.shape[1] != 8 or d.shape[0] < 3:
+        raise MeasureError(f"sweep table of shape {d.shape}, expected 8 columns and 3 rows or more")
+    iy, st, vdd = d[:, 7], d[:, 1], d[:, 3]
     if st[0] > vdd[0] / 2:
         raise MeasureError(f"st is high at the sweep's start ({iy[0] * 1e9:.0f} nA): "
                            "the kick is on at the operating point")
     return iy[0] + first_high(iy, st, vdd, iy[0])
 
 
+def one_deck(c, l, temp, first):
+    """The sweep from the operating point, then the kicked transient from
+    the operating point at zero bench current. A stopped sweep leaves its
+    source at the last value, so it is set back to zero first."""
+    sim.run("detector", body(c, l, temp), list(first) + sweep_lines(temp) +
+            ["delete all", "alter vsw dc = 0"] + verify_lines(temp))
+    return sim.check_verified("detector_op")
+
+
+def two_decks(c, l, temp):
+    """The verified point by sim.with_retry's ways (the transient settle
+    included), its node voltages kept, then the sweep in a deck started
+    from them: a dc sweep after a transient in one run starts off its
+    state."""
+    def job(first):
+        sim.run("detector_op", body(c, l, temp), list(first) + verify_lines(temp) +
+                ["wrnodev detector_op.ic"])
+        return sim.check_verified("detector_op")
+
+    i_op = sim.with_retry(job)
+    start = sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / "detector_op.ic", skip=())
+    sim.run("detector", body(c, l, temp, start), sweep_lines(temp))
+    return i_op
+
+
+def body(c, l, temp, guess=None):
+    return sim.dut(c, l, temp, kick=True, guess=guess) + BENCH
+
+
+def sweep_lines(temp):
+    vdd = float(sim.env("SIGNOFF_VDD"))
+    return [f"option temp={temp:g}", f"stop when v(xdut.xstart.st) > {vdd / 2:g}",
+            f"dc vsw 0 {N_STEPS} 1", "wrdata detector_dc.txt " + SWEEP]
+
+
+def verify_lines(temp):
+    return sim.verify_lines("detector_op", temp) + ["wrdata detector_op_st.txt v(xdut.xstart.st) v(vdd)"]
+
+
+def released(c, l, temp):
+    """The verified released state at zero bench current and the sweep
+    from it: its output current (A) and the sweep table. One deck where
+    the operating point holds; else two_decks. The sweep's point at zero
+    must agree with the verified point."""
+    try:
+        i_op = one_deck(c, l, temp, [])
+        d = sweep_from(i_op)
+    except (sim.LoopLost, sim.NotEquilibrium) as e:
+        print(f"note: {e}; the point again by sim.with_retry, the sweep from its state",
+              file=sys.stderr)
+        i_op = two_decks(c, l, temp)
+        d = sweep_from(i_op)
+    return i_op, d
+
+
+def sweep_from(i_op):
+    """The sweep table, whose point at zero must lie within sim.EQ_TOL of
+    the verified i_op (A)."""
+    d = sim.table("detector_dc.txt")
+    if d.ndim != 2 or d.shape[1] != 8 or abs(d[0, 7]) > FINE / 10:
+        raise sim.SimError(f"detector: sweep table of shape {d.shape} does not start at zero")
+    moved = abs(-d[0, 5] / i_op - 1)
+    if not moved <= sim.EQ_TOL:
+        raise sim.NotEquilibrium(f"detector: the sweep starts {moved:.3%} off the verified "
+                                 f"point ({-d[0, 5] * 1e6:.4f} against {i_op * 1e6:.4f} uA)", moved)
+    return d
+
+
 def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     c, l = CODES
-    vdd = float(sim.env("SIGNOFF_VDD"))
-    control = [f"stop when v(xdut.xstart.st) > {vdd / 2:g}",
-               f"dc iy 0 {I_TO:g} {I_STEP:g}",
-               "wrdata detector_dc.txt " + SWEEP,
-               "delete all",
-               "alter iy dc = 0",
-               f"option temp={temp:g}",
-               f"tran 0.2u {T_KICK:g} 0 0.5u",
-               "wrdata detector_tr.txt i(vout) v(xdut.xstart.st) v(vdd)"]
-    body = sim.dut(c, l, temp, kick=True) + ["iy xdut.xstart.y 0 dc 0"]
-    sim.run("detector", body, control)
-
-    d, tr = sim.table("detector_dc.txt"), sim.table("detector_tr.txt")
-    if tr.ndim != 2 or tr.shape[1] != 6 or abs(tr[-1, 0] - T_KICK) > 1e-9:
-        raise sim.SimError(f"kicked transient of shape {tr.shape}, ends at {tr[-1, 0]:g} s")
-    i_op = -tr[0, 1]
+    i_op, d = released(c, l, temp)
+    st = sim.table("detector_op_st.txt")
+    st_max = float((st[:, 1] / st[:, 3]).max())
+    if not st_max <= 0.5:
+        raise sim.SimError(f"detector: st rose to {st_max:.3f} of the supply in the kicked run")
     try:
-        equilibrium_shift(i_op, -tr[:, 1], sim.EQ_TOL)
         trip = trip_current(d)
     except MeasureError as e:
         raise sim.SimError(f"detector: {e}") from None
-    st_max = float((tr[:, 3] / tr[:, 5]).max())
-    if st_max > 0.5:
-        raise sim.SimError(f"detector: st rose to {st_max:.3f} of the supply in the kicked run")
-    if abs(d[0, 0]) > I_STEP / 10:
-        raise sim.SimError(f"detector: the sweep starts at {d[0, 0] * 1e9:g} nA, not at zero")
-    trim.check_common_points([("verified point", 0, i_op), ("sweep at zero", 0, -d[0, 5])],
-                             sim.EQ_TOL, unit="nA of bench current")
     print(f"iout_ua = {i_op * 1e6:.5f}")
     print(f"st_max = {st_max:.5f}")
     print(f"trip_na = {trip * 1e9:.3f}")
