@@ -68,12 +68,13 @@ points the same way.
 The start-up cell keeps its kick on until I_P is above about 2.15 times the
 floor current and I_C above about I_P/5; once released, both thresholds
 halve, so that the kick cannot return while the supply stays up, and a
-loss of either current brings it back. Bench `detector` draws a current out
-of the I_C comparison node, swept from zero by continuation from the
-verified released state, until st rises; rows `detector_margin` and
-`detector_margin_sigma` judge that current over 50 mismatch samples at
-125 C at each corner, the second as a mean of at least 4 sigma (design
-review R4-1).
+loss of either current brings it back. Bench `detector` holds the I_C
+comparison node at 0.9 V in the verified released state and takes the
+current that the I_C copy has over its sinks, which is what the copy can
+lose before st rises (within 1 % of the trip of a swept bench current);
+rows `detector_margin` and `detector_margin_sigma` judge that current over
+50 mismatch samples at 125 C at each corner, the second as a mean of at
+least 4 sigma (design review R4-1).
 
 ## Results
 
@@ -179,8 +180,10 @@ holds them with their figures and reasons.
                  # in signoff/, then the list of what is still open
     make logic   # the OTP read path's Icarus bench and reset test
     make flow    # the OTP read path through the stock ORFS flow (build/flow)
-    make crossings  # trim, startup, stab and line at the 16 crossings of
-                 # crossings/cedaro_crossings.toml, outside CI: doc/crossings.md
+    make crossings  # trim, startup, stab, line and detector at the 16
+                 # crossings of crossings/cedaro_crossings.toml, outside CI:
+                 # doc/crossings.md (python3 tools/crossings.py --bench NAMES
+                 # runs some benches again, the record naming each run)
     make mismatch   # block benches ota_offset, mirrors and passives over 100
                  # mismatch samples at tt, 27 and -40 C, outside CI:
                  # doc/mismatch.md and doc/mismatch.csv (~2 min on 2 cores)
@@ -205,8 +208,9 @@ Planted faults, each applied to a copy by `signoff run`: OTA1's nulling
 resistor at OTA2's value (caught by pm_ptat); R_P drawn 60 um long instead
 of 63 um (caught by model_agreement: the trim still finds codes, the model
 does not follow); the sink's output devices ten times too wide, which the
-trim refuses, so it is not caught as a failed row and stands in
-`signoff/pending`; the OTP word check without its rotations (caught by
+trim refuses and the benches then measure at codes 0/0: the supply current
+stays under its limit (72.5 uA at tt), so supply_current does not catch it
+and it stands in `signoff/pending`; the OTP word check without its rotations (caught by
 logic_bench); and a layout fault of the slope-trim mirror (caught by LVS).
 
 ## Error model
@@ -245,8 +249,8 @@ and planted fault not yet met, with its reason.
 - `doc/datasheet.md`: the datasheet (characteristics over corners, trim
   codes, error model and budget, curves, OTP word, layout, limits not met).
 - `doc/otp_read_path.md`: the OTP read path's datasheet.
-- `doc/design_review.rst`: the review tables (DR1-DR7, R2, R3 and the
-  start-up plan's review S1-S4).
+- `doc/design_review.rst`: the review tables (DR1-DR7, R2, R3, the
+  start-up plan's review S1-S4, R4 and the new detector's review D1-D11).
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/attempts.md`: attempts at limits missed, with their figures.
 - `doc/crossings.md`: the shortest benches at the 16 crossings of process,

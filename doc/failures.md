@@ -441,3 +441,15 @@ simulations of the circuit as it then stood, on this machine.
   settled, ff_hot), and pulling vgp up harder lengthened the settling at
   ss_cold from 9.9 to 14.5-17 us after the ramp. Not fixed; the figures are
   in doc/attempts.md and the aim stands in signoff/pending.
+- **The swept trip cost 13 minutes of CI.** The DC sweep of the bench
+  current needed small steps (at 50 nA a step Newton failed and fell back
+  to gmin and source stepping) and took 25-45 s a run, 42 s with eight runs
+  at once, so the 150 runs of the detector rows took 789 s in CI on
+  fd9a82c. Fix: the bench holds node y at 0.9 V in the verified state and
+  takes the held source's current, the copy's current less its sinks'; it
+  reads within 1 % of the swept trip at the three corners and takes
+  ~17 s a run.
+- **A top-cell edit broke a planted fault.** The comments added beside
+  OTA2's instance moved the context of the patch of
+  ota1_nulling_resistor, and signoff ran it as a failed patch (SIGNOFF FAIL
+  in CI on fd9a82c). Fix: the patch made again against the present top.
