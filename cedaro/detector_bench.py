@@ -1,62 +1,134 @@
 # ----------------------------------------------------------------------------
 # detector_bench.py: start-up detector's margin, released state
 # ----------------------------------------------------------------------------
-"""Bench 'detector'. A bench source holds the detector's comparison node y
-at Y_HELD, inside the range where the I_C copy and its sinks are all in
-saturation and the y switch is on, so the current it takes out of y is the
-I_C copy's current less the sinks': what the copy can lose before y falls
-and st rises. 'trip_na' is that current at the verified released operating
-point. The codes are fixed, since the detector sees the cores only.
+"""Bench 'detector'. A bench current pulled out of the detector's
+comparison node y stands for a loss of the I_C copy. It is swept up from
+zero by continuation from the released operating point, and the sweep
+stops at the first point with st above half the supply. 'trip_na' is the
+current at which st crosses half the supply: what the I_C copy can lose
+before the kick comes back. The codes are fixed, since the detector sees
+the cores only.
 
-Against a DC sweep of a bench current out of the free node, stopped where
-st rose (tt, ss_cold, ff_hot, 125 C), the held current read 391.6 / 382.2 /
-418.0 nA where the sweep tripped at 392.5 / 382.5 / 422.5 nA (5 nA steps);
-with y held at 0.6 V it reads 0.3 % more. The sweep took 25-45 s a run,
-twice the whole of this bench.
+The released state is a verified operating point (sim.verify_lines, with
+sim.with_retry's ways) with st low all along, and the sweep's point at zero
+must agree with it within sim.EQ_TOL. The sweep runs from the operating
+point, before the transient; where that point is no equilibrium, the point
+is found by sim.with_retry's ways and the sweep runs in a second deck from
+its node voltages.
 """
-import numpy as np
+import sys
 
 from cedaro import sim
-from cedaro.measure import MeasureError
+from cedaro.measure import MeasureError, first_high
 
-CODES = (44, 32)       # the detector sees the cores only
-Y_HELD = 0.9           # V, y switch on at every corner
-PROBES = "i(vyh) v(xdut.xstart.st) v(vdd)"
+CODES = (44, 32)                # the detector sees the cores only
+# The bench current rises by 25 nA a step to 250 nA, then by 5 nA to
+# 2 uA: each point costs 0.1-0.25 s of Newton iterations, and every trip
+# at 125 C lies above 290 nA.
+COARSE, FINE, KNEE = 25e-9, 5e-9, 10
+N_STEPS = KNEE + 350
+
+# The project's start-up file, not signoff's ngbehavior=hsa: under hsa every
+# point of this sweep went through gmin stepping (7 min against ~7 s).
+SWEEP = "v(xdut.xstart.st) v(vdd) i(vout) i(vy)"
+BENCH = ["vsw sw 0 dc 0",
+         f"biy xdut.xstart.y ym i = v(sw) <= {KNEE} ? {COARSE:g}*v(sw) : "
+         f"{COARSE * KNEE:g} + {FINE:g}*(v(sw) - {KNEE})",
+         "vy ym 0 0"]
 
 
-def held_current(d):
-    """Current (A) that the source holding y takes out of it at the run's
-    first sample (the operating point), from the kicked run's wrdata table
-    (t, i(vyh), t, st, t, vdd). MeasureError where st rises above half the
-    supply at any sample, or the table is garbled."""
-    if d.ndim != 2 or d.shape[1] != 6 or d.shape[0] < 3:
-        raise MeasureError(f"table of shape {d.shape}, expected 6 columns and 3 rows or more")
-    if not np.isfinite(d).all():
-        raise MeasureError("table holds NaN or inf")
-    share = d[:, 3] / d[:, 5]
-    k = int(np.argmax(share))
-    if share[k] > 0.5:
-        raise MeasureError(f"st at {share[k]:.2f} of the supply at {d[k, 0] * 1e6:g} us: "
-                           "the kick is on with y held")
-    if d[0, 1] <= 0:
-        raise MeasureError(f"the held source takes {d[0, 1] * 1e9:.1f} nA: the I_C copy "
-                           "does not beat its sinks")
-    return float(d[0, 1]), float(share.max())
+def trip_current(d):
+    """Bench current (A) at which st rises through half the supply, from
+    the sweep's wrdata table (x, st, x, vdd, x, i(vout), x, iy), x the
+    sweep's own variable. Raises MeasureError where st is high at the
+    sweep's start or never rises."""
+    if d.ndim != 2 or d.shape[1] != 8 or d.shape[0] < 3:
+        raise MeasureError(f"sweep table of shape {d.shape}, expected 8 columns and 3 rows or more")
+    iy, st, vdd = d[:, 7], d[:, 1], d[:, 3]
+    if st[0] > vdd[0] / 2:
+        raise MeasureError(f"st is high at the sweep's start ({iy[0] * 1e9:.0f} nA): "
+                           "the kick is on at the operating point")
+    return iy[0] + first_high(iy, st, vdd, iy[0])
+
+
+def one_deck(c, l, temp, first):
+    """The sweep from the operating point, then the kicked transient from
+    the operating point at zero bench current. A stopped sweep leaves its
+    source at the last value, so it is set back to zero first."""
+    sim.run("detector", body(c, l, temp), list(first) + sweep_lines(temp) +
+            ["delete all", "alter vsw dc = 0"] + verify_lines(temp))
+    return sim.check_verified("detector_op")
+
+
+def two_decks(c, l, temp):
+    """The verified point by sim.with_retry's ways (the transient settle
+    included), its node voltages kept, then the sweep in a deck started
+    from them: a dc sweep after a transient in one run starts off its
+    state."""
+    def job(first):
+        sim.run("detector_op", body(c, l, temp), list(first) + verify_lines(temp) +
+                ["wrnodev detector_op.ic"])
+        return sim.check_verified("detector_op")
+
+    i_op = sim.with_retry(job)
+    start = sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / "detector_op.ic", skip=())
+    sim.run("detector", body(c, l, temp, start), sweep_lines(temp))
+    return i_op
+
+
+def body(c, l, temp, guess=None):
+    return sim.dut(c, l, temp, kick=True, guess=guess) + BENCH
+
+
+def sweep_lines(temp):
+    vdd = float(sim.env("SIGNOFF_VDD"))
+    return [f"option temp={temp:g}", f"stop when v(xdut.xstart.st) > {vdd / 2:g}",
+            f"dc vsw 0 {N_STEPS} 1", "wrdata detector_dc.txt " + SWEEP]
+
+
+def verify_lines(temp):
+    return sim.verify_lines("detector_op", temp) + ["wrdata detector_op_st.txt v(xdut.xstart.st) v(vdd)"]
+
+
+def released(c, l, temp):
+    """The verified released state at zero bench current and the sweep
+    from it: its output current (A) and the sweep table. One deck where
+    the operating point holds; else two_decks. The sweep's point at zero
+    must agree with the verified point."""
+    try:
+        i_op = one_deck(c, l, temp, [])
+        d = sweep_from(i_op)
+    except (sim.LoopLost, sim.NotEquilibrium) as e:
+        print(f"note: {e}; the point again by sim.with_retry, the sweep from its state",
+              file=sys.stderr)
+        i_op = two_decks(c, l, temp)
+        d = sweep_from(i_op)
+    return i_op, d
+
+
+def sweep_from(i_op):
+    """The sweep table, whose point at zero must lie within sim.EQ_TOL of
+    the verified i_op (A)."""
+    d = sim.table("detector_dc.txt")
+    if d.ndim != 2 or d.shape[1] != 8 or abs(d[0, 7]) > FINE / 10:
+        raise sim.SimError(f"detector: sweep table of shape {d.shape} does not start at zero")
+    moved = abs(-d[0, 5] / i_op - 1)
+    if not moved <= sim.EQ_TOL:
+        raise sim.NotEquilibrium(f"detector: the sweep starts {moved:.3%} off the verified "
+                                 f"point ({-d[0, 5] * 1e6:.4f} against {i_op * 1e6:.4f} uA)", moved)
+    return d
 
 
 def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     c, l = CODES
-    body = sim.dut(c, l, temp, kick=True) + [f"vyh xdut.xstart.y 0 dc {Y_HELD:g}"]
-
-    def job(first):
-        sim.run("detector", body, list(first) + sim.verify_lines("detector", temp) +
-                [f"wrdata detector_y.txt {PROBES}"])
-        return sim.check_verified("detector")
-
-    i_op = sim.with_retry(job)
+    i_op, d = released(c, l, temp)
+    st = sim.table("detector_op_st.txt")
+    st_max = float((st[:, 1] / st[:, 3]).max())
+    if not st_max <= 0.5:
+        raise sim.SimError(f"detector: st rose to {st_max:.3f} of the supply in the kicked run")
     try:
-        trip, st_max = held_current(sim.table("detector_y.txt"))
+        trip = trip_current(d)
     except MeasureError as e:
         raise sim.SimError(f"detector: {e}") from None
     print(f"iout_ua = {i_op * 1e6:.5f}")

@@ -323,8 +323,8 @@ specification, with short decks at ff, 1.98 V, 125 C, codes 46/11.
        (hysteresis by two switched units), I_P 2.15 then 1.08 I_f. The
        released threshold is 3.4x under the hot ratio. The cell's comments
        give the simulated copy ratios.
-     - bench ``detector`` (the current that the I_C copy has over its
-       sinks, node y held at 0.9 V), rows ``detector_margin`` (every sample above zero)
+     - bench ``detector`` (trip of the I_C comparison by a bench current
+       out of node y), rows ``detector_margin`` (every sample above zero)
        and ``detector_margin_sigma`` (sigma/mean at most 1/4), 50 mismatch
        samples at 125 C at each corner; bench ``trim`` fails a temperature
        sweep point with st above half the supply and prints the highest st
@@ -445,10 +445,11 @@ I_f, 1 um switches and a 1/4 floor mirror.
      - trip_na is quantised by the 5 nA sweep step; the sigma of four
        samples was mostly the grid.
      - low
-     - The bench holds node y at 0.9 V and takes the source's current, with
-       no grid. It agrees with the swept trip within 1 % at the three
-       corners (125 C), and costs about half a sweep's run, which CI's
-       150 runs needed (the sweep added ~13 minutes).
+     - Kept: a bisection cannot restart inside the hysteresis band. The
+       grid adds at most 2.5 nA to a trip of ~400 nA and inflates sigma,
+       which is the safe side of the sigma/mean row. Node y held at 0.9 V
+       by a source, with no grid, agreed within 1 % at the three corners but
+       not at ss, low R, 1.62 V, 125 C (397 against 529 nA) and was dropped.
      - ``tests/test_detector_bench.py``; bench ``detector``.
    * - D9
      - The 1 um switches sit in bins that warn of a negative Eta0 at ss.

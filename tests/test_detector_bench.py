@@ -1,56 +1,97 @@
 # ----------------------------------------------------------------------------
-# test_detector_bench.py: the detector bench's held current
+# test_detector_bench.py: trip of the start-up detector's sweep
 # ----------------------------------------------------------------------------
-"""The detector bench's margin from its kicked run: known answer, the
-sign of the held current, st rising at any sample, garbled tables."""
+"""The detector bench's trip current from its sweep table."""
 import numpy as np
 import pytest
 
-from cedaro.detector_bench import held_current
+from cedaro.detector_bench import trip_current
 from cedaro.measure import MeasureError
 
 
-def run(i0=400e-9, st=0.01, vdd=1.8, n=50, st_at=None):
-    """wrdata table (t, i(vyh), t, st, t, vdd) of a kicked run."""
-    t = np.linspace(0, 60e-6, n)
-    i = np.full(n, i0)
-    i[5:8] = i0 * 1.3                      # the kick moves it
-    s = np.full(n, st)
-    if st_at is not None:
-        s[st_at] = vdd
-    return np.column_stack([t, i, t, s, t, np.full(n, vdd)])
+def sweep(trip, vdd=1.8, step=5e-9, n=120, falls=False):
+    """wrdata table (x, st, x, vdd, x, i(vout), x, iy): st low below trip,
+    at the supply above it; with falls, the other way round."""
+    x = np.arange(n, dtype=float)
+    iy = x * step
+    high = iy >= trip
+    st = np.where(high != falls, vdd, 0.01)
+    return np.column_stack([x, st, x, np.full(n, vdd), x, np.full(n, -10e-6), x, iy])
 
 
-def test_known_answer_is_the_first_sample():
-    trip, share = held_current(run(412e-9))
-    assert trip == pytest.approx(412e-9) and share == pytest.approx(0.01 / 1.8)
+def test_known_trip_within_one_step():
+    for trip in (203e-9, 420e-9):
+        assert trip_current(sweep(trip)) == pytest.approx(trip, abs=5e-9)
 
 
-def test_st_share_at_any_supply():
-    assert held_current(run(st=0.018, vdd=1.62))[1] == pytest.approx(0.018 / 1.62)
-    assert held_current(run(st=0.018, vdd=1.98))[1] == pytest.approx(0.018 / 1.98)
+def test_trip_at_any_supply():
+    for vdd in (1.62, 1.98):
+        assert trip_current(sweep(400e-9, vdd=vdd)) == pytest.approx(400e-9, abs=5e-9)
+    assert trip_current(sweep(400e-9)) > 2 * trip_current(sweep(190e-9))
 
 
-@pytest.mark.parametrize("k", [0, 20, 49])
-def test_st_high_at_any_sample_fails(k):
-    with pytest.raises(MeasureError, match="kick is on"):
-        held_current(run(st_at=k))
+def test_high_at_start_fails():
+    with pytest.raises(MeasureError, match="operating point"):
+        trip_current(sweep(0.0))
 
 
-@pytest.mark.parametrize("i0", [0.0, -50e-9])
-def test_copy_losing_to_its_sinks_fails(i0):
-    with pytest.raises(MeasureError, match="does not beat"):
-        held_current(run(i0))
+def test_falling_st_is_no_trip():
+    with pytest.raises(MeasureError, match="operating point"):
+        trip_current(sweep(400e-9, falls=True))
 
 
-@pytest.mark.parametrize("bad", [np.zeros((0, 6)), np.zeros((10, 4)), np.zeros((2, 6))])
+def test_no_rise_fails():
+    with pytest.raises(MeasureError, match="never above"):
+        trip_current(sweep(1.0))
+
+
+@pytest.mark.parametrize("bad", [np.zeros((0, 8)), np.zeros((10, 6)), np.zeros((2, 8))])
 def test_garbled_table_fails(bad):
     with pytest.raises(MeasureError):
-        held_current(bad)
+        trip_current(bad)
 
 
 def test_nan_fails():
-    d = run()
-    d[3, 3] = np.nan
+    d = sweep(300e-9)
+    d[5, 1] = np.nan
     with pytest.raises(MeasureError):
-        held_current(d)
+        trip_current(d)
+
+
+def test_released_one_deck_where_the_point_holds(monkeypatch):
+    from cedaro import detector_bench as db, sim
+    calls = []
+    monkeypatch.setattr(db, "one_deck", lambda *a: calls.append("one") or 10.0e-6)
+    monkeypatch.setattr(db, "two_decks", lambda *a: calls.append("two") or 10.0e-6)
+    monkeypatch.setattr(sim, "table", lambda name: sweep(400e-9))
+    i_op, _ = db.released(44, 32, 125.0)
+    assert i_op == 10.0e-6 and calls == ["one"]
+
+
+def test_released_two_decks_where_the_sweep_starts_off(monkeypatch, capsys):
+    from cedaro import detector_bench as db, sim
+    calls = []
+    monkeypatch.setattr(db, "one_deck", lambda *a: calls.append("one") or 10.1e-6)
+    monkeypatch.setattr(db, "two_decks", lambda *a: calls.append("two") or 10.0e-6)
+    monkeypatch.setattr(sim, "table", lambda name: sweep(400e-9))      # i(vout) = -10 uA
+    i_op, _ = db.released(44, 32, 125.0)
+    assert i_op == 10.0e-6 and calls == ["one", "two"]
+    assert "off the verified point" in capsys.readouterr().err
+
+
+def test_released_fails_where_both_ways_disagree(monkeypatch):
+    from cedaro import detector_bench as db, sim
+    monkeypatch.setattr(db, "one_deck", lambda *a: 10.1e-6)
+    monkeypatch.setattr(db, "two_decks", lambda *a: 10.1e-6)
+    monkeypatch.setattr(sim, "table", lambda name: sweep(400e-9))
+    with pytest.raises(sim.NotEquilibrium, match="off the verified point"):
+        db.released(44, 32, 125.0)
+
+
+def test_sweep_not_from_zero_fails(monkeypatch):
+    from cedaro import detector_bench as db, sim
+    d = sweep(400e-9)
+    d[:, 7] += 50e-9
+    monkeypatch.setattr(sim, "table", lambda name: d)
+    with pytest.raises(sim.SimError, match="does not start at zero"):
+        db.sweep_from(10.0e-6)

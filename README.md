@@ -68,11 +68,11 @@ points the same way.
 The start-up cell keeps its kick on until I_P is above about 2.15 times the
 floor current and I_C above about I_P/5; once released, both thresholds
 halve, so that the kick cannot return while the supply stays up, and a
-loss of either current brings it back. Bench `detector` holds the I_C
-comparison node at 0.9 V in the verified released state and takes the
-current that the I_C copy has over its sinks, which is what the copy can
-lose before st rises (within 1 % of the trip of a swept bench current);
-rows `detector_margin` and `detector_margin_sigma` judge that current over
+loss of either current brings it back. Bench `detector` draws a bench
+current out of the I_C comparison node, swept up from zero by continuation
+from the verified released state (25 nA steps to 250 nA, then 5 nA), and
+takes the current at which st rises: what the I_C copy can lose before the
+kick comes back; rows `detector_margin` and `detector_margin_sigma` judge that current over
 50 mismatch samples at 125 C at each corner, the second as a mean of at
 least 4 sigma (design review R4-1).
 

@@ -268,12 +268,10 @@ smallest.
 | I_C/I_P threshold before / after release | 0.18 / 0.09 | 0.19 / 0.10 | 0.21 / 0.105 | 0.20 / 0.10 |
 | I_C/I_P of the core | 0.97 | 0.64 | 0.36 | 0.36 |
 
-The margin of the released state is the current that the I_C copy has
-over its sinks, which it can lose before st rises. Bench detector takes it
-from a source that holds the comparison node at 0.9 V in the verified
-operating point (codes 44/32); at the three corners at 125 C it lies within
-1 % of the trip of a bench current swept out of the free node (391.6 /
-382.2 / 418.0 nA held, against trips at 392.5 / 382.5 / 422.5 nA).
+The margin of the released state is the bench current that can be drawn
+from the comparison node before st rises (bench detector: a DC sweep by
+continuation from the verified operating point, 25 nA steps to 250 nA and
+5 nA steps beyond, codes 44/32).
 Rows detector_margin and detector_margin_sigma judge it over 50 mismatch
 samples at 125 C at each corner's process, passives and supply; the second
 row asks for a mean of at least 4 sigma.

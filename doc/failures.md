@@ -441,14 +441,16 @@ simulations of the circuit as it then stood, on this machine.
   settled, ff_hot), and pulling vgp up harder lengthened the settling at
   ss_cold from 9.9 to 14.5-17 us after the ramp. Not fixed; the figures are
   in doc/attempts.md and the aim stands in signoff/pending.
-- **The swept trip cost 13 minutes of CI.** The DC sweep of the bench
-  current needed small steps (at 50 nA a step Newton failed and fell back
-  to gmin and source stepping) and took 25-45 s a run, 42 s with eight runs
+- **The swept trip costs 13 minutes of CI.** The DC sweep of the bench
+  current needs small steps (at 50 nA a step Newton failed and fell back to
+  gmin and source stepping) and takes 25-45 s a run, 42 s with eight runs
   at once, so the 150 runs of the detector rows took 789 s in CI on
-  fd9a82c. Fix: the bench holds node y at 0.9 V in the verified state and
-  takes the held source's current, the copy's current less its sinks'; it
-  reads within 1 % of the swept trip at the three corners and takes
-  ~17 s a run.
+  fd9a82c. Tried: node y held at 0.9 V by a source, its current taken as
+  the margin (~17 s a run). It read within 1 % of the swept trip at tt,
+  ss_cold and ff_hot (125 C), but at ss, low R, 1.62 V, 125 C its operating
+  point lost a loop, optran's point gave 397 nA against a trip of 529 nA,
+  and a scan of the held level gave 515-685 nA. Not fixed: the sweep
+  stays, and CI is over its 30 minutes.
 - **A top-cell edit broke a planted fault.** The comments added beside
   OTA2's instance moved the context of the patch of
   ota1_nulling_resistor, and signoff ran it as a failed patch (SIGNOFF FAIL
