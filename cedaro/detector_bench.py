@@ -7,7 +7,9 @@ zero by continuation from the released operating point, and the sweep
 stops at the first point with st above half the supply. 'trip_na' is the
 current at which st crosses half the supply: what the I_C copy can lose
 before the kick comes back. The codes are fixed, since the detector sees
-the cores only.
+the cores only. As a command bench it runs under the project's start-up
+file: as a plain deck under signoff's ngbehavior=hsa every point of the
+sweep went through gmin stepping (7 min against ~7 s).
 
 The released state is a verified operating point (sim.verify_lines, with
 sim.with_retry's ways) with st low all along, and the sweep's point at zero
@@ -28,8 +30,6 @@ CODES = (44, 32)                # the detector sees the cores only
 COARSE, FINE, KNEE = 25e-9, 5e-9, 10
 N_STEPS = KNEE + 350
 
-# The project's start-up file, not signoff's ngbehavior=hsa: under hsa every
-# point of this sweep went through gmin stepping (7 min against ~7 s).
 SWEEP = "v(xdut.xstart.st) v(vdd) i(vout) i(vy)"
 BENCH = ["vsw sw 0 dc 0",
          f"biy xdut.xstart.y ym i = v(sw) <= {KNEE} ? {COARSE:g}*v(sw) : "
@@ -87,7 +87,7 @@ def sweep_lines(temp):
 
 
 def verify_lines(temp):
-    return sim.verify_lines("detector_op", temp) + ["wrdata detector_op_st.txt v(xdut.xstart.st) v(vdd)"]
+    return sim.verify_lines("detector_op", temp) + [f"wrdata detector_op_st.txt {sim.ST}"]
 
 
 def released(c, l, temp):
@@ -123,10 +123,7 @@ def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     c, l = CODES
     i_op, d = released(c, l, temp)
-    st = sim.table("detector_op_st.txt")
-    st_max = float((st[:, 1] / st[:, 3]).max())
-    if not st_max <= 0.5:
-        raise sim.SimError(f"detector: st rose to {st_max:.3f} of the supply in the kicked run")
+    st_max = sim.st_share("detector kicked run", [sim.table("detector_op_st.txt")], "s")
     try:
         trip = trip_current(d)
     except MeasureError as e:

@@ -14,6 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from cedaro.measure import MeasureError, equilibrium_shift, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +65,30 @@ def check_loops(d, what):
     if not err <= LOOP_LOST_V:          # also a NaN
         raise LoopLost(f"{what}: a loop lost its operating point ({err * 1e3:.1f} mV at its OTA input)")
     return err
+
+
+# The start-up detector's st as a share of the supply (wrdata pairs of ST).
+# A point with st above half the supply has the kick on (design review
+# R4-1) and fails the run.
+ST = "v(xdut.xstart.st) v(vdd)"
+
+
+def st_share(tag, tables, scale="C"):
+    """Highest st over the supply in st tables (x, st, x, vdd), x a
+    temperature (C) or time (s) as scale says; SimError where st is above
+    half the supply at any point."""
+    worst = None
+    for d in tables:
+        if d.ndim != 2 or d.shape[1] != 4 or d.shape[0] < 2:
+            raise SimError(f"{tag}: st table of shape {d.shape}")
+        share = d[:, 1] / d[:, 3]
+        k = int(np.argmax(share))
+        if worst is None or share[k] > worst[0]:
+            worst = (float(share[k]), float(d[k, 0]))
+    if not worst[0] <= 0.5:
+        raise SimError(f"{tag}: st at {worst[0]:.2f} of the supply at {worst[1]:g} {scale}: "
+                       "the start-up kick is on")
+    return worst[0]
 
 
 # Where an operating point is no equilibrium, it is solved again at reltol

@@ -37,10 +37,8 @@ N_POINTS = 50 + 68 - 1
 START_MIN = 0.3
 SWEEP_SPAN = (0.3, 3.0)
 
-# The start-up detector's st over every temperature sweep, as a share of
-# the supply. A sweep point with st above half the supply has the kick on
-# (design review R4-1) and fails the run; the highest st is printed.
-ST = "v(xdut.xstart.st) v(vdd)"
+# The start-up detector's st over every temperature sweep (sim.st_share);
+# the highest is printed.
 ST_SEEN = []
 
 
@@ -70,7 +68,7 @@ def _measure(tag_codes, sweep, first):
             codes(c, l)
             for half, (a, b, step) in (("dn", DOWN), ("up", UP)):
                 control += [f"dc temp {a} {b} {step}", f"wrdata {tag}_{half}.txt {sim.PROBES}",
-                            f"wrdata {tag}_{half}_st.txt {ST}"]
+                            f"wrdata {tag}_{half}_st.txt {sim.ST}"]
     for tag, c, l in tag_codes:
         codes(c, l)
         control += sim.verify_lines(f"{tag}_27", 27)
@@ -117,25 +115,8 @@ def read_sweep(tag):
     if abs(up[0, 0] - 27) > 1e-6 or abs(dn[0, 0] - 27) > 1e-6:
         raise sim.SimError(f"{tag}: sweep halves do not start at 27 C")
     sim.check_loops(d, tag)
-    ST_SEEN.append(st_share(tag, [sim.table(f"{tag}_{half}_st.txt") for half in ("dn", "up")]))
+    ST_SEEN.append(sim.st_share(tag, [sim.table(f"{tag}_{half}_st.txt") for half in ("dn", "up")]))
     return temps, amps, -up[0, 1]
-
-
-def st_share(tag, tables):
-    """Highest st over the supply in a sweep's st tables (temp, st, temp,
-    vdd); SimError where st is above half the supply at any point."""
-    worst = None
-    for d in tables:
-        if d.ndim != 2 or d.shape[1] != 4 or d.shape[0] < 2:
-            raise sim.SimError(f"{tag}: st table of shape {d.shape}")
-        share = d[:, 1] / d[:, 3]
-        k = int(np.argmax(share))
-        if worst is None or share[k] > worst[0]:
-            worst = (float(share[k]), float(d[k, 0]))
-    if not worst[0] <= 0.5:
-        raise sim.SimError(f"{tag}: st at {worst[0]:.2f} of the supply at {worst[1]:g} C: "
-                           "the start-up kick is on at a sweep point")
-    return worst[0]
 
 
 def at(curve, t):

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_trim_st.py: start-up detector's st over the trim's sweeps
 # ----------------------------------------------------------------------------
-"""trim_bench.st_share: the highest st over the supply in a sweep, in
+"""sim.st_share: the highest st over the supply in a sweep, in
 both orders, and a sweep point with the kick on, which must fail."""
 import numpy as np
 import pytest
 
 from cedaro import sim
-from cedaro.trim_bench import st_share
+from cedaro.sim import st_share
 
 
 def table(st, vdd=1.8, temps=None):
