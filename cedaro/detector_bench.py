@@ -2,130 +2,120 @@
 # detector_bench.py: start-up detector's margin, released state
 # ----------------------------------------------------------------------------
 """Bench 'detector'. A bench current pulled out of the detector's
-comparison node y stands for a loss of the I_C copy. It is swept up from
-zero by continuation from the released operating point, and the sweep
-stops at the first point with st above half the supply. 'trip_na' is the
-current at which st crosses half the supply: what the I_C copy can lose
-before the kick comes back. The codes are fixed, since the detector sees
-the cores only. As a command bench it runs under the project's start-up
-file: as a plain deck under signoff's ngbehavior=hsa every point of the
-sweep went through gmin stepping (7 min against ~7 s).
+comparison node y stands for a loss of the I_C copy. 'trip_na' is the
+bench current at which st rises through half the supply: what the I_C copy
+can lose before the kick comes back. The codes are fixed, since the
+detector sees the cores only.
 
-The released state is a verified operating point (sim.verify_lines, with
-sim.with_retry's ways) with st low all along, and the sweep's point at zero
-must agree with it within sim.EQ_TOL. The sweep runs from the operating
-point, before the transient; where that point is no equilibrium, the point
-is found by sim.with_retry's ways and the sweep runs in a second deck from
-its node voltages.
+One transient does it all. Its first T_VERIFY is the kicked verification
+of the released operating point (sim.verify_lines, sim.with_retry's ways,
+the settled one included); st must stay low there. From the verified state
+the bench current then rises, fast to a knee (200 nA at 125 C, 420 nA at
+-40 C) and by 0.1 nA/us beyond, and the run stops when st passes half the
+supply. The slow ramp reads the trip 1.3-1.5 nA above the fold of a
+0.25 nA DC sweep (397.1 against 395.6 nA at tt, 125 C, sample 1; 301.3
+against 299.9 nA at ff, high R, 1.98 V, 125 C), and 0.25 nA/us read 3.6 nA
+above: the lag of node y, whose current imbalance is small near the trip.
+The 5 nA DC sweep that this replaces read within 2.5 nA either side of the
+fold at twice the cost: ngspice solved its first three points and the fold
+afresh by gmin stepping (Design failures, start-up overshoot).
+
+A trip within GUARD of the slow ramp's start fails the run, since the fast
+ramp before it lags by tens of nA. As a command bench it runs under the
+project's start-up file, not signoff's ngbehavior=hsa.
 """
-import sys
+import numpy as np
 
 from cedaro import sim
 from cedaro.measure import MeasureError, first_high
 
 CODES = (44, 32)                # the detector sees the cores only
-# The bench current rises by 25 nA a step to 250 nA, then by 5 nA to
-# 2 uA: each point costs 0.1-0.25 s of Newton iterations, and every trip
-# at 125 C lies above 290 nA.
-COARSE, FINE, KNEE = 25e-9, 5e-9, 10
-N_STEPS = KNEE + 350
-
-SWEEP = "v(xdut.xstart.st) v(vdd) i(vout) i(vy)"
-BENCH = ["vsw sw 0 dc 0",
-         f"biy xdut.xstart.y ym i = v(sw) <= {KNEE} ? {COARSE:g}*v(sw) : "
-         f"{COARSE * KNEE:g} + {FINE:g}*(v(sw) - {KNEE})",
-         "vy ym 0 0"]
+# End of the fast ramp (A) at -40 and at 125 C, linear between: about two
+# thirds of the least trip at the crossings (632 nA at -40 C, 297 nA at
+# 125 C, both at ff, high R, make crossings).
+KNEE = {-40.0: 420e-9, 125.0: 200e-9}
+T_FAST = 40e-6                  # fast ramp, 10 nA/us or less
+RATE = 0.1e-9 / 1e-6            # slow ramp, A/s
+I_END = 1.5e-6                  # the ramp's end: no trip below it fails the run
+STEP = 5e-6                     # largest time step: the trip moved < 0.01 nA from 1 us to 5 us
+GUARD = 30e-9                   # least trip above the knee
 
 
-def trip_current(d):
-    """Bench current (A) at which st rises through half the supply, from
-    the sweep's wrdata table (x, st, x, vdd, x, i(vout), x, iy), x the
-    sweep's own variable. Raises MeasureError where st is high at the
-    sweep's start or never rises."""
-    if d.ndim != 2 or d.shape[1] != 8 or d.shape[0] < 3:
-        raise MeasureError(f"sweep table of shape {d.shape}, expected 8 columns and 3 rows or more")
-    iy, st, vdd = d[:, 7], d[:, 1], d[:, 3]
-    if st[0] > vdd[0] / 2:
-        raise MeasureError(f"st is high at the sweep's start ({iy[0] * 1e9:.0f} nA): "
-                           "the kick is on at the operating point")
-    return iy[0] + first_high(iy, st, vdd, iy[0])
+def knee(temp):
+    """End of the fast ramp (A) at temp (C), clamped to KNEE's range."""
+    (t1, i1), (t2, i2) = sorted(KNEE.items())
+    return float(np.interp(temp, [t1, t2], [i1, i2]))
 
 
-def one_deck(c, l, temp, first):
-    """The sweep from the operating point, then the kicked transient from
-    the operating point at zero bench current. A stopped sweep leaves its
-    source at the last value, so it is set back to zero first."""
-    sim.run("detector", body(c, l, temp), list(first) + sweep_lines(temp) +
-            ["delete all", "alter vsw dc = 0"] + verify_lines(temp))
-    return sim.check_verified("detector_op")
+def t_ramp(temp):
+    return T_FAST + (I_END - knee(temp)) / RATE
 
 
-def two_decks(c, l, temp):
-    """The verified point by sim.with_retry's ways (the transient settle
-    included), its node voltages kept, then the sweep in a deck started
-    from them: a dc sweep after a transient in one run starts off its
-    state."""
-    def job(first):
-        sim.run("detector_op", body(c, l, temp), list(first) + verify_lines(temp) +
-                ["wrnodev detector_op.ic"])
-        return sim.check_verified("detector_op")
-
-    i_op = sim.with_retry(job)
-    start = sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / "detector_op.ic", skip=())
-    sim.run("detector", body(c, l, temp, start), sweep_lines(temp))
-    return i_op
+def ramp(t0, temp):
+    """PWL points of the bench current, the ramp starting at t0 (s)."""
+    pts = [(0, 0), (t0, 0), (t0 + T_FAST, knee(temp)), (t0 + t_ramp(temp), I_END)]
+    return " ".join(f"{t:g} {i:g}" for t, i in pts)
 
 
-def body(c, l, temp, guess=None):
-    return sim.dut(c, l, temp, kick=True, guess=guess) + BENCH
-
-
-def sweep_lines(temp):
+def bench(temp):
+    """The bench current source and its ammeter, and st gated by the bench
+    current (stw), which stops the run: the kicks of the verification
+    never stop it."""
     vdd = float(sim.env("SIGNOFF_VDD"))
-    return [f"option temp={temp:g}", f"stop when v(xdut.xstart.st) > {vdd / 2:g}",
-            f"dc vsw 0 {N_STEPS} 1", "wrdata detector_dc.txt " + SWEEP]
+    return [f"ib xdut.xstart.y ym pwl({ramp(sim.T_VERIFY, temp)})",
+            "vy ym 0 0",
+            "bstw stw 0 v = i(vy) > 1e-9 ? v(xdut.xstart.st) : 0"], vdd
 
 
-def verify_lines(temp):
-    return sim.verify_lines("detector_op", temp) + [f"wrdata detector_op_st.txt {sim.ST}"]
+def control(temp, vdd):
+    pre = ["if $?settle", f"alter @ib[pwl] = [ {ramp(sim.T_SETTLE + sim.T_VERIFY, temp)} ]",
+           "end", f"stop when v(stw) > {vdd / 2:g}"]
+    return (sim.verify_lines("detector_op", temp, pre, more=t_ramp(temp), step=STEP) +
+            [f"wrdata detector_ramp.txt {sim.ST} i(vy)"])
 
 
-def released(c, l, temp):
-    """The verified released state at zero bench current and the sweep
-    from it: its output current (A) and the sweep table. One deck where
-    the operating point holds; else two_decks. The sweep's point at zero
-    must agree with the verified point."""
-    try:
-        i_op = one_deck(c, l, temp, [])
-        d = sweep_from(i_op)
-    except (sim.LoopLost, sim.NotEquilibrium) as e:
-        print(f"note: {e}; the point again by sim.with_retry, the sweep from its state",
-              file=sys.stderr)
-        i_op = two_decks(c, l, temp)
-        d = sweep_from(i_op)
-    return i_op, d
-
-
-def sweep_from(i_op):
-    """The sweep table, whose point at zero must lie within sim.EQ_TOL of
-    the verified i_op (A)."""
-    d = sim.table("detector_dc.txt")
-    if d.ndim != 2 or d.shape[1] != 8 or abs(d[0, 7]) > FINE / 10:
-        raise sim.SimError(f"detector: sweep table of shape {d.shape} does not start at zero")
-    moved = abs(-d[0, 5] / i_op - 1)
-    if not moved <= sim.EQ_TOL:
-        raise sim.NotEquilibrium(f"detector: the sweep starts {moved:.3%} off the verified "
-                                 f"point ({-d[0, 5] * 1e6:.4f} against {i_op * 1e6:.4f} uA)", moved)
-    return d
+def trip_current(d, t0, i_knee):
+    """Bench current (A) at which st rises through half the supply, from
+    the ramp's wrdata table (t, st, t, vdd, t, iy), the ramp starting at t0
+    (s). st must be low over the verification before t0 (the highest share
+    of the supply is returned with the trip). Raises MeasureError where st
+    is high before t0, never rises, or rises within GUARD of i_knee (A),
+    the end of the fast ramp."""
+    if d.ndim != 2 or d.shape[1] != 6 or d.shape[0] < 3:
+        raise MeasureError(f"ramp table of shape {d.shape}, expected 6 columns and 3 rows or more")
+    t, st, vdd, iy = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("ramp table holds a NaN")
+    before = t <= t0
+    if not before.any() or t[-1] <= t0:
+        raise MeasureError(f"the ramp table does not span its start at {t0:g} s")
+    share = float((st[before] / vdd[before]).max())
+    if share > 0.5:
+        raise MeasureError(f"st at {share:.2f} of the supply before the ramp: the kick is on "
+                           "at the operating point")
+    tx = t0 + first_high(t, st, vdd, t0)
+    trip = float(np.interp(tx, t, iy))
+    if trip < i_knee + GUARD:
+        raise MeasureError(f"trip at {trip * 1e9:.1f} nA, within {GUARD * 1e9:.0f} nA of the "
+                           f"slow ramp's start ({i_knee * 1e9:.0f} nA)")
+    return trip, share
 
 
 def main():
     temp = float(sim.env("SIGNOFF_TEMP"))
     c, l = CODES
-    i_op, d = released(c, l, temp)
-    st_max = sim.st_share("detector kicked run", [sim.table("detector_op_st.txt")], "s")
+    lines, vdd = bench(temp)
+    starts = []
+
+    def job(first):
+        starts.append(sim.T_SETTLE + sim.T_VERIFY if sim.SETTLE[0] in first else sim.T_VERIFY)
+        sim.run("detector", sim.dut(c, l, temp, kick=True) + lines,
+                list(first) + control(temp, vdd))
+        return sim.check_verified("detector_op", step=STEP)
+
+    i_op = sim.with_retry(job)
     try:
-        trip = trip_current(d)
+        trip, st_max = trip_current(sim.table("detector_ramp.txt"), starts[-1], knee(temp))
     except MeasureError as e:
         raise sim.SimError(f"detector: {e}") from None
     print(f"iout_ua = {i_op * 1e6:.5f}")

@@ -296,7 +296,7 @@ class NotEquilibrium(SimError):
         self.moved = moved
 
 
-def verify_lines(tag, temp, pre=()):
+def verify_lines(tag, temp, pre=(), more=0.0, step=T_STEP):
     """Control lines: the kicked transient at temp from its operating point
     (after the lines in pre, e.g. an alter of the supply), or, where SETTLE
     came first in the run, from the state T_SETTLE after it, the kicks
@@ -304,27 +304,35 @@ def verify_lines(tag, temp, pre=()):
     starts every operating point afresh from the .nodeset guess. A dc sweep
     must not follow these lines in the same run without a reset: after a
     transient, a temperature sweep started 8 % high (tt, 27 C, codes 16 and
-    44); sweeps come first."""
+    44); sweeps come first. more (s) runs the transient on past the
+    verification, for a bench's own stimulus; step is the largest time step
+    (s), which the bench must then pass to check_verified too."""
     settled = [f"alter @ikick{x}[pulse] = [ {kick_pulse(T_SETTLE + 1e-6)} ]" for x in "pc"]
     return ([f"option temp={temp:g}"] + list(pre) +
             ["if $?settle"] + settled +
-            [f"tran 0.2u {T_SETTLE + T_VERIFY:g} {T_SETTLE:g} {T_STEP:g}",
+            [f"tran 0.2u {T_SETTLE + T_VERIFY + more:g} {T_SETTLE:g} {step:g}",
              "else",
-             f"tran 0.2u {T_VERIFY:g} 0 {T_STEP:g}",
+             f"tran 0.2u {T_VERIFY + more:g} 0 {step:g}",
              "end",
              f"wrdata {tag}_tr.txt {PROBES}"])
 
 
-def check_verified(tag):
+def check_verified(tag, step=T_STEP):
     """Reads what verify_lines wrote: the output current (A, sinking
     positive) at a verified operating point, or NotEquilibrium / LoopLost.
-    A settled run's first sample lies within one step after T_SETTLE."""
+    A settled run's first sample lies within one step after T_SETTLE. Where
+    the transient ran on past the verification (verify_lines' more), only
+    its first T_VERIFY is judged, and a sample must fall at its end."""
     tr = table(f"{tag}_tr.txt")
+    if tr.ndim == 2 and tr.shape[0] > 0:
+        start = T_SETTLE if tr[0, 0] >= T_SETTLE else 0.0
+        tr = tr[tr[:, 0] <= start + T_VERIFY + 1e-12]
+    if tr.ndim != 2 or tr.shape[0] == 0:
+        raise SimError(f"{tag}: no kicked transient in its table")
     check_loops(tr[:1], f"{tag} operating point")
     check_loops(tr[-1:], f"{tag} end of the kicked transient")
     t0, t1 = tr[0, 0], tr[-1, 0]
-    start = T_SETTLE if t0 >= T_SETTLE else 0.0
-    if tr.shape[0] < 20 or not 0 <= t0 - start < T_STEP or abs(t1 - start - T_VERIFY) > 1e-9:
+    if tr.shape[0] < 20 or not 0 <= t0 - start < step or abs(t1 - start - T_VERIFY) > 1e-9:
         raise SimError(f"{tag}: kicked transient spans {t0:g}..{t1:g} s, {tr.shape[0]} points")
     try:
         equilibrium_shift(-tr[0, 1], -tr[:, 1], EQ_TOL)

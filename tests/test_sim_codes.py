@@ -5,10 +5,12 @@
 outside 0..63 refused; sim.guess_lines: the trim mirrors' nodes left out,
 a garbled file refused; sim.with_retry: plain, tighter, by optran, then
 settled by transient from the point that moved least; sim.check_verified on
-the kicked transients of tests/cases (make_verify_cases.py)."""
+the kicked transients of tests/cases (make_verify_cases.py), also where the
+run goes on past them."""
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cedaro import sim
@@ -168,3 +170,36 @@ def test_settled_verification_lines():
     assert lines[lines.index("else") + 1:] == ["tran 0.2u 6e-05 0 5e-07", "end",
                                               f"wrdata p_tr.txt {sim.PROBES}"]
     assert sim.SETTLE == ["set settle"]
+
+
+def run_on(case, tmp_path, monkeypatch, rows):
+    """A case's verification table with rows appended after it, as a bench
+    that runs its transient on past the verification writes it."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    d = np.loadtxt(CASES / f"verify_{case}_tr.txt")
+    np.savetxt(tmp_path / "p_tr.txt", np.vstack([d] + rows))
+    return d
+
+
+@pytest.mark.parametrize("case", ["plain", "settled"])
+def test_run_on_judges_the_verification_only(case, tmp_path, monkeypatch):
+    d = run_on(case, tmp_path, monkeypatch, [])
+    later = d[-1:].copy()
+    later[0, 0] += 100e-6
+    later[0, 1] *= 1.2                  # the output moved by the bench's stimulus
+    run_on(case, tmp_path, monkeypatch, [later])
+    assert sim.check_verified("p") == pytest.approx(9.8736e-6, rel=1e-9)
+
+
+def test_run_on_stopped_inside_the_verification_fails(tmp_path, monkeypatch):
+    d = np.loadtxt(CASES / "verify_plain_tr.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    np.savetxt(tmp_path / "p_tr.txt", d[d[:, 0] < 50e-6])
+    with pytest.raises(sim.SimError, match="spans"):
+        sim.check_verified("p")
+
+
+def test_run_on_lines():
+    lines = sim.verify_lines("p", 125, more=1e-3, step=5e-6)
+    assert "tran 0.2u 0.00106 0 5e-06" in lines
+    assert "tran 0.2u 0.00136 0.0003 5e-06" in lines

@@ -271,9 +271,11 @@ smallest.
 | I_C/I_P of the core | 0.97 | 0.64 | 0.36 | 0.36 |
 
 The margin of the released state is the bench current that can be drawn
-from the comparison node before st rises (bench detector: a DC sweep by
-continuation from the verified operating point, 25 nA steps to 250 nA and
-5 nA steps beyond, codes 44/32).
+from the comparison node before st rises (bench detector, codes 44/32: one
+transient, the kicked verification of the operating point, then the bench
+current fast to 200 nA and 0.1 nA/us beyond until st passes half the
+supply; it reads 1.3-1.5 nA above the fold of a 0.25 nA DC sweep, at tt
+and at ff, high R, 1.98 V, 125 C).
 Rows detector_margin and detector_margin_sigma judge it over 50 mismatch
 samples at 125 C at each corner's process, passives and supply; the second
 row asks for a mean of at least 4 sigma.

@@ -451,6 +451,20 @@ simulations of the circuit as it then stood, on this machine.
   point lost a loop, optran's point gave 397 nA against a trip of 529 nA,
   and a scan of the held level gave 515-685 nA. Not fixed: the sweep
   stays, and CI is over its 30 minutes.
+- **The sweep's time went into fresh solves, not into its points.**
+  Counted in one run (tt, 125 C, sample 1): ngspice solved the sweep's
+  first point, and then its second and third again, afresh by dynamic gmin
+  stepping (~1,500 Newton iterations each; so does every DC sweep of this
+  circuit, of a source or of temperature), and the fold at the trip by
+  dynamic then true gmin stepping (~3,500); the other 37 points took 3
+  iterations each, and the kicked transient after the sweep solved its own
+  point again. Fix: one transient, the kicked verification and then the
+  bench current, fast to a knee and 0.1 nA/us beyond, stopped when st
+  passes half the supply: 50 samples at tt in 147 s against 266 s. It
+  reads 1.3-1.5 nA above the fold found by a 0.25 nA DC sweep (tt sample 1,
+  395.6 nA; ff, high R, 1.98 V, 125 C, 299.9 nA), where the 5 nA sweep read
+  within 2.5 nA either side; the ramp that read 10-20 % high ran at
+  40-80 nA/us, 400 times faster.
 - **A top-cell edit broke a planted fault.** The comments added beside
   OTA2's instance moved the context of the patch of
   ota1_nulling_resistor, and signoff ran it as a failed patch (SIGNOFF FAIL
