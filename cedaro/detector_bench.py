@@ -34,7 +34,7 @@ CODES = (44, 32)                # the detector sees the cores only
 # thirds of the least trip at the crossings (632 nA at -40 C, 297 nA at
 # 125 C, both at ff, high R, make crossings).
 KNEE = {-40.0: 420e-9, 125.0: 200e-9}
-T_FAST = 40e-6                  # fast ramp, 10 nA/us or less
+T_FAST = 40e-6                  # fast ramp, 5-10.5 nA/us
 RATE = 0.1e-9 / 1e-6            # slow ramp, A/s
 I_END = 1.5e-6                  # the ramp's end: no trip below it fails the run
 STEP = 5e-6                     # largest time step: the trip moved < 0.01 nA from 1 us to 5 us
@@ -77,28 +77,20 @@ def control(temp, vdd):
 def trip_current(d, t0, i_knee):
     """Bench current (A) at which st rises through half the supply, from
     the ramp's wrdata table (t, st, t, vdd, t, iy), the ramp starting at t0
-    (s). st must be low over the verification before t0 (the highest share
-    of the supply is returned with the trip). Raises MeasureError where st
-    is high before t0, never rises, or rises within GUARD of i_knee (A),
-    the end of the fast ramp."""
+    (s). Raises MeasureError where st never rises, or rises within GUARD of
+    i_knee (A), the end of the fast ramp (so also where st is high at t0)."""
     if d.ndim != 2 or d.shape[1] != 6 or d.shape[0] < 3:
         raise MeasureError(f"ramp table of shape {d.shape}, expected 6 columns and 3 rows or more")
-    t, st, vdd, iy = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
     if not np.all(np.isfinite(d)):
         raise MeasureError("ramp table holds a NaN")
-    before = t <= t0
-    if not before.any() or t[-1] <= t0:
+    t, st, vdd, iy = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    if not t[0] <= t0 < t[-1]:
         raise MeasureError(f"the ramp table does not span its start at {t0:g} s")
-    share = float((st[before] / vdd[before]).max())
-    if share > 0.5:
-        raise MeasureError(f"st at {share:.2f} of the supply before the ramp: the kick is on "
-                           "at the operating point")
-    tx = t0 + first_high(t, st, vdd, t0)
-    trip = float(np.interp(tx, t, iy))
+    trip = float(np.interp(t0 + first_high(t, st, vdd, t0), t, iy))
     if trip < i_knee + GUARD:
         raise MeasureError(f"trip at {trip * 1e9:.1f} nA, within {GUARD * 1e9:.0f} nA of the "
                            f"slow ramp's start ({i_knee * 1e9:.0f} nA)")
-    return trip, share
+    return trip
 
 
 def main():
@@ -114,8 +106,10 @@ def main():
         return sim.check_verified("detector_op", step=STEP)
 
     i_op = sim.with_retry(job)
+    d = sim.table("detector_ramp.txt")
+    st_max = sim.st_share("detector kicked run", [d[d[:, 0] <= starts[-1], :4]], "s")
     try:
-        trip, st_max = trip_current(sim.table("detector_ramp.txt"), starts[-1], knee(temp))
+        trip = trip_current(d, starts[-1], knee(temp))
     except MeasureError as e:
         raise sim.SimError(f"detector: {e}") from None
     print(f"iout_ua = {i_op * 1e6:.5f}")

@@ -27,21 +27,20 @@ def ramp_table(trip, vdd=1.8, falls=False, st0=0.01, n=400, rate=1e-3):
 
 def test_known_trip_within_one_sample():
     for trip in (301e-9, 420e-9):
-        got, share = db.trip_current(ramp_table(trip), T0, KNEE)
+        got = db.trip_current(ramp_table(trip), T0, KNEE)
         assert got == pytest.approx(trip, abs=1.6e-9)        # one sample is 1.5 nA
-        assert share == pytest.approx(0.01 / 1.8)
 
 
 def test_trip_at_any_supply_and_order():
     for vdd in (1.62, 1.98):
-        assert db.trip_current(ramp_table(400e-9, vdd=vdd), T0, KNEE)[0] == \
+        assert db.trip_current(ramp_table(400e-9, vdd=vdd), T0, KNEE) == \
             pytest.approx(400e-9, abs=1.6e-9)
-    assert db.trip_current(ramp_table(600e-9), T0, KNEE)[0] > \
-        1.5 * db.trip_current(ramp_table(300e-9), T0, KNEE)[0]
+    assert db.trip_current(ramp_table(600e-9), T0, KNEE) > \
+        1.5 * db.trip_current(ramp_table(300e-9), T0, KNEE)
 
 
-def test_high_before_the_ramp_fails():
-    with pytest.raises(MeasureError, match="before the ramp"):
+def test_high_at_the_ramp_start_fails():
+    with pytest.raises(MeasureError, match="within 30 nA"):
         db.trip_current(ramp_table(400e-9, st0=1.0), T0, KNEE)
 
 
@@ -58,7 +57,7 @@ def test_no_rise_fails():
 def test_trip_near_the_knee_fails():
     with pytest.raises(MeasureError, match="within 30 nA"):
         db.trip_current(ramp_table(215e-9), T0, KNEE)
-    assert db.trip_current(ramp_table(240e-9), T0, KNEE)[0] == pytest.approx(240e-9, abs=1.6e-9)
+    assert db.trip_current(ramp_table(240e-9), T0, KNEE) == pytest.approx(240e-9, abs=1.6e-9)
 
 
 def test_table_not_spanning_the_start_fails():

@@ -69,10 +69,11 @@ The start-up cell keeps its kick on until I_P is above about 2.15 times the
 floor current and I_C above about I_P/5; once released, both thresholds
 halve, so that the kick cannot return while the supply stays up, and a
 loss of either current brings it back. Bench `detector` draws a bench
-current out of the I_C comparison node, swept up from zero by continuation
-from the verified released state (25 nA steps to 250 nA, then 5 nA), and
-takes the current at which st rises: what the I_C copy can lose before the
-kick comes back; rows `detector_margin` and `detector_margin_sigma` judge that current over
+current out of the I_C comparison node in one transient: the kicked
+verification of the released state, then the current fast to a knee and
+0.1 nA/us beyond, and takes the current at which st rises (1.3-1.5 nA
+above the fold that a 0.25 nA DC sweep finds): what the I_C copy can lose
+before the kick comes back; rows `detector_margin` and `detector_margin_sigma` judge that current over
 50 mismatch samples at 125 C at each corner, the second as a mean of at
 least 4 sigma (design review R4-1).
 
