@@ -460,7 +460,9 @@ simulations of the circuit as it then stood, on this machine.
   iterations each, and the kicked transient after the sweep solved its own
   point again. Fix: one transient, the kicked verification and then the
   bench current, fast to a knee and 0.1 nA/us beyond, stopped when st
-  passes half the supply: 50 samples at tt in 147 s against 266 s. It
+  passes half the supply: 50 samples at tt in 147 s against 266 s, and
+  `bash .ci/run` in 1591 s on a clean clone of 99dc5ab (spec rows 1268 s,
+  were 1616 s). It
   reads 1.3-1.5 nA above the fold found by a 0.25 nA DC sweep (tt sample 1,
   395.6 nA; ff, high R, 1.98 V, 125 C, 299.9 nA), where the 5 nA sweep read
   within 2.5 nA either side; the ramp that read 10-20 % high ran at
