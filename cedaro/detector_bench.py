@@ -12,13 +12,14 @@ of the released operating point (sim.verify_lines, sim.with_retry's ways,
 the settled one included); st must stay low there. From the verified state
 the bench current then rises, fast to a knee (200 nA at 125 C, 420 nA at
 -40 C) and by 0.1 nA/us beyond, and the run stops when st passes half the
-supply. The slow ramp reads the trip 1.3-1.5 nA above the fold of a
-0.25 nA DC sweep (397.1 against 395.6 nA at tt, 125 C, sample 1; 301.3
-against 299.9 nA at ff, high R, 1.98 V, 125 C), and 0.25 nA/us read 3.6 nA
-above: the lag of node y, whose current imbalance is small near the trip.
-The 5 nA DC sweep that this replaces read within 2.5 nA either side of the
-fold at twice the cost: ngspice solved its first three points and the fold
-afresh by gmin stepping (Design failures, start-up overshoot).
+supply. In scratch decks of the schematic leaves (outside the project) the
+slow ramp read the trip 1.3-1.5 nA above the fold of a 0.25 nA DC sweep
+(397.1 against 395.6 nA at tt, 125 C, sample 1; 301.3 against 299.9 nA at
+ff, high R, 1.98 V, 125 C), and 0.25 nA/us read 3.6 nA above: the lag of
+node y, whose current imbalance is small near the trip. The 5 nA DC sweep
+that this replaces read within 2.5 nA either side of the fold at twice the
+cost: ngspice solved its first three points and the fold afresh by gmin
+stepping (Design failures, start-up overshoot).
 
 A trip within GUARD of the slow ramp's start fails the run, since the fast
 ramp before it lags by tens of nA. As a command bench it runs under the
@@ -32,7 +33,8 @@ from cedaro.measure import MeasureError, first_high
 CODES = (44, 32)                # the detector sees the cores only
 # End of the fast ramp (A) at -40 and at 125 C, linear between: about two
 # thirds of the least trip at the crossings (632 nA at -40 C, 297 nA at
-# 125 C, both at ff, high R, make crossings).
+# 125 C, both at ff, high R: make crossings with the swept bench on
+# 21949a3; 633.6 and 301.3 nA with this bench on a5fe01f).
 KNEE = {-40.0: 420e-9, 125.0: 200e-9}
 T_FAST = 40e-6                  # fast ramp, 5-10.5 nA/us
 RATE = 0.1e-9 / 1e-6            # slow ramp, A/s

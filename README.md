@@ -72,7 +72,8 @@ loss of either current brings it back. Bench `detector` draws a bench
 current out of the I_C comparison node in one transient: the kicked
 verification of the released state, then the current fast to a knee and
 0.1 nA/us beyond, and takes the current at which st rises (1.3-1.5 nA
-above the fold that a 0.25 nA DC sweep finds): what the I_C copy can lose
+above the fold that a 0.25 nA DC sweep finds, at tt sample 1 and at ff,
+high R, 1.98 V, 125 C; scratch decks outside the project on the schematic leaves with the extracted slope-trim mirror, a5fe01f's cells): what the I_C copy can lose
 before the kick comes back; rows `detector_margin` and `detector_margin_sigma` judge that current over
 50 mismatch samples at 125 C at each corner, the second as a mean of at
 least 4 sigma (design review R4-1).

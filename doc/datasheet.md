@@ -275,7 +275,7 @@ from the comparison node before st rises (bench detector, codes 44/32: one
 transient, the kicked verification of the operating point, then the bench
 current fast to 200 nA and 0.1 nA/us beyond until st passes half the
 supply; it reads 1.3-1.5 nA above the fold of a 0.25 nA DC sweep, at tt
-and at ff, high R, 1.98 V, 125 C).
+sample 1 and at ff, high R, 1.98 V, 125 C, all at 125 C; scratch decks outside the project on the schematic leaves with the extracted slope-trim mirror, a5fe01f's cells).
 Rows detector_margin and detector_margin_sigma judge it over 50 mismatch
 samples at 125 C at each corner's process, passives and supply; the second
 row asks for a mean of at least 4 sigma.

@@ -452,7 +452,8 @@ simulations of the circuit as it then stood, on this machine.
   and a scan of the held level gave 515-685 nA. Not fixed: the sweep
   stays, and CI is over its 30 minutes.
 - **The sweep's time went into fresh solves, not into its points.**
-  Counted in one run (tt, 125 C, sample 1): ngspice solved the sweep's
+  Counted in one run (tt, 125 C, sample 1; ngspice's rusage in a copy of
+  the bench's deck outside the project, schematic leaves): ngspice solved the sweep's
   first point, and then its second and third again, afresh by dynamic gmin
   stepping (~1,500 Newton iterations each; so does every DC sweep of this
   circuit, of a source or of temperature), and the fold at the trip by
@@ -462,8 +463,8 @@ simulations of the circuit as it then stood, on this machine.
   bench current, fast to a knee and 0.1 nA/us beyond, stopped when st
   passes half the supply: 50 samples at tt in 147 s against 266 s, and
   `bash .ci/run` in 1591 s on a clean clone of 99dc5ab (spec rows 1268 s,
-  were 1616 s). It
-  reads 1.3-1.5 nA above the fold found by a 0.25 nA DC sweep (tt sample 1,
+  were 1616 s). In scratch decks on the same leaves it reads 1.3-1.5 nA
+  above the fold found by a 0.25 nA DC sweep (tt sample 1,
   395.6 nA; ff, high R, 1.98 V, 125 C, 299.9 nA), where the 5 nA sweep read
   within 2.5 nA either side; the ramp that read 10-20 % high ran at
   40-80 nA/us, 400 times faster.
