@@ -14,12 +14,14 @@
 #   make yield  trim yield on the error model over mismatch draws, doc/yield.md
 #               (outside CI: block benches at three corners, then the model)
 #   make sweep  trimmed drift against each model parameter, doc/sweep.md
+#   make shape  the one-temperature trim's shape from the typical corner's
+#               model, cedaro/trim_shape.csv (after a change to the circuit)
 #   make plots RUN=dir  datasheet curves (doc/*.png) from a sign-off run's
 #               spec folder, e.g. build/signoff/cedaro/spec
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch yield sweep plots
+.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch yield sweep shape plots
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -58,6 +60,9 @@ yield: layout
 
 sweep: layout
 	$(PYTHON) tools/model_records.py sweep
+
+shape: layout
+	$(PYTHON) tools/model_records.py shape
 
 plots:
 	$(PYTHON) tools/plots.py $(RUN) "$(or $(LABEL),$(RUN))"

@@ -12,6 +12,9 @@
            against its 32-unit reference, and the sink's PTAT copy against
            R_P's source; the sink with the level-trim mirror. The mirrors
            are simulated at codes 0, 1, 2, .., 32 and 63 (all_codes)
+  hinges   the curvature correction on the same two references, with
+           I_C stepped so that I_P/I_C runs over CURVE_RATIOS; each hinge's
+           gain and knee ratio are fitted where it conducts (hinge_fit)
 
 The loops run is fed by the devices run: its reference currents are the
 I_P and I_C that the devices give (model.first_guess).
@@ -31,6 +34,8 @@ VOS_MAX = 0.02                          # V, an OTA further off is not balanced
 CODES   = 64
 MEASURED = (0, 1, 2, 4, 8, 16, 32, 63)  # codes simulated; the rest add up (all_codes)
 SUM_TOL = 2e-3                          # the level sink node moves with the code: 0.06 % at 63, -40 C
+CURVE_RATIOS = tuple(np.round(np.arange(0.9, 3.05, 0.1), 2))   # I_P/I_C of the hinge bench
+HINGE_ON = 0.3                          # fit where a hinge gives over this share of its largest output
 
 # The design, as the model assumes it (cells/cedaro_ptat.spice,
 # cells/cedaro_ctat.spice, cells/cedaro.spice): a core that differs from it
@@ -38,7 +43,7 @@ SUM_TOL = 2e-3                          # the level sink node moves with the cod
 R_P_WL  = (1.0, 63.0)
 R_C_WL  = (1.0, 1239.0)
 OTA1    = "ccw=40 ccl=40 rzl=1100 rdl=60"
-OTA2    = "ccw=70 ccl=70 rzl=450 rdl=3000"
+OTA2    = "ccw=60 ccl=60 rzl=450 rdl=3000"
 
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 RES = "sky130_fd_pr__res_high_po"
@@ -181,7 +186,12 @@ def _slope_deck():
               "esum sv 0 sk 0 1",
               "vsum sd sv 0",
               "rsum isum sd 10",
-              "xslope vdd 0 vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac"]
+              "xslope vdd 0 vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac",
+              "",
+              "* curvature hinges on the same references, outputs at the sum's level",
+              "xcurve vdd 0 vgpc vgc vcp vcn ihot icold cedaro_curve",
+              "vhot ihot sv 0",
+              "vcold icold sv 0"]
     return lines + _pins("s") + [".option reltol=1e-6"]
 
 
@@ -220,6 +230,9 @@ def loops(est, temps=TEMPS):
             slope += ["op", f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"]
             level += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
             level += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
+        for r in CURVE_RATIOS:
+            slope += [f"alter iic dc = {i_p / r:.6e}", "op",
+                      f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
     sim.run("blocks_slope", _slope_deck(), slope)
     sim.run("blocks_level", _level_deck(), level)
 
@@ -252,7 +265,11 @@ def loops(est, temps=TEMPS):
         a_s = d[:, 3] / i_r_p
         if np.ptp(a_s) > 1e-4 or not 0.9 < a_s[0] < 1.1:
             raise sim.SimError(f"copy bench at {t:g} C: sink copy {a_s.min():.5f}..{a_s.max():.5f} of I_P")
-        row = {"k": k, "g": g, "a_s": float(a_s[0])}
+        h = sim.table(f"curve_{s}.txt")
+        if h.shape != (len(CURVE_RATIOS), 8):
+            raise sim.SimError(f"{t:g} C: hinge table of shape {h.shape}, expected ({len(CURVE_RATIOS)}, 8)")
+        curve = hinge_fit(i_p + h[:, 7], i_p / np.asarray(CURVE_RATIOS) + h[:, 5], h[:, 1], h[:, 3])
+        row = {"k": k, "g": g, "a_s": float(a_s[0]), "curve": curve}
         for j in (1, 2):
             vos, err = _need(values, f"vos{j}_{s}"), _need(values, f"err{j}_{s}")
             if not (abs(vos) < VOS_MAX and abs(err) < VOS_MAX):
@@ -261,6 +278,33 @@ def loops(est, temps=TEMPS):
             row[f"vos{j}"] = vos
         out[t] = row
         _check_mirrors(t, k, g)
+    return out
+
+
+def hinge_fit(i_p, i_c, hot, cold, on=HINGE_ON):
+    """Gains and knee ratios of the two hinges from their outputs (A, into
+    the sum) at reference currents i_p and i_c:
+        hot  = sH (I_P - bH I_C),  cold = sL (bL I_C - I_P)
+    each fitted by least squares where it gives over `on` of its largest
+    output, since the knee itself is rounded by the diode's weak inversion.
+    Returns {"s_hot", "b_hot", "s_cold", "b_cold"}."""
+    i_p, i_c, hot, cold = (np.asarray(x, float) for x in (i_p, i_c, hot, cold))
+    if not (i_p.shape == i_c.shape == hot.shape == cold.shape and i_p.ndim == 1):
+        raise sim.SimError("hinge bench: columns of unequal length")
+    if not all(np.all(np.isfinite(x)) for x in (i_p, i_c, hot, cold)):
+        raise sim.SimError("hinge bench: a current is NaN or infinite")
+    out = {}
+    for name, y, sign in (("hot", hot, 1.0), ("cold", cold, -1.0)):
+        use = y > on * y.max()
+        if use.sum() < 3 or not y.max() > 0:
+            raise sim.SimError(f"hinge bench: the {name} hinge conducts at {use.sum()} of {len(y)} points")
+        # y = sign s (I_P - b I_C): solve for s and s b
+        m = np.column_stack([sign * i_p[use], -sign * i_c[use]])
+        (gain, gain_b), *_ = np.linalg.lstsq(m, y[use], rcond=None)
+        if not (0.005 < gain < 0.5 and 0.5 < gain_b / gain < 4.0):
+            raise sim.SimError(f"hinge bench: the {name} hinge's gain {gain:.4g}, knee ratio "
+                               f"{gain_b / gain:.4g} are not those of a working hinge")
+        out[f"s_{name}"], out[f"b_{name}"] = float(gain), float(gain_b / gain)
     return out
 
 

@@ -6,7 +6,8 @@
     I_out(T) = 2 g(L, T) I_sum(T)
     I_P      = (VBE(a1 I_P) - VBE(I_P / 8) + Vos1) / R_P(T)
     I_C      = (VBE(a3 I_P) + Vos2) / R_C(T)         Q3 on a copy of I_P
-    I_sum    = aS I_P + k(c, T) I_C
+    I_sum    = aS I_P + k(c, T) I_C + I_K
+    I_K      = sH max(0, I_P - bH I_C) + sL max(0, bL I_C - I_P)
     R(T)     = R_body (1 + tc1 dT + tc2 dT^2) + R_head (1 + th1 dT + th2 dT^2),  dT = T - 30
     VBE(T,I) = VG0 (1 - T/Tr) + V_r T/Tr - eta VT ln(T/Tr) + n(T) VT ln(I/1uA) + q(T) ln(I/1uA)^2
 
@@ -16,7 +17,11 @@ own level, so they are 1 at a corner; aS, whose drain sits at the sum's
 level, is measured and quadratic in T. make yield draws all three from the
 mismatch record. k(c, T) and g(L, T) are the trim mirrors' measured ratios (ideally c/32
 and (96 + L)/128); Vos1, Vos2, n, q, k and g are quadratics in T through
-the three block-bench temperatures. Every parameter comes from
+the three block-bench temperatures. I_K is the curvature correction
+(cells/cedaro_curve.spice): two hinges that add a current above the
+temperature where I_P/I_C passes bH and below the one where it passes bL,
+each with its gain s. sH, bH, sL and bL are quadratics in T, fitted from the
+hinge bench (cedaro.blocks) and zero gains for a circuit without it. Every parameter comes from
 cedaro.blocks at one corner (fit()); the heads' temperature coefficients
 th1, th2 are zero in the kit's ngspice model and -4.3e-4, 12e-6 in its
 reference model (design review R3-10), so the model runs with either.
@@ -44,6 +49,8 @@ HEAD_TC_REFERENCE = (-4.3e-4, 12e-6)
 C1, C2, L0 = 16, 48, 32
 TARGET = 10e-6
 SWEEP = np.arange(-40.0, 125.5, 1.0)
+HINGE_NONE = {"s_hot": [0.0, 0.0, 0.0], "b_hot": [0.0, 0.0, 1.0],
+              "s_cold": [0.0, 0.0, 0.0], "b_cold": [0.0, 0.0, 1.0]}
 
 
 class ModelError(ValueError):
@@ -141,6 +148,11 @@ class Params:
     a3: float = 1.0                # Q3's source over R_P's
     a_s: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
                                    # the sink's PTAT copy over R_P's, quadratic in T
+    s_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(3))
+    b_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
+    s_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(3))
+    b_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
+                                   # curvature hinges: gains and knee ratios, quadratic in T
 
     def to_json(self):
         d = dataclasses.asdict(self)
@@ -156,7 +168,8 @@ class Params:
                        vos1=np.asarray(d["vos1"], float), vos2=np.asarray(d["vos2"], float),
                        k=np.asarray(d["k"], float), g=np.asarray(d["g"], float),
                        a1=float(d.get("a1", 1.0)), a3=float(d.get("a3", 1.0)),
-                       a_s=np.asarray(d.get("a_s", [0.0, 0.0, 1.0]), float))
+                       a_s=np.asarray(d.get("a_s", [0.0, 0.0, 1.0]), float),
+                       **{key: np.asarray(d.get(key, default), float) for key, default in HINGE_NONE.items()})
         except (KeyError, TypeError, json.JSONDecodeError) as e:
             raise ModelError(f"garbled parameters: {e}") from None
 
@@ -174,11 +187,12 @@ def fit(corner, temps, dev, loop, r_p_w=1.0, r_c_w=1.0):
         k = quad(temps, np.array([loop[t]["k"] for t in temps]))
         g = quad(temps, np.array([loop[t]["g"] for t in temps]))
         a_s = quad(temps, [loop[t]["a_s"] for t in temps])
+        hinges = {key: quad(temps, [loop[t]["curve"][key] for t in temps]) for key in HINGE_NONE}
     except KeyError as e:
         raise ModelError(f"block value missing: {e}") from None
     if k.shape != (3, 64) or g.shape != (3, 64):
         raise ModelError(f"mirror ratios of shape {k.shape}, {g.shape}, expected (3, 64)")
-    return Params(corner, r_p, r_c, pnp, vos1, vos2, k, g, a_s=a_s)
+    return Params(corner, r_p, r_c, pnp, vos1, vos2, k, g, a_s=a_s, **hinges)
 
 
 def first_guess(temps, dev, r_p_w=1.0, r_c_w=1.0):
@@ -227,11 +241,20 @@ def ratio(coef, code, t):
     return np.polyval(coef[:, code], np.asarray(t, float))
 
 
+def i_curve(p, t, i_p, i_c):
+    """The curvature correction's two hinges (A) into the sum."""
+    t = np.asarray(t, float)
+    hot = np.polyval(p.s_hot, t) * np.maximum(0.0, i_p - np.polyval(p.b_hot, t) * i_c)
+    cold = np.polyval(p.s_cold, t) * np.maximum(0.0, np.polyval(p.b_cold, t) * i_c - i_p)
+    return hot + cold
+
+
 def i_out(p, t, c, l):
     """Output current (A) at slope code c, level code l and temperature(s) t."""
     i_p = i_ptat(p, t)
+    i_c = i_ctat(p, t, i_p)
     a_s = np.polyval(p.a_s, np.asarray(t, float))
-    return 2 * ratio(p.g, l, t) * (a_s * i_p + ratio(p.k, c, t) * i_ctat(p, t, i_p))
+    return 2 * ratio(p.g, l, t) * (a_s * i_p + ratio(p.k, c, t) * i_c + i_curve(p, t, i_p, i_c))
 
 
 # ----------------------------------------------------------------------------
@@ -247,6 +270,39 @@ def trim_model(p, refine_runs=4):
     return trim.run_procedure({C1: points(p, C1), C2: points(p, C2)}, lambda c: points(p, c),
                               lambda c, levels: {x: float(i_out(p, 27.0, c, x)) for x in levels},
                               C1, C2, L0, TARGET, refine_runs)
+
+
+def shape(p, c1=C1, c2=C2, l=L0, temps=SWEEP):
+    """The one-temperature trim's shape: A(T) and B(T) of the chord
+    through codes c1 and c2 at level l, each over its value at 27 C."""
+    temps = np.asarray(temps, float)
+    i1, i2 = i_out(p, temps, c1, l), i_out(p, temps, c2, l)
+    b = (i2 - i1) / (c2 - c1)
+    a = i1 - c1 * b
+    at27 = np.flatnonzero(np.abs(temps - 27.0) < 1e-9)
+    if at27.size != 1:
+        raise ModelError("the shape's temperatures hold no single 27 C point")
+    return trim.Shape(temps, a / a[at27[0]], b / b[at27[0]])
+
+
+def trim_model_one_temp(p, shape, steps=2):
+    """The one-temperature trim run on the model with a given shape: a
+    trim.OneTempTrim."""
+    def at27(c):
+        return float(i_out(p, 27.0, c, L0))
+
+    return trim.run_one_temp({C1: at27(C1), C2: at27(C2)}, at27,
+                             lambda c, levels: {x: float(i_out(p, 27.0, c, x)) for x in levels},
+                             shape, C1, C2, L0, TARGET, steps)
+
+
+def trimmed_one_temp(p, shape, carry=False):
+    """(c, L, error at 27 C %, drift %) of the model trimmed at 27 C alone."""
+    t = trim_model_one_temp(p, shape)
+    if t.refused and not carry:
+        raise trim.TrimError("; ".join(t.refused))
+    c, l = t.c_star, t.l_star
+    return c, l, float((i_out(p, 27.0, c, l) / TARGET - 1) * 100), drift_pp_pct(p, c, l)
 
 
 def drift_pp_pct(p, c, l, temps=SWEEP):
@@ -305,6 +361,9 @@ def without(p, term):
     elif term == "ota_offset":
         q.vos1 = np.zeros(3)
         q.vos2 = np.zeros(3)
+    elif term == "curvature":
+        q.s_hot = np.zeros(3)
+        q.s_cold = np.zeros(3)
     elif term == "mirrors":
         q.a1 = q.a3 = 1.0
         q.a_s = np.array([0.0, 0.0, 1.0])
@@ -316,7 +375,7 @@ def without(p, term):
     return q
 
 
-TERMS = ("tc2", "vbe_curvature", "ota_offset", "mirrors", "heads")
+TERMS = ("tc2", "vbe_curvature", "ota_offset", "mirrors", "heads", "curvature")
 
 
 def trimmed(p, carry=False):

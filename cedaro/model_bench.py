@@ -50,10 +50,16 @@ def report_model(p):
             print(f"note: the model without its {term} term does not trim: {e}")
 
 
+def report_hinges(p):
+    for key in model.HINGE_NONE:
+        print(f"{key}_27 = {model.np.polyval(getattr(p, key), 27.0):.5f}")
+
+
 def main():
     corner = sim.env("SIGNOFF_CORNER")
     p = block_params(corner)
     Path(sim.env("SIGNOFF_DIR"), "model_params.json").write_text(p.to_json())
+    report_hinges(p)
     report_model(p)
     if sys.argv[1:] == ["blocks"]:
         return 0

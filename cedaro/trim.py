@@ -30,6 +30,22 @@ the code nearest the target is kept (refine_level). Where the two
 straddle the target, the 27 C error is then at most half their measured
 step, and the level mirror's INL no longer enters through the prediction.
 
+One-temperature mode (run_one_temp), from I27 measured at codes c1, c2
+and L0 alone, the temperature behaviour being taken from the error model as
+a shape table fa(T) = A(T)/A(27), fb(T) = B(T)/B(27) on a grid over
+-40..125 C (load_shape):
+    B27 = (I27(c2) - I27(c1)) / (c2 - c1),  A27 = I27(c1) - c1 B27
+    I(T, c) = A27 fa(T) + c B27 fb(T)
+pp(c) on the grid is convex and piecewise linear in c, so c_real is taken
+exactly at a kink of its upper or lower envelope. The range and drift rules
+are those of the slope step, with the mean taken over the grid. The slope
+array's INL moves the real weight of a code, and 27 C alone shows it as
+    c_eff = (I27(c) - A27) / B27,
+so c* is measured, and while the last code measured lies more than half a
+code from c_real its neighbour toward c_real is measured too
+(refine_one_temp). The measured code of c_eff nearest c_real is kept, its
+predicted drift is taken at its c_eff, and the level step follows as above.
+
 A part whose solved code lies outside 0..63, or whose best code drifts over
 max_drift_pct, raises Refused, which holds the result at the nearest code:
 the procedure (run_procedure) goes on there and lists the reason, so that
@@ -478,6 +494,249 @@ def load_curves(path):
     return data
 
 
+# ----------------------------------------------------------------------------
+# One-temperature mode
+# ----------------------------------------------------------------------------
+SHAPE_TOL = 1e-9               # fa, fb at 27 C and the grid's ends
+
+
+@dataclass
+class Shape:
+    temps: np.ndarray    # grid over -40..125 C, strictly increasing, C
+    fa: np.ndarray       # A(T)/A(27)
+    fb: np.ndarray       # B(T)/B(27)
+
+    def __post_init__(self):
+        try:
+            self.temps, self.fa, self.fb = (np.array(x, dtype=float) for x in (self.temps, self.fa, self.fb))
+        except (TypeError, ValueError):
+            raise TrimError("shape table is not numeric") from None
+        self.check()
+
+    def check(self):
+        """TrimError unless the table is a shape: finite, 3 rows or more,
+        strictly increasing from exactly -40 to 125 C with a row at 27 C,
+        fa and fb > 0 and 1 at 27 C."""
+        t, fa, fb = self.temps, self.fa, self.fb
+        if not (t.ndim == 1 and t.shape == fa.shape == fb.shape):
+            raise TrimError(f"shape columns of sizes {t.shape}, {fa.shape}, {fb.shape}: "
+                            "need one value a row in each")
+        if len(t) < 3:
+            raise TrimError(f"shape table has {len(t)} rows: need 3 or more")
+        for name, x in (("temp_c", t), ("fa", fa), ("fb", fb)):
+            bad = np.flatnonzero(~np.isfinite(x))
+            if bad.size:
+                raise TrimError(f"shape {name} is {float(x[bad[0]])!r} in row {bad[0] + 1}: must be finite")
+        step = np.flatnonzero(np.diff(t) <= 0)
+        if step.size:
+            raise TrimError(f"shape temperatures not strictly increasing: {t[step[0] + 1]:g} C "
+                            f"after {t[step[0]]:g} C")
+        if abs(t[0] - T_LO) > SHAPE_TOL or abs(t[-1] - T_HI) > SHAPE_TOL:
+            raise TrimError(f"shape temperatures span {t[0]:g}..{t[-1]:g} C: must be exactly "
+                            f"{T_LO:g}..{T_HI:g} C")
+        row = np.flatnonzero(np.abs(t - 27.0) <= SHAPE_TOL)
+        if not row.size:
+            raise TrimError("shape table has no row at 27 C")
+        for name, x in (("fa", fa), ("fb", fb)):
+            low = int(np.argmin(x))
+            if x[low] <= 0:
+                raise TrimError(f"shape {name} is {x[low]:g} at {t[low]:g} C: must be > 0")
+            if abs(x[row[0]] - 1) > SHAPE_TOL:
+                raise TrimError(f"shape {name} at 27 C is {float(x[row[0]])!r}: must be 1")
+
+
+def load_shape(path):
+    """Read `temp_c,fa,fb` CSV (# comments allowed) into a checked Shape."""
+    rows = []
+    for n, fields, s in _csv_rows(path, ["temp_c", "fa", "fb"]):
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise TrimError(f"{path}:{n}: not finite: {s!r}")
+        rows.append(values)
+    if not rows:
+        raise TrimError(f"{path}: no data")
+    try:
+        return Shape(*np.array(rows).T)
+    except TrimError as e:
+        raise TrimError(f"{path}: {e}") from None
+
+
+def load_curves_27(path):
+    """Read `code,temp_c,current_a` CSV of 27 C rows alone into {code: current}."""
+    curves = load_curves(path)
+    for code, row in curves.items():
+        other = sorted(set(row) - {27.0})
+        if other:
+            raise TrimError(f"{path}: code {code} at {other[0]:g} C: the one-temperature "
+                            "mode takes 27 C alone")
+    return {code: row[27.0] for code, row in curves.items()}
+
+
+@dataclass
+class OneTempFit:
+    c_real: float        # exact optimum of the predicted drift over c
+    c_star: int          # code to program
+    drift_pp_pct: float  # predicted p-p drift at c_star, % of mean over the grid
+    a27: float           # A(27 C), A
+    b27: float           # B(27 C), A per code
+    shape: Shape         # fa, fb of the error model
+
+
+def _kinks(a, b):
+    """c at the kinks of max_i (a_i + c b_i), from the upper hull of the lines."""
+    def cross(i, j):
+        return (a[i] - a[j]) / (b[j] - b[i])
+
+    hull = []
+    for i in np.lexsort((a, b)):
+        if hull and b[hull[-1]] == b[i]:
+            hull.pop()
+        while len(hull) > 1 and cross(hull[-2], i) <= cross(hull[-2], hull[-1]):
+            hull.pop()
+        hull.append(i)
+    return [cross(i, j) for i, j in zip(hull, hull[1:])]
+
+
+def _flattest(a, b):
+    """argmin over c of max_i - min_i (a_i + c b_i). The minimum of this
+    convex, piecewise linear function lies at a kink of either envelope;
+    on a flat bottom the middle is taken, so that rounding stays on it."""
+    cands = np.array(_kinks(a, b) + _kinks(-a, -b))
+    if not cands.size:
+        raise TrimError("all temperatures have one B: the slope code has no lever")
+    pp = np.ptp(a[None, :] + cands[:, None] * b[None, :], axis=1)
+    best = int(np.argmin(pp))
+    tol = 1e-12 * np.abs(a + cands[best] * b).max()
+    flat = cands[pp <= pp[best] + tol]
+    return float(flat.min() + flat.max()) / 2
+
+
+def _one_temp_drift(fit, c):
+    """Predicted p-p drift at real code c, % of the mean over the grid."""
+    i = fit.a27 * fit.shape.fa + c * fit.b27 * fit.shape.fb
+    mean = float(i.mean())
+    if mean <= 0:
+        raise TrimError(f"mean output at code {c:.2f} is {mean:.3g} A: must be > 0")
+    return float(np.ptp(i)) / mean * 100
+
+
+def _current27(data, code):
+    what = f"27 C current at code {code}"
+    try:
+        value = data[code]
+    except KeyError:
+        raise TrimError(f"no 27 C data for code {code}") from None
+    except TypeError:
+        raise TrimError(f"{what} is not a number") from None
+    return _positive(value, what)
+
+
+def solve_slope_one_temp(data27, shape, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
+    """Slope step from 27 C alone: data27 = {code: current_A at 27 C} at
+    level L0, shape the error model's Shape. fb must vary over the grid by
+    at least flat_b_rel of its mean, else c only scales the output."""
+    shape.check()
+    c1, c2 = sorted((c1, c2))
+    if c1 == c2:
+        raise TrimError(f"the two slope codes are equal ({c1}): need two distinct codes")
+    if not (0 <= c1 and c2 <= CODE_MAX):
+        raise TrimError(f"slope codes {c1}, {c2} outside 0..{CODE_MAX}")
+    i1, i2 = _current27(data27, c1), _current27(data27, c2)
+    b27 = (i2 - i1) / (c2 - c1)
+    a27 = i1 - c1 * b27
+    if b27 <= 0:
+        raise TrimError(f"B(27 C) = dI/dc is {b27:.3g} A/code: must be > 0")
+    if np.ptp(shape.fb) < flat_b_rel * shape.fb.mean():
+        raise TrimError(f"fb(T) is flat: it varies {np.ptp(shape.fb):.3g} over the grid, under "
+                        f"{flat_b_rel:g} of its mean; the slope code has no lever")
+
+    c_real = _flattest(a27 * shape.fa, b27 * shape.fb)
+    c_star = _clamp(c_real)
+    fit = OneTempFit(c_real, c_star, 0.0, a27, b27, shape)
+    fit.drift_pp_pct = _one_temp_drift(fit, c_star)
+    if not -0.5 <= c_real <= CODE_MAX + 0.5:
+        raise Refused(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}", fit)
+    if fit.drift_pp_pct > max_drift_pct:
+        raise Refused(f"predicted drift {fit.drift_pp_pct:.3f} % p-p at code {c_star} exceeds "
+                      f"{max_drift_pct:g} %: part refused", fit)
+    return fit
+
+
+def _weight(fit, i27):
+    return (i27 - fit.a27) / fit.b27
+
+
+def refine_one_temp(fit, i27_at, steps=2):
+    """The slope code from 27 C measurements at L0, i27_at(code) giving the
+    current. c_star is measured, and while the last code's effective code
+    c_eff = (I27 - A27)/B27 lies more than half a code from c_real, up to
+    `steps` further codes toward c_real inside 0..63. The code's INL is
+    what moves c_eff off the code, and it enters the drift as a code error
+    would. Returns (the measured code of c_eff nearest c_real, the first
+    measured on a tie, {code: I27})."""
+    if not (isinstance(steps, (int, np.integer)) and steps >= 0):
+        raise TrimError(f"steps {steps!r} is not an integer >= 0")
+    measured, code = {}, fit.c_star
+    for _ in range(steps + 1):
+        measured[code] = _positive(i27_at(code), f"27 C current at slope code {code}")
+        weight = _weight(fit, measured[code])
+        if abs(weight - fit.c_real) <= 0.5:
+            break
+        code += 1 if weight < fit.c_real else -1
+        if code in measured or not 0 <= code <= CODE_MAX:
+            break
+    best = min(measured, key=lambda c: abs(_weight(fit, measured[c]) - fit.c_real))
+    return best, measured
+
+
+@dataclass
+class OneTempTrim:
+    fit: OneTempFit        # the 27 C chord's solution
+    measured: dict         # {slope code: A at 27 C} at L0
+    c_star: int            # slope code to program
+    drift_pp_pct: float    # predicted at c_star's effective code
+    l_solved: int          # level code from c_star's 27 C current
+    levels: dict           # {level code: A at 27 C} measured at c_star
+    l_star: int            # level code to program
+    refused: tuple         # reasons; empty for a trimmed part
+
+
+def run_one_temp(chord27, i27_at, levels_at, shape, c1=16, c2=48, l0=32, target=10e-6,
+                 steps=2, max_drift_pct=2.0):
+    """The one-temperature procedure on one part. chord27 = {c1: A, c2: A}
+    at 27 C and level l0; i27_at(c) gives A at (c, l0, 27 C); levels_at(c,
+    levels) gives {level: A at 27 C} at slope code c. A refused part is
+    carried on at its nearest codes with the reasons in refused; bad data
+    still raise TrimError."""
+    refused = []
+    try:
+        # The drift is judged at the code kept below, on its measured weight.
+        fit = solve_slope_one_temp(chord27, shape, c1, c2, math.inf)
+    except Refused as e:
+        refused.append(str(e))
+        fit = e.result
+    c_star, measured = refine_one_temp(fit, i27_at, steps)
+    drift = _one_temp_drift(fit, _weight(fit, measured[c_star]))
+    if drift > max_drift_pct:
+        refused.append(f"predicted drift {drift:.3f} % p-p at code {c_star} exceeds "
+                       f"{max_drift_pct:g} %: part refused")
+
+    # level
+    i27 = measured[c_star]
+    try:
+        l_solved = pick_level(i27, l0, target)
+    except Refused as e:
+        refused.append(str(e))
+        l_solved = e.result
+    levels = measure_levels(c_star, l_solved, i27 * g(l_solved) / g(l0), levels_at, target)
+    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
+    pair = {x: levels[x] for x in (l_solved, want) if x in levels}
+    l_star = refine_level(pair, l_solved, target)
+    return OneTempTrim(fit, measured, c_star, drift, l_solved, levels, l_star, tuple(refused))
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m cedaro.trim", description="Cedaro trim: slope code, then level code.")
     ap.add_argument("csv", help="code,temp_c,current_a at -40, 27, 125 C for codes c1, c2 at L0")
@@ -488,9 +747,15 @@ def main(argv=None):
     ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also solve the level")
     ap.add_argument("--levels", help="level,current_a at 27 C and c*, the solved level and its "
                                      "neighbour toward 10 uA: also keep the nearest (needs --i27)")
+    ap.add_argument("--one-temp", metavar="SHAPE_CSV", help="temp_c,fa,fb of the error model: solve "
+                    "the slope from 27 C alone, the csv holding 27 C rows only")
     args = ap.parse_args(argv)
     try:
-        fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift)
+        if args.one_temp is None:
+            fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift)
+        else:
+            fit = solve_slope_one_temp(load_curves_27(args.csv), load_shape(args.one_temp),
+                                       args.c1, args.c2, args.max_drift)
         print(f"c_star = {fit.c_star}")
         print(f"c_real = {fit.c_real:.4f}")
         print(f"predicted_drift_pp_pct = {fit.drift_pp_pct:.4f}")

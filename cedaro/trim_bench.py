@@ -2,7 +2,10 @@
 # trim_bench.py: trim procedure on the whole circuit
 # ----------------------------------------------------------------------------
 """Bench 'trim': the trim procedure on the transistors at one corner or
-mismatch sample, then a final temperature sweep at the chosen codes.
+mismatch sample, then a final temperature sweep at the chosen codes. The
+one-temperature trim (trim.run_one_temp, with the shape of
+cedaro/trim_shape.csv) then runs on the same part from its verified 27 C
+points, and its codes are swept too where they differ (one_* figures).
 The 27 C current of each measured code is a verified operating point
 (sim.verify_lines); its -40 and 125 C currents come from the two halves of
 a sweep started at 27 C, which must agree with the verified point there.
@@ -18,6 +21,7 @@ from cedaro import sim, trim
 from cedaro.measure import peak_to_peak_pct
 
 C1, C2, L0, C_MID = 16, 48, 32, 32
+SHAPE = sim.ROOT / "cedaro" / "trim_shape.csv"
 TARGET = 10e-6
 REFINE_RUNS = 4
 
@@ -41,6 +45,10 @@ SWEEP_SPAN = (0.3, 3.0)
 # the highest is printed.
 ST_SEEN = []
 
+# Verified 27 C currents of this part, {(c, l): A}, for the one-temperature
+# trim to reuse
+AT27 = {}
+
 
 def measure(tag_codes, sweep=None):
     """One run: for each (tag, c, l), the verified operating point at 27 C
@@ -48,7 +56,10 @@ def measure(tag_codes, sweep=None):
     -40..125 C sweep, each starting at 27 C and checked there against the
     verified point. Returns {tag:
     {"points": {T: A}, "curve": (temps, amps, up27) or None}}."""
-    return sim.with_retry(lambda first: _measure(tag_codes, sweep, first))
+    out = sim.with_retry(lambda first: _measure(tag_codes, sweep, first))
+    for tag, c, l in tag_codes:
+        AT27[(c, l)] = out[tag]["points"][27.0]
+    return out
 
 
 def _measure(tag_codes, sweep, first):
@@ -143,7 +154,9 @@ def trim_part(report=print):
     # level from the verified 27 C point at (c*, L0), then the solved level
     # and its neighbour toward 10 uA measured as verified points in one run.
     def levels_at(c, levels):
-        got = measure([(f"l{x}", c, x) for x in levels], sweep=())
+        # the one-temperature trim's likely points ride along (one_temp_guess)
+        extra = [(f"o{cc}_{x}", cc, x) for cc, x in one_temp_guess() if not (cc == c and x in levels)]
+        got = measure([(f"l{x}", c, x) for x in levels] + extra, sweep=())
         return {x: got[f"l{x}"]["points"][27.0] for x in levels}
 
     part = trim.run_procedure({C1: runs["c1"]["points"], C2: runs["c2"]["points"]},
@@ -179,15 +192,78 @@ def trim_part(report=print):
     return part
 
 
+def one_temp_guess():
+    """The 27 C points that the one-temperature trim will most likely ask
+    for, from the two chord points already measured: its slope code at
+    level L0, and at the level that the chord predicts and either
+    neighbour. Measuring them in a run of the three-temperature trim saves
+    a run of their own. Nothing is guessed from bad data."""
+    try:
+        shape = trim.load_shape(SHAPE)
+        try:
+            fit = trim.solve_slope_one_temp({C1: AT27[(C1, L0)], C2: AT27[(C2, L0)]}, shape,
+                                            C1, C2, float("inf"))
+        except trim.Refused as e:
+            fit = e.result
+        c = fit.c_star
+        try:
+            level = trim.pick_level(fit.a27 + c * fit.b27, L0, TARGET)
+        except trim.Refused as e:
+            level = e.result
+    except (KeyError, trim.TrimError):
+        return []
+    want = [(c, L0)] + [(c, x) for x in (level, level - 1, level + 1) if 0 <= x <= trim.CODE_MAX]
+    return [x for x in dict.fromkeys(want) if x not in AT27]
+
+
+def one_temp(report=print):
+    """The one-temperature trim on the part that trim_part measured: its
+    27 C points are reused and only the missing ones are run."""
+    shape = trim.load_shape(SHAPE)
+    runs = []
+
+    def levels_at(c, levels):
+        need = [x for x in levels if (c, x) not in AT27]
+        if need:
+            runs.append(len(need))
+            measure([(f"o{c}_{x}", c, x) for x in need], sweep=())
+        return {x: AT27[(c, x)] for x in levels}
+
+    part = trim.run_one_temp({C1: AT27[(C1, L0)], C2: AT27[(C2, L0)]},
+                             lambda c: levels_at(c, [L0])[L0], levels_at, shape,
+                             C1, C2, L0, TARGET)
+    report(f"one_c_real = {part.fit.c_real:.4f}")
+    report(f"one_c_star = {part.c_star}")
+    report(f"one_pred_drift_pp_pct = {part.drift_pp_pct:.4f}")
+    report(f"one_l_star = {part.l_star}")
+    report(f"one_points_run = {sum(runs)}")
+    report(f"one_refused = {int(bool(part.refused))}")
+    for reason in part.refused:
+        print(f"note: the one-temperature trim refused the part, run at codes "
+              f"{part.c_star}/{part.l_star}: {reason}", file=sys.stderr)
+    return part
+
+
+def report_final(fin, prefix=""):
+    for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
+        print(f"{prefix}iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
+    print(f"{prefix}err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")
+    print(f"{prefix}drift_pp_pct = {peak_to_peak_pct(fin['curve'][1]):.4f}")
+
+
 def main():
+    AT27.clear()
     part = trim_part()
     ST_SEEN.clear()
     fin = measure([("final", part.c_star, part.l_star)])["final"]
     print(f"st_max_final = {max(ST_SEEN):.4f}")
-    for t, name in ((-40, "_m40"), (27, "27"), (125, "_125")):
-        print(f"iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
-    print(f"err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")
-    print(f"drift_pp_pct = {peak_to_peak_pct(fin['curve'][1]):.4f}")
+    report_final(fin)
+
+    # one-temperature trim of the same part; its codes swept where they differ
+    one = one_temp()
+    if (one.c_star, one.l_star) != (part.c_star, part.l_star):
+        fin = measure([("one", one.c_star, one.l_star)])["one"]
+    report_final(fin, "one_")
     return 0
 
 

@@ -1,11 +1,12 @@
 * ---------------------------------------------------------------------------
 * cedaro.spice: top of the Cedaro current reference
 * ---------------------------------------------------------------------------
-* Hand-written. It wires the eight leaves and carries the estimated wire
+* Hand-written. It wires the nine leaves and carries the estimated wire
 * loads (cw_*) of the long nets that no layout covers yet. The slope-trim
 * mirror is drawn, so its nets vgc and isum carry its extracted wiring
 * instead (211 and 77 fF inside the array) and have no estimate here.
-*   I_out = 2*g(L)*(I_P + k(c)*I_C),  k = c/32,  g = (96 + L)/128
+*   I_out = 2*g(L)*(I_P + k(c)*I_C + I_K),  k = c/32,  g = (96 + L)/128
+*   I_K   = hot and cold hinges of cedaro_curve, 0 near 27 C
 .subckt cedaro vdd vss iout s0 s1 s2 s3 s4 s5 l0 l1 l2 l3 l4 l5
 xbias  vdd vss vgp vcp vcn ib1 ib2 ibo2 cedaro_bias
 xstart vdd vss vgp vgc vcp pa ca ib1 ib2 ibo2 cedaro_startup
@@ -23,6 +24,8 @@ xota2  vdd vss cb ca vgc ib2 ibo2 cedaro_ota ccw=60 ccl=60 rzl=450 rdl=3000
 xslope vdd vss vgc vcp isum s0 s1 s2 s3 s4 s5 cedaro_slope_dac
 xlevel vdd vss vgl vcp isnk l0 l1 l2 l3 l4 l5 cedaro_level_dac
 xsink  vdd vss vgp vcp vcn isum vgl isnk iout cedaro_sink
+* curvature correction: both hinges add into the sum
+xcurve vdd vss vgp vgc vcp vcn isum isum cedaro_curve
 * estimated wire loads: ~0.1 fF/um of metal 2 over the routes in the plan
 cw_vgp  vgp  vss 60f  ; cores, bias, sink, start-up: ~600 um
 cw_vgl  vgl  vss 30f  ; sink to the level array: ~300 um

@@ -473,3 +473,156 @@ Checked and found sound by the review: the released margin at R4-1's case
 reinforcing action of the two hysteresis switches, no DC state with st low
 and a core current near zero within the supply range, headroom at ss,
 1.62 V, -40 C, and the added supply current (~0.4 uA).
+
+5. Curvature correction: plan and review
+----------------------------------------
+
+After trim, the output bowed down by 0.90 / 1.10 / 0.63 % p-p at tt /
+ss_cold / ff_hot (clean-clone CI run of 99dc5ab). The error model gave the
+bow mainly to the resistors' TC2 and VBE's curvature, which both make the
+sum concave. The plan adds a convex current to the sum, built from copies
+of the two core currents, so it scales with them over process and needs no
+new reference:
+
+    I_K = sH max(0, I_P - bH I_C) + sL max(0, bL I_C - I_P)
+
+I_P/I_C rises monotonically from ~1.0 at -40 C to ~2.7 at 125 C, so each
+hinge's knee is a temperature set by a ratio of mirror copies, not by a
+threshold voltage. The hot hinge sinks a quarter of I_P against 14 slope
+units (bH = 1.75, knee ~55 C). The cold hinge sinks 12 slope units against
+0.278 I_P (bL = 1.35, knee ~10 C). Each excess flows in a PMOS diode of six
+units that is copied 1:6 into isum (sH = 0.042, sL = 0.046). The knees and
+gains were chosen on the model, with the block-bench parameters of the
+three corners of 8008352, as the pair whose worst trimmed drift over the
+corners changed least for a 3 % move of either knee ratio or a 5 % move of
+either gain (0.32 to 0.40 % p-p). The term is `model.i_curve`. Its four
+parameters are quadratics in T, fitted by `blocks.hinge_fit` from the
+hinge bench in `blocks.loops`, where I_C is stepped so that I_P/I_C runs
+from 0.9 to 3.0 at each temperature.
+
+What one fixed correction leaves at each corner follows. These are model
+figures, each corner trimmed by the three-temperature procedure, with the
+block benches of the built cell (`signoff sim signoff/cedaro.toml
+model_blocks`, working tree of 2026-12-25 on 94c6761).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trimmed drift without I_K, % p-p
+     - with I_K, % p-p
+     - with I_K, best real slope code, % p-p
+   * - tt
+     - 0.855
+     - 0.323
+     - 0.148
+   * - ss_cold
+     - 1.098
+     - 0.236
+     - 0.228
+   * - ff_hot
+     - 0.590
+     - 0.442
+     - 0.420
+
+The residual differs by corner because the trim mirrors' temperature
+errors differ (their share was -0.27 / -0.04 / -0.56 % before). A fixed
+correction holds the 0.8 % aim at each corner with margin, so no third
+trim code is added and the OTP word stays as it is.
+
+Budgets of the plan, by hand before the first simulation:
+
+- Supply current: the two hinges draw ~0.65 + 0.65 + 0.66 + 0.66 uA of
+  copies and at most ~0.1 uA of output, ~2.7 uA in all.
+- Headroom: each knee node sits at vdd less one PMOS diode (~0.4-0.9 V
+  below vdd) above a low-voltage-cascoded NMOS (vcn) or a cascoded PMOS
+  copy (vcp). Both hold at 1.62 V, -40 C with ~0.3 V to spare.
+- Start-up: the hinges hang off vgp and vgc and feed only isum, so they add
+  no state to either loop. With both cores off they carry nothing.
+- Stability: ~110 fF of gate is added to vgp and ~230 fF to vgc, against
+  ~5 pF on vgc (DR7).
+- Noise: the hinges carry at most ~1 % of the sum, and that only near the
+  ends of the range.
+
+A reviewer who had no part in the design read the plan and the first
+built cell (lvt diode and output units, six and one, NMOS copies 5/4)
+against the budgets, from the netlists and 20 short decks of its own on
+the schematic leaves: whole-circuit temperature sweeps with and without
+the cell at the three corners and at tt, 1.62 V, at the codes trimmed
+before the cell existed; a copy of the stab deck; gate capacitance; and
+the hinge bench with 10 mismatch samples. The findings and what was done
+with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - C1
+     - The added gate load is 0.50-0.67 pF on vgp and 0.59-0.61 pF on vgc
+       (-40 to 125 C), not the plan's ~110 and ~230 fF. At ss, low R,
+       1.62 V, -40 C pm_ctat falls from 64.5 to 61.3 deg and pm_ptat
+       from 81.5 to 79.3 deg.
+     - medium
+     - Kept: the limit is 55 deg. Halving the copies would take the vgp
+       copies under the 7 um bin edge of the core's devices and double
+       their spread (C2).
+     - bench ``stab`` at every corner and at the crossings (``make
+       crossings``).
+   * - C2
+     - Over 10 mismatch samples (tt, 27 C) the knee ratios spread 2.7 %
+       (hot) and 2.3 % (cold) and the gains 5.4 % and 3.6 %, about three
+       times the move the plan was tested for. No bench saw the spread.
+     - medium
+     - The NMOS copies are 10/8 (80 um2, were 20) and the diode and
+       output are 12 and 2 units (were 6 and 1). The hinges' own
+       mismatch record feeds the yield draws.
+     - ``make mismatch`` (hinge rows of the mismatch record); ``make
+       yield`` (both trim modes); bench ``trim`` over its 20 mismatch
+       samples with the project's corrected-drift row.
+   * - C3
+     - Start-up with 0.5-0.6 pF more on vgp and vgc was not rerun
+       (ss_cold settled in 16.96 us against 20 us).
+     - medium
+     - Rerun, no change needed (figures in the datasheet's characteristics).
+     - bench ``startup`` at every corner and at the crossings.
+   * - C4
+     - With the cold hinge off, kc sits only 65-75 mV below vdd and the
+       lvt diode's weak-inversion current is copied into isum: 3.4 nA at
+       ff, 1.98 V, 125 C (0.07 % of the output), where the model gives 0.
+     - low
+     - Diode and output units are regular-Vt pfet_01v8.
+     - bench ``model`` (model against transistors at -40, 27 and 125 C).
+   * - C5
+     - Above the hot knee the 14 slope units' cascodes leave saturation
+       (VSD - Vdsat -0.20 V at ff, 1.98 V, 125 C), as the kh diode's VSG
+       is only 0.31-0.36 V: the units read 0.3-1.3 % low and the knee is
+       rounded (ihot 4.8 nA at ff, 55 C, against ~0.9 nA).
+     - low
+     - The regular-Vt diode of C4 gives kh ~0.2 V more VSG.
+     - the hinge bench (bench ``model``) at every corner.
+   * - C6
+     - The cell adds 2.6 uA at tt, 27 C and 3.2 uA at ff, 1.98 V, 125 C
+       (70.2 uA in all there).
+     - low
+     - Kept: under the 80 uA limit.
+     - bench ``idd``.
+   * - C7
+     - The uncascoded output units read 3-5 % above their share, not 3 %.
+     - low
+     - Comment corrected. 2.4 % of icold between 1.62 and 1.8 V is
+       0.017 % of the output.
+     - bench ``line``.
+
+Checked and found sound by the review: the hinge bench's figures against
+the design values, no model-bin change within the cell, the knees at ~55
+and ~12 C, the drift with the cell at the old codes (0.314 / 0.271 /
+0.466 % p-p), headroom at ss_cold and 1.62 V other than C5, start-up at
+DC (no new state, the start-up circuit's sense copies unchanged, st low
+in every sweep) and the copies' VDS matching. Not checked by the review:
+noise (a hand estimate of +1-3 % in noise power), start-up transients,
+stab at the other corners, mismatch at -40 and 125 C, and layout.

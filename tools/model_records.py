@@ -7,8 +7,10 @@
                doc/mismatch.csv drawn a sample; doc/yield.md, doc/yield.csv
 make sweep:  trimmed drift and 27 C error against one parameter at a time,
                tt; doc/sweep.md, doc/sweep.csv
+make shape:  the one-temperature trim's shape from the typical corner's
+               model, cedaro/trim_shape.csv
 
-    python3 tools/model_records.py yield|sweep [-n SAMPLES] [--params DIR]
+    python3 tools/model_records.py yield|sweep|shape [-n SAMPLES] [--params DIR]
 """
 import argparse
 import csv
@@ -34,17 +36,17 @@ ERR_MAX, DRIFT_MAX = 2.0, 2.0       # %, the specification's rows
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-def run_blocks(out):
-    cmd = ["signoff", "sim", "signoff/cedaro.toml", "model_blocks", "--corner", ",".join(CORNERS),
-           "-j", "3", "--out", str(out)]
+def run_blocks(out, corners=CORNERS):
+    cmd = ["signoff", "sim", "signoff/cedaro.toml", "model_blocks", "--corner", ",".join(corners),
+           "-j", str(len(corners)), "--out", str(out)]
     print(" ".join(cmd), flush=True)
     subprocess.run(cmd, cwd=ROOT, check=True)
     return " ".join(cmd[:-2] + ["--out", str(out.relative_to(ROOT))])
 
 
-def load_params(out):
+def load_params(out, corners=CORNERS):
     params = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = out / "spec" / "model_blocks" / corner / "model_params.json"
         if not path.is_file():
             raise SystemExit(f"missing {path}: the model_blocks run failed at {corner}")
@@ -210,17 +212,35 @@ def do_sweep(params, cmd):
     (ROOT / "doc" / "sweep.md").write_text("\n".join(lines))
 
 
+SHAPE = ROOT / "cedaro" / "trim_shape.csv"
+
+
+def do_shape(p, cmd):
+    shape = model.shape(p)
+    lines = [f"# {header('shape', cmd)}",
+             f"# A(T)/A(27 C) and B(T)/B(27 C) of the chord through slope codes {model.C1} and "
+             f"{model.C2} at level {model.L0}, model of the typical corner",
+             "temp_c,fa,fb"]
+    lines += [f"{t:g},{a:.9f},{b:.9f}" for t, a, b in zip(shape.temps, shape.fa, shape.fb)]
+    SHAPE.write_text("\n".join(lines) + "\n")
+    trim.load_shape(SHAPE)
+    print(f"wrote {SHAPE.relative_to(ROOT)}")
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("kind", choices=("yield", "sweep"))
+    ap.add_argument("kind", choices=("yield", "sweep", "shape"))
     ap.add_argument("-n", type=int, default=2000, help="samples a corner (yield)")
     ap.add_argument("--params", help="an earlier model_blocks run folder; default: run it now")
     a = ap.parse_args()
+    corners = ("tt",) if a.kind == "shape" else CORNERS
     out = Path(a.params).resolve() if a.params else OUT / a.kind
-    cmd = (f"signoff sim signoff/cedaro.toml model_blocks --corner {','.join(CORNERS)}"
-           if a.params else run_blocks(out))
-    params = load_params(out)
-    if a.kind == "yield":
+    cmd = (f"signoff sim signoff/cedaro.toml model_blocks --corner {','.join(corners)}"
+           if a.params else run_blocks(out, corners))
+    params = load_params(out, corners)
+    if a.kind == "shape":
+        do_shape(params["tt"], cmd)
+    elif a.kind == "yield":
         do_yield(params, sigmas(), a.n, cmd)
     else:
         do_sweep(params, cmd)

@@ -472,3 +472,20 @@ simulations of the circuit as it then stood, on this machine.
   OTA2's instance moved the context of the patch of
   ota1_nulling_resistor, and signoff ran it as a failed patch (SIGNOFF FAIL
   in CI on fd9a82c). Fix: the patch made again against the present top.
+
+## Curvature correction (cedaro_curve)
+
+- **A wide copy of the slope units fell in another model bin.** The first
+  cut drew the hot hinge's I_C copy as one 16.42/6 lvt PMOS (14.4 units of
+  1.14/6) and the cold one as 13.68/6. In a scratch deck of the whole
+  circuit (tt, 27 C, schematic leaves) they carried 0.67 of their share of
+  I_C, so the hot knee sat near -20 C and the hot hinge conducted over the
+  whole range; the bench trim at tt gave 0.75 % p-p in place of the
+  model's 0.32 %. The same trap was found in the start-up detector's
+  24/6 copy (design review, D2). Fix: every vgc copy is made of slope
+  units with their own cascodes (14 and 12 units).
+- **An uncascoded NMOS copy read 5 % over its diode.** In the same deck the
+  1:1 NMOS copies that sink I_P/4 at kh and 0.375 I_C at kc, at
+  1.3-1.7 V against their diodes' 0.58 V, carried 5 % and 9 % more than
+  their diodes, which moves each knee by 3 to 5 C. Fix: each NMOS diode
+  and copy is low-voltage cascoded on vcn as in the sink.
