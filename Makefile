@@ -17,7 +17,8 @@
 #   make shape  the one-temperature trim's shape from the typical corner's
 #               model, cedaro/trim_shape.csv (after a change to the circuit)
 #   make plots RUN=dir  datasheet curves (doc/*.png) from a sign-off run's
-#               spec folder, e.g. build/signoff/cedaro/spec
+#               spec folder, e.g. build/signoff/cedaro/spec; BEFORE=dir adds
+#               the curvature plot against a run without the correction
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -65,7 +66,7 @@ shape: layout
 	$(PYTHON) tools/model_records.py shape
 
 plots:
-	$(PYTHON) tools/plots.py $(RUN) "$(or $(LABEL),$(RUN))"
+	$(PYTHON) tools/plots.py $(RUN) "$(or $(LABEL),$(RUN))" $(if $(BEFORE),--before $(BEFORE) "$(or $(BEFORE_LABEL),$(BEFORE))")
 
 # ---------------------------------------------------------------------------
 # Layout

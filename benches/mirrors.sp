@@ -1,11 +1,13 @@
-* Cedaro bench mirrors: mismatch of the vgp copies and of the trim units
+* Cedaro bench mirrors: mismatch of the vgp copies, trim units and hinges
 * ----------------------------------------------------------------------------
-* mirrors.sp: vgp PMOS copies, slope and level unit currents
+* mirrors.sp: vgp copies, trim units and curvature hinges
 * ----------------------------------------------------------------------------
 * Devices at the sizes of the cells, with their cascodes on vcp, each drain
 * held at its node's level by an ammeter. A trim unit is read as a pair, a
 * diode and its copy at the unit's current, so a pair's sigma is sqrt(2)
-* times a unit's.
+* times a unit's. The curvature hinges (cedaro_curve) run on the vgp line
+* and a 32-unit vgc reference. Each is read against xm1 at two I_P/I_C
+* ratios where it conducts, which give its gain and knee ratio.
 * The sign-off tool supplies the models, .param vdd and the temperature.
 
 * supply and levels
@@ -96,7 +98,91 @@ xlu3   lu3   gl3  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=
 xluc3  lo3   vcp  lu3   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vlo3   lo3   vs   0
 
-.option klu reltol=1e-6
+* curvature hinges: vcn as cedaro_bias makes it, VGS of a 4/4 at 0.5 uA
+* plus 0.2 V PTAT
+bnd    0     nd   i = 0.5e-6*(temper + 273.15)/300.15
+xmnd   nd    nd   0     0   sky130_fd_pr__nfet_01v8     w=4    l=4 ad=1.16   as=1.16   pd=8.58   ps=8.58 ; diode
+bcn    vcn   0    v = v(nd) + 0.2*(temper + 273.15)/300.15
+
+* vgc line: 32 slope units at I_C = I_P/v(rk), gate 0.5 V over their
+* cascodes' drains, so that these sit near VBE3 as R_C's top does. A plain
+* diode would hold them ~0.5 V higher.
+vrk    rk    0    2.6
+bic2   cbr   0    i = v(ipv)*1e-6/v(rk)
+vsh    vgc   cbr  0.5
+xmr0   nr0   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr0   cbr   vcp  nr0   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr1   nr1   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr1   cbr   vcp  nr1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr2   nr2   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr2   cbr   vcp  nr2   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr3   nr3   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr3   cbr   vcp  nr3   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr4   nr4   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr4   cbr   vcp  nr4   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr5   nr5   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr5   cbr   vcp  nr5   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr6   nr6   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr6   cbr   vcp  nr6   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr7   nr7   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr7   cbr   vcp  nr7   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr8   nr8   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr8   cbr   vcp  nr8   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr9   nr9   vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr9   cbr   vcp  nr9   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr10  nr10  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr10  cbr   vcp  nr10  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr11  nr11  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr11  cbr   vcp  nr11  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr12  nr12  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr12  cbr   vcp  nr12  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr13  nr13  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr13  cbr   vcp  nr13  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr14  nr14  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr14  cbr   vcp  nr14  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr15  nr15  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr15  cbr   vcp  nr15  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr16  nr16  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr16  cbr   vcp  nr16  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr17  nr17  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr17  cbr   vcp  nr17  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr18  nr18  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr18  cbr   vcp  nr18  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr19  nr19  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr19  cbr   vcp  nr19  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr20  nr20  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr20  cbr   vcp  nr20  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr21  nr21  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr21  cbr   vcp  nr21  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr22  nr22  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr22  cbr   vcp  nr22  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr23  nr23  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr23  cbr   vcp  nr23  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr24  nr24  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr24  cbr   vcp  nr24  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr25  nr25  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr25  cbr   vcp  nr25  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr26  nr26  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr26  cbr   vcp  nr26  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr27  nr27  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr27  cbr   vcp  nr27  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr28  nr28  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr28  cbr   vcp  nr28  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr29  nr29  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr29  cbr   vcp  nr29  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr30  nr30  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr30  cbr   vcp  nr30  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmr31  nr31  vgc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86   ps=2.86
+xcr31  cbr   vcp  nr31  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* the cell, outputs at the sum's level
+xcurve vdd   0    vgp   vgc vcp vcn ihot icold cedaro_curve
+vhot   ihot  vs   0
+vcold  icold vs   0
+
+* KLU left out: it met singular matrices in the hinges' off branches and
+* failed a quarter of the samples at -40 C
+.option reltol=1e-6
 
 .control
 set num_threads=1
@@ -134,5 +220,30 @@ let level_pair2_pct = (i(vlo2)/i(vl2) - 1)*100
 echo "level_pair2_pct = $&level_pair2_pct"
 let level_pair3_pct = (i(vlo3)/i(vl3) - 1)*100
 echo "level_pair3_pct = $&level_pair3_pct"
+
+* hinges: gain s and knee ratio b from two points where each conducts,
+*   hot = sH (I_P - bH I_C),  cold = sL (bL I_C - I_P)
+* against xm1's current, as R_P's source is I_P in the core; the vgp diode
+* itself is uncascoded and reads 3 % apart. I_C is the vgc reference's.
+dc vrk 2.6 2.9 0.3
+let last   = length(v(rk)) - 1
+let i_p    = i(vpa)
+let i_c    = v(ipv)*1e-6/v(rk)
+let y      = i(vhot)
+let det    = i_c[0]*i_p[last] - i_p[0]*i_c[last]
+let hinge_s_hot = (i_c[0]*y[last] - i_c[last]*y[0])/det
+let hinge_b_hot = (i_p[0]*y[last] - i_p[last]*y[0])/det/hinge_s_hot
+echo "hinge_s_hot = $&hinge_s_hot"
+echo "hinge_b_hot = $&hinge_b_hot"
+dc vrk 0.95 1.1 0.15
+let last   = length(v(rk)) - 1
+let i_p    = i(vpa)
+let i_c    = v(ipv)*1e-6/v(rk)
+let y      = i(vcold)
+let det    = i_c[0]*i_p[last] - i_p[0]*i_c[last]
+let hinge_s_cold = (i_c[last]*y[0] - i_c[0]*y[last])/det
+let hinge_b_cold = (i_p[last]*y[0] - i_p[0]*y[last])/det/hinge_s_cold
+echo "hinge_s_cold = $&hinge_s_cold"
+echo "hinge_b_cold = $&hinge_b_cold"
 .endc
 .end

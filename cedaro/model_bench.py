@@ -42,10 +42,22 @@ def report_model(p):
     print(f"model_drift_pp_pct = {drift_m:.4f}")
     print(f"model_untrim_err27_pct = {(model.i_out(p, 27.0, 32, 32) / model.TARGET - 1) * 100:.4f}")
     print(f"model_untrim_drift_pp_pct = {model.drift_pp_pct(p, 32, 32):.4f}")
-    print(f"share_quantisation_pp_pct = {drift_m - model.drift_pp_pct_real(p, l_m):.4f}")
+    report_shares(p, drift_m, l_m, "")
+
+    # the same shares with the curvature correction taken out: "before" it
+    q = model.without(p, "curvature")
+    _, l_q, _, drift_q = model.trimmed(q, carry=True)
+    print(f"nocurve_drift_pp_pct = {drift_q:.4f}")
+    report_shares(q, drift_q, l_q, "nocurve_")
+
+
+def report_shares(p, drift, level, prefix):
+    print(f"{prefix}share_quantisation_pp_pct = {drift - model.drift_pp_pct_real(p, level):.4f}")
     for term in model.TERMS:
+        if prefix and term == "curvature":
+            continue
         try:
-            print(f"share_{term}_pp_pct = {drift_m - model.trimmed(model.without(p, term))[3]:.4f}")
+            print(f"{prefix}share_{term}_pp_pct = {drift - model.trimmed(model.without(p, term))[3]:.4f}")
         except trim.TrimError as e:
             print(f"note: the model without its {term} term does not trim: {e}")
 

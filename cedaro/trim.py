@@ -737,6 +737,7 @@ def run_one_temp(chord27, i27_at, levels_at, shape, c1=16, c2=48, l0=32, target=
     l_star = refine_level(pair, l_solved, target)
     return OneTempTrim(fit, measured, c_star, drift, l_solved, levels, l_star, tuple(refused))
 
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m cedaro.trim", description="Cedaro trim: slope code, then level code.")
     ap.add_argument("csv", help="code,temp_c,current_a at -40, 27, 125 C for codes c1, c2 at L0")

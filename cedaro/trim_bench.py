@@ -138,13 +138,14 @@ def at(curve, t):
     return amps[i]
 
 
-def trim_part(report=print):
+def trim_part(report=print, one_temp=False):
     """The trim procedure on this corner's transistors: returns a
     trim.Trim, whose c_star and l_star are the codes to run at, and
     reports the untrimmed figures and each step. A part that the procedure
     refuses comes back at its nearest codes (clamped into 0..63) with
     trim_refused = 1 and each reason as a note, so that the bench's own
-    figures judge it as a failed part."""
+    figures judge it as a failed part. With one_temp, the level run also
+    measures the points that the one-temperature trim will likely need."""
     sim.seed_guess(C1, L0)
     ST_SEEN.clear()
     runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
@@ -154,8 +155,9 @@ def trim_part(report=print):
     # level from the verified 27 C point at (c*, L0), then the solved level
     # and its neighbour toward 10 uA measured as verified points in one run.
     def levels_at(c, levels):
-        # the one-temperature trim's likely points ride along (one_temp_guess)
-        extra = [(f"o{cc}_{x}", cc, x) for cc, x in one_temp_guess() if not (cc == c and x in levels)]
+        # with one_temp, that trim's likely points ride along (one_temp_guess)
+        extra = [(f"o{cc}_{x}", cc, x) for cc, x in (one_temp_guess() if one_temp else [])
+                 if not (cc == c and x in levels)]
         got = measure([(f"l{x}", c, x) for x in levels] + extra, sweep=())
         return {x: got[f"l{x}"]["points"][27.0] for x in levels}
 
@@ -253,7 +255,7 @@ def report_final(fin, prefix=""):
 
 def main():
     AT27.clear()
-    part = trim_part()
+    part = trim_part(one_temp=True)
     ST_SEEN.clear()
     fin = measure([("final", part.c_star, part.l_star)])["final"]
     print(f"st_max_final = {max(ST_SEEN):.4f}")

@@ -91,6 +91,8 @@ model_untrim_drift_pp_pct = 7.6
 model_err27_pct = 0.21
 model_drift_pp_pct = 0.86
 share_tc2_pp_pct = 0.40
+nocurve_share_tc2_pp_pct = 0.70
+nocurve_drift_pp_pct = 0.9
 """
 
 
@@ -102,8 +104,8 @@ def test_model_rows_known_answer_and_missing_share(tmp_path):
     assert rows[2] == ("| tt | 44 / 31 | +0.11 / -0.06 / +0.05 % | 0.11 % | 45 / 30 | -12.50 % / 7.60 % "
                        "| +0.21 % / 0.86 % |")
     shares = results.share_rows(tmp_path)
-    assert "| resistor TC2 | +0.40 | +0.40 | +0.40 |" in shares
-    assert "| OTA offsets | no trim | no trim | no trim |" in shares
+    assert "| resistor TC2 | +0.70 / +0.40 | +0.70 / +0.40 | +0.70 / +0.40 |" in shares
+    assert "| OTA offsets | no trim / no trim | no trim / no trim | no trim / no trim |" in shares
 
 
 def test_model_rows_missing_figure_fails(tmp_path):
@@ -158,3 +160,64 @@ def test_detector_rows_need_each_corner_and_numbers(tmp_path):
     (tmp_path / "values.csv").unlink()
     with pytest.raises(results.ResultsError):
         results.detector_rows(tmp_path)
+
+
+TRIM = """c_star = 45
+l_star = 30
+err27_pct = 0.1151
+drift_pp_pct = 0.2968
+one_c_star = 44
+one_l_star = 31
+one_pred_drift_pp_pct = 0.2501
+one_err27_pct = -0.1807
+one_drift_pp_pct = 0.3140
+"""
+
+
+def write_trim(root, names, text):
+    for n in names:
+        d = root / "trim" / n
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(text)
+
+
+def test_one_temp_row_known_answer(tmp_path):
+    write_trim(tmp_path, results.CORNERS, TRIM)
+    rows = results.one_temp_rows(tmp_path)
+    assert rows[2] == "| tt | 45 / 30 | 0.30 % | 44 / 31 | 0.25 % | -0.18 % | 0.31 % |"
+
+
+def test_one_temp_row_missing_figure_fails(tmp_path):
+    write_trim(tmp_path, results.CORNERS, TRIM.replace("one_drift_pp_pct", "one_drift"))
+    with pytest.raises(results.ResultsError):
+        results.one_temp_rows(tmp_path)
+
+
+def test_sample_rows_in_sample_order_with_both_extremes(tmp_path):
+    # samples 2 and 10: numeric order, not text order; the worst of each
+    # mode comes from a different sample
+    write_trim(tmp_path, ["tt_sample_10"], TRIM)
+    write_trim(tmp_path, ["tt_sample_2"], TRIM.replace("0.2968", "0.5500").replace("0.3140", "0.1000"))
+    rows = results.sample_rows(tmp_path)
+    assert [r.split(" | ")[0] for r in rows[2:4]] == ["| 2", "| 10"]
+    assert rows[-1] == "| least / greatest | | | 0.30 / 0.55 % | | | 0.10 / 0.31 % |"
+
+
+def test_sample_rows_without_samples_fail(tmp_path):
+    write_trim(tmp_path, results.CORNERS, TRIM)
+    with pytest.raises(results.ResultsError):
+        results.sample_rows(tmp_path)
+
+
+def test_share_rows_before_and_after(tmp_path):
+    log = "".join(f"share_{k}_pp_pct = 0.10\nnocurve_share_{k}_pp_pct = 0.50\n" for k, _ in results.TERMS)
+    log += "model_drift_pp_pct = 0.3200\nnocurve_drift_pp_pct = 0.8600\n"
+    for c in results.CORNERS:
+        d = tmp_path / "model" / c
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(log.replace("nocurve_share_tc2_pp_pct = 0.50", "nocurve_share_tc2_pp_pct = 0.76"))
+    rows = results.share_rows(tmp_path)
+    tc2 = next(r for r in rows if r.startswith("| resistor TC2"))
+    assert tc2.split(" | ")[1] == "+0.76 / +0.10"
+    assert next(r for r in rows if r.startswith("| curvature")).split(" | ")[1] == " / +0.10"
+    assert rows[-1].split(" | ")[1] == "0.86 / 0.32"

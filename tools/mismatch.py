@@ -28,17 +28,22 @@ SLOPE_PAIRS = tuple(f"slope_pair{k}_pct" for k in range(4))
 LEVEL_PAIRS = tuple(f"level_pair{k}_pct" for k in range(4))
 
 # Record rows: quantity, bench, figures, statistic, unit. A 'unit' row pools
-# pairs of units (diode and copy), whose sigma is sqrt(2) times a unit's.
+# pairs of units (diode and copy), whose sigma is sqrt(2) times a unit's. A
+# 'relative' row is sigma over mean, in %.
 ITEMS = (
-    ("OTA1 input offset",                     "ota_offset", ("ota1_vos_mv",), "sigma",    "mV"),
-    ("OTA2 input offset",                     "ota_offset", ("ota2_vos_mv",), "sigma",    "mV"),
-    ("vgp copy ratio, ptat xm2 against xm1",  "mirrors",    ("copy_m2_pct",), "sigma",    "%"),
-    ("vgp copy ratio, ctat xm3 against xm1",  "mirrors",    ("copy_m3_pct",), "sigma",    "%"),
-    ("vgp copy ratio, sink xmp against xm1",  "mirrors",    ("copy_mp_pct",), "sigma",    "%"),
-    ("R_C/R_P ratio",                         "passives",   ("rc_rp",),       "relative", "%"),
-    ("pnp delta-VBE, 1:8 pair",               "passives",   ("dvbe_mv",),     "sigma",    "mV"),
-    ("slope unit current, 1.14/6 at I_C/32",  "mirrors",    SLOPE_PAIRS,      "unit",     "%"),
-    ("level unit current, 0.8/6 at isum/128", "mirrors",    LEVEL_PAIRS,      "unit",     "%"),
+    ("OTA1 input offset",                     "ota_offset", ("ota1_vos_mv",),  "sigma",    "mV"),
+    ("OTA2 input offset",                     "ota_offset", ("ota2_vos_mv",),  "sigma",    "mV"),
+    ("vgp copy ratio, ptat xm2 against xm1",  "mirrors",    ("copy_m2_pct",),  "sigma",    "%"),
+    ("vgp copy ratio, ctat xm3 against xm1",  "mirrors",    ("copy_m3_pct",),  "sigma",    "%"),
+    ("vgp copy ratio, sink xmp against xm1",  "mirrors",    ("copy_mp_pct",),  "sigma",    "%"),
+    ("R_C/R_P ratio",                         "passives",   ("rc_rp",),        "relative", "%"),
+    ("pnp delta-VBE, 1:8 pair",               "passives",   ("dvbe_mv",),      "sigma",    "mV"),
+    ("slope unit current, 1.14/6 at I_C/32",  "mirrors",    SLOPE_PAIRS,       "unit",     "%"),
+    ("level unit current, 0.8/6 at isum/128", "mirrors",    LEVEL_PAIRS,       "unit",     "%"),
+    ("hinge gain, hot (sH)",                  "mirrors",    ("hinge_s_hot",),  "relative", "%"),
+    ("hinge knee ratio, hot (bH)",            "mirrors",    ("hinge_b_hot",),  "relative", "%"),
+    ("hinge gain, cold (sL)",                 "mirrors",    ("hinge_s_cold",), "relative", "%"),
+    ("hinge knee ratio, cold (bL)",           "mirrors",    ("hinge_b_cold",), "relative", "%"),
 )
 
 
@@ -166,9 +171,10 @@ def write_md(path, rows, cmd, rev, day, samples):
         "## 1. Figures", "",
         f"The table gives the sigma of each quantity over {samples} mismatch samples of the "
         f"schematic at the typical corner ({CORNER}, 1.8 V), at 27 and -40 C. Offsets and "
-        "delta-VBE are in mV, ratios and unit currents in %. The mean is in the figure's own "
-        "unit: mV for offsets and delta-VBE, % for the copy and unit errors, and the ratio "
-        "itself for R_C/R_P. `doc/mismatch.csv` names the figures of each row.", "",
+        "delta-VBE are in mV, ratios, unit currents and the hinges' gains and knee ratios in % "
+        "(sigma over mean for R_C/R_P and the hinges). The mean is in the figure's own unit: "
+        "mV for offsets and delta-VBE, % for the copy and unit errors, and the ratio itself "
+        "for R_C/R_P and the hinges. `doc/mismatch.csv` names the figures of each row.", "",
         "| quantity | sigma at 27 C | sigma at -40 C | unit | mean at 27 C |",
         "|---|---|---|---|---|"]
     for q in order:
@@ -187,7 +193,11 @@ def write_md(path, rows, cmd, rev, day, samples):
         "- `mirrors.sp`: the four 54/6 vgp copies with their cascodes, driven from a 54/6 "
         "diode, each drain held at its node's level. A trim unit is measured as four pairs "
         "of a diode and its copy at the unit's current (57 nA and 40 nA at 27 C); the pairs' "
-        "pooled sigma is divided by sqrt(2).",
+        "pooled sigma is divided by sqrt(2). The same deck holds `cedaro_curve` on the vgp "
+        "line and a 32-unit vgc reference, its outputs at the sum's level (0.58 V). Each "
+        "hinge is read at two I_P/I_C ratios where it conducts (2.6 and 2.9 for the hot one, "
+        "0.95 and 1.1 for the cold one), against the current of xm1, and the two points give "
+        "its gain s and knee ratio b in I_K = sH max(0, I_P - bH I_C) + sL max(0, bL I_C - I_P).",
         "- `passives.sp`: R_P (res_high_po w = 1, l = 63) and R_C (w = 1, l = 1239) fed "
         "ideal core currents, and the 1:8 pnp pair of `cedaro_ptat` fed I_P on each side. "
         "The kit models pnp mismatch as per-device terms of IS and BF of "

@@ -10,10 +10,14 @@ parameters of a model run, and draws the datasheet's curves into doc/:
   cedaro_untrimmed.png  output at slope codes 16 and 48 (level 32), each corner
   cedaro_startup.png    supply ramp and output at each corner
   cedaro_model.png      model against transistors at the trimmed codes
+  cedaro_curvature.png  trimmed output before and after the curvature
+                        correction, and with the one-temperature trim
+                        (only with --before)
 
-    python3 tools/plots.py SPEC_DIR [LABEL]
+    python3 tools/plots.py SPEC_DIR [LABEL] [--before SPEC_DIR LABEL]
 
-SPEC_DIR is a run's spec folder; LABEL names the run in each title.
+SPEC_DIR is a run's spec folder; LABEL names the run in each title. The
+--before run is one of the circuit without the correction.
 """
 import sys
 from pathlib import Path
@@ -125,15 +129,50 @@ def model_curve(spec, label):
     save(fig, "cedaro_model.png")
 
 
+def deviation(t, i):
+    """Output in % off its value at 27 C."""
+    return (i / i[int(np.argmin(abs(t - 27.0)))] - 1) * 100
+
+
+def curvature(spec, label, before, before_label):
+    fig, axes = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
+    for ax, c in zip(axes, CORNERS):
+        t, i = sweep(before / "trim" / c, "final")
+        ax.plot(t, deviation(t, i), "--", color="0.5",
+                label=f"before, {figures(before / 'trim' / c)['drift_pp_pct']:.2f} %")
+        f = spec / "trim" / c
+        v = figures(f)
+        t, i = sweep(f, "final")
+        ax.plot(t, deviation(t, i), color=COLOURS[c], label=f"after, {v['drift_pp_pct']:.2f} %")
+        t, i = sweep(f, "one" if (f / "one_up.txt").is_file() else "final")
+        ax.plot(t, deviation(t, i), ":", color=COLOURS[c], label=f"one-temp., {v['one_drift_pp_pct']:.2f} %")
+        ax.set(title=c, xlabel="temperature (C)")
+        ax.legend(fontsize=7)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("output off its 27 C value (%)")
+    fig.suptitle(f"Trimmed output: before ({before_label}), after ({label})", fontsize=9)
+    save(fig, "cedaro_curvature.png")
+
+
 def main():
-    if len(sys.argv) not in (2, 3):
+    args = sys.argv[1:]
+    before = None
+    if "--before" in args:
+        k = args.index("--before")
+        if len(args) != k + 3:
+            sys.exit(__doc__)
+        before, before_label = Path(args[k + 1]), args[k + 2]
+        args = args[:k]
+    if len(args) not in (1, 2):
         sys.exit(__doc__)
-    spec = Path(sys.argv[1])
-    label = sys.argv[2] if len(sys.argv) == 3 else spec.name
+    spec = Path(args[0])
+    label = args[1] if len(args) == 2 else spec.name
     trimmed(spec, label)
     untrimmed(spec, label)
     startup(spec, label)
     model_curve(spec, label)
+    if before is not None:
+        curvature(spec, label, before, before_label)
     return 0
 
 

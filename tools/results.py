@@ -83,6 +83,43 @@ def trim_rows(spec):
     return rows
 
 
+def one_temp_rows(spec):
+    """Both trim modes on the same part at each corner (bench trim)."""
+    rows = ["| corner | three-temperature c* / L* | its drift | one-temperature c / L | predicted drift "
+            "| its 27 C error | its drift |", "|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        f = figures(spec / "trim" / c / "command.log")
+        g = lambda n: need(f, n, f"trim {c}")
+        rows.append(f"| {c} | {g('c_star')} / {g('l_star')} | {float(g('drift_pp_pct')):.2f} % | "
+                    f"{g('one_c_star')} / {g('one_l_star')} | {float(g('one_pred_drift_pp_pct')):.2f} % | "
+                    f"{float(g('one_err27_pct')):+.2f} % | {float(g('one_drift_pp_pct')):.2f} % |")
+    return rows
+
+
+def sample_rows(spec, corner="tt"):
+    """Both trim modes at each mismatch sample of the bench trim, with the
+    least and greatest drift of each mode under the table."""
+    dirs = sorted((d for d in (spec / "trim").glob(f"{corner}_sample_*") if d.is_dir()),
+                  key=lambda d: int(d.name.rsplit("_", 1)[1]))
+    if not dirs:
+        raise ResultsError(f"{spec / 'trim'}: no mismatch samples at {corner}")
+    rows = ["| sample | c* / L* | 27 C error | drift | one-temperature c / L | 27 C error | drift |",
+            "|---|---|---|---|---|---|---|"]
+    drifts = {"": [], "one_": []}
+    for d in dirs:
+        f = figures(d / "command.log")
+        g = lambda n: need(f, n, f"trim {d.name}")
+        for mode in drifts:
+            drifts[mode].append(float(g(mode + "drift_pp_pct")))
+        rows.append(f"| {d.name.rsplit('_', 1)[1]} | {g('c_star')} / {g('l_star')} | "
+                    f"{float(g('err27_pct')):+.2f} % | {float(g('drift_pp_pct')):.2f} % | "
+                    f"{g('one_c_star')} / {g('one_l_star')} | {float(g('one_err27_pct')):+.2f} % | "
+                    f"{float(g('one_drift_pp_pct')):.2f} % |")
+    rows.append(f"| least / greatest | | | {min(drifts['']):.2f} / {max(drifts['']):.2f} % | | | "
+                f"{min(drifts['one_']):.2f} / {max(drifts['one_']):.2f} % |")
+    return rows
+
+
 def startup_rows(spec):
     runs = ("ramp", "release_1v62", "release_1v80", "release_1v98")
     rows = ["| corner | ramp | release 1.62 V | release 1.80 V | release 1.98 V | settle_us (row) | "
@@ -129,17 +166,28 @@ TERMS = (("quantisation", "quantisation (integer slope code)"),
          ("vbe_curvature", "VBE curvature"),
          ("ota_offset", "OTA offsets"),
          ("mirrors", "trim mirrors and copies against their design ratios"),
-         ("heads", "resistor heads' TC of the kit's reference model (R3-10), added"))
+         ("heads", "resistor heads' TC of the kit's reference model (R3-10), added"),
+         ("curvature", "curvature correction (cedaro_curve)"))
 
 
 def share_rows(spec):
-    rows = ["| error term | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    """Each term's share at each corner, without the curvature correction
+    and with it (before / after)."""
+    rows = ["| error term | " + " | ".join(f"{c}, before / after" for c in CORNERS) + " |",
+            "|---|" + "---|" * len(CORNERS)]
     logs = {c: figures(spec / "model" / c / "command.log") for c in CORNERS}
+
+    def share(c, name):
+        if name not in logs[c]:
+            return "no trim"
+        return f"{float(logs[c][name]):+.2f}"
+
     for key, text in TERMS:
-        cells = [f"{float(logs[c][f'share_{key}_pp_pct']):+.2f}" if f"share_{key}_pp_pct" in logs[c]
-                 else "no trim" for c in CORNERS]
+        cells = [("" if key == "curvature" else share(c, f"nocurve_share_{key}_pp_pct")) + " / " +
+                 share(c, f"share_{key}_pp_pct") for c in CORNERS]
         rows.append(f"| {text} | " + " | ".join(cells) + " |")
     rows.append("| trimmed drift, model | " + " | ".join(
+        f"{float(need(logs[c], 'nocurve_drift_pp_pct', c)):.2f} / "
         f"{float(need(logs[c], 'model_drift_pp_pct', c)):.2f}" for c in CORNERS) + " |")
     return rows
 
@@ -169,7 +217,9 @@ def param_rows(spec):
              ("I_P / I_C at 27 C, uA", lambda p: f"{model.i_ptat(p, 27.0) * 1e6:.4f} / {model.i_ctat(p, 27.0) * 1e6:.4f}"),
              ("slope mirror at code 44 against 44/32, 27 C, %", lambda p: f"{(model.ratio(p.k, 44, 27.0) / (44 / 32) - 1) * 100:+.3f}"),
              ("level path at code 32 against 128/128, 27 C, %", lambda p: f"{(model.ratio(p.g, 32, 27.0) - 1) * 100:+.3f}"),
-             ("sink's PTAT copy against R_P's source, 27 C, %", lambda p: f"{(model.np.polyval(p.a_s, 27.0) - 1) * 100:+.4f}"))
+             ("sink's PTAT copy against R_P's source, 27 C, %", lambda p: f"{(model.np.polyval(p.a_s, 27.0) - 1) * 100:+.4f}"),
+             ("hot hinge gain sH / knee ratio bH at 27 C", lambda p: f"{model.np.polyval(p.s_hot, 27.0):.4f} / {model.np.polyval(p.b_hot, 27.0):.4f}"),
+             ("cold hinge gain sL / knee ratio bL at 27 C", lambda p: f"{model.np.polyval(p.s_cold, 27.0):.4f} / {model.np.polyval(p.b_cold, 27.0):.4f}"))
     rows = ["| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     rows += [f"| {name} | " + " | ".join(f(ps[c]) for c in CORNERS) + " |" for name, f in items]
     return rows
@@ -272,6 +322,11 @@ def section(build, commit, date):
     lines += table(spec / "table.md") + [""]
     lines += ["The trim procedure at each corner, same run (bench trim; the trimmed figures come from "
               "the final temperature sweep at the chosen codes).", ""] + trim_rows(spec) + [""]
+    lines += ["The one-temperature trim of the same parts, same run (bench trim: codes from the 27 C "
+              "points alone with the model's shape, then swept from -40 to 125 C at those codes).", ""]
+    lines += one_temp_rows(spec) + [""]
+    lines += ["Both trim modes at each of the 20 mismatch samples at tt, same run (bench trim).", ""]
+    lines += sample_rows(spec) + [""]
     lines += ["Start-up in the same run (bench startup: the 10 us ramp and releases from the "
               "zero-current state at a steady supply, at the corner's supply and at 1.62 and 1.98 V; "
               "settle times in us after the ramp or the release, peak supply current in uA, peak output "
@@ -305,12 +360,15 @@ def datasheet(build, commit, date):
            "schematic leaves with the extracted slope-trim mirror.")
     return {"characteristics": [run, ""] + characteristics(spec),
             "codes": [run, ""] + trim_rows(spec),
+            "one_temp": [run, ""] + one_temp_rows(spec) + ["", "Both modes at each of the 20 mismatch "
+                         "samples at tt, same run (bench trim).", ""] + sample_rows(spec),
             "model": [run, ""] + model_rows(spec) + ["", "The model's parameters at each corner, "
                       "fitted from the block benches of the same run (bench model).", ""] + param_rows(spec) +
                      ["", "Share of each error term in the model's "
                       "trimmed drift, % p-p (the drift less the drift with that term removed, both "
                       "trimmed by the procedure; for the heads, the change when their reference TC "
-                      "is added). Same run, bench model, from the model.", ""] + share_rows(spec),
+                      "is added), before the curvature correction (the model with I_K removed) and "
+                      "after it. Same run, bench model, from the model.", ""] + share_rows(spec),
             "startup": [run, ""] + startup_rows(spec),
             "detector": [run, ""] + detector_rows(spec),
             "logic": [run, ""] + logic_rows(spec)}

@@ -7,10 +7,14 @@ forced by its own OTA, are summed through a 6-bit slope-trim mirror and scaled
 by a 6-bit level-trim mirror into a cascoded NMOS sink; a trim procedure in
 Python finds the two codes for each chip from three temperatures
 (after "An Accurate Current Reference using Temperature and Process
-Compensation Current Mirror", B.-D. Yang, 2009, sections II and III).
+Compensation Current Mirror", B.-D. Yang, 2009, sections II and III). A
+curvature correction of two current hinges removes most of the bow that a
+first-order trim leaves, and a second trim mode finds both codes from 27 C
+alone.
 
-    I_out = 2 g(L) (I_P + k(c) I_C),   k = c/32,   g = (96 + L)/128
+    I_out = 2 g(L) (I_P + k(c) I_C + I_K),   k = c/32,   g = (96 + L)/128
     I_P = VT ln 8 / R_P      I_C = VBE3 / R_C      (res_high_po, pnp_05v5)
+    I_K = sH max(0, I_P - bH I_C) + sL max(0, bL I_C - I_P)   (cedaro_curve)
 
 ## Block diagram
 
@@ -27,7 +31,11 @@ Compensation Current Mirror", B.-D. Yang, 2009, sections II and III).
                                                       │ cascoded NMOS, x2      │  (sinks 10 uA)
        ┌──────────────────┐   s[5:0], l[5:0]          └───────────┬────────────┘
        │ otp_read (logic) │──────────────────────────────────────►│
-       └──────────────────┘
+       └──────────────────┘                                       │ isum
+                           ┌──────────────────────────────┐       │
+                  vgp, vgc │ curve: hot and cold hinges   │───────┘
+                  ────────►│ I_K into isum                │
+                           └──────────────────────────────┘
 
 The leaves are SPICE subcircuits in `cells/`, one a file, and
 `cells/cedaro.spice` is the top. The trim mirrors and the unit blocks of
@@ -62,6 +70,28 @@ failed part: the benches run it at the nearest codes, print
 `trim_refused = 1`, and the rows judge its figures. `cedaro/trim.py` holds
 the procedure and its checks; the other benches verify their own operating
 points the same way.
+
+The one-temperature trim (`trim.run_one_temp`) takes the same part's 27 C
+outputs at codes 16 and 48 and gives them the temperature behaviour of the
+typical corner's error model (`cedaro/trim_shape.csv`, made by `make
+shape`). It picks the slope code of least predicted drift, checks it at
+27 C against the code that its measured current implies, and then picks
+the level as above. Bench trim prints what it would program (`one_*`
+figures) and sweeps the part at those codes. The rows judge the
+three-temperature procedure only.
+
+## Curvature correction
+
+A first-order trim leaves a downward bow of 0.6-1.1 % p-p, mostly from the
+resistors' TC2 and VBE's curvature. `cedaro_curve` adds two hinges to the
+sum: a quarter of I_P against 14 slope units of I_C, whose excess above
+I_P/I_C = 1.75 (about 55 C) is copied 1:6 into isum, and 12 slope units
+against 0.278 I_P, whose excess below I_P/I_C = 1.35 (about 10 C) is copied
+the same way. The knees are ratios of mirror copies, so they follow the
+cores over process. The project's rows `corrected_drift` (every corner)
+and `corrected_drift_mismatch` (20 samples at tt) hold the trimmed drift at
+0.8 % p-p, and a planted fault (the hot hinge's diode with two units in
+place of twelve) fails the first.
 
 ## Start-up detector
 
@@ -200,8 +230,11 @@ low resistors, 1.98 V, 125 C gives 0.053 % (`doc/crossings.md`).
                  # trimmed: doc/yield.md and doc/yield.csv
     make sweep   # trimmed drift against each model parameter at tt:
                  # doc/sweep.md and doc/sweep.csv
-    make plots RUN=build/signoff/cedaro/spec LABEL="..."
-                 # the datasheet's curves (doc/*.png) from a run's folders
+    make shape   # the one-temperature trim's shape from the typical
+                 # corner's model: cedaro/trim_shape.csv
+    make plots RUN=build/signoff/cedaro/spec LABEL="..." [BEFORE=dir]
+                 # the datasheet's curves (doc/*.png) from a run's folders;
+                 # BEFORE, a run without the correction, adds its plot
     python3 tools/results.py BUILD COMMIT DATE
                  # the results section above and the datasheet's tables,
                  # from the build/ folder of a CI run of COMMIT
@@ -220,14 +253,17 @@ does not follow); the sink's output devices ten times too wide, which the
 trim refuses and the benches then measure at codes 0/0: the supply current
 stays under its limit (72.5 uA at tt), so supply_current does not catch it
 and it stands in `signoff/pending`; the OTP word check without its rotations (caught by
-logic_bench); and a layout fault of the slope-trim mirror (caught by LVS).
+logic_bench); the hot hinge's diode with two units in place of twelve
+(caught by corrected_drift); and a layout fault of the slope-trim mirror
+(caught by LVS).
 
 ## Error model
 
 `cedaro/model.py` predicts the output from block figures: res_high_po at
 R_P's and R_C's designed sizes, a pnp_05v5 at five currents, each OTA's
-offset, the slope and level mirrors' ratios and the sink's PTAT copy, all
-simulated alone at the corner by the bench `model` (`cedaro/blocks.py`).
+offset, the slope and level mirrors' ratios, the sink's PTAT copy and the
+curvature hinges' gains and knee ratios, all simulated alone at the corner
+by the bench `model` (`cedaro/blocks.py`).
 The model is trimmed by the trim procedure and compared with the
 transistors at the transistors' codes at -40, 27 and 125 C (row
 model_agreement, at most 0.5 %). The datasheet gives the share of each
@@ -259,7 +295,8 @@ and planted fault not yet met, with its reason.
   codes, error model and budget, curves, OTP word, layout, limits not met).
 - `doc/otp_read_path.md`: the OTP read path's datasheet.
 - `doc/design_review.rst`: the review tables (DR1-DR7, R2, R3, the
-  start-up plan's review S1-S4, R4 and the new detector's review D1-D11).
+  start-up plan's review S1-S4, R4, the new detector's review D1-D11, and
+  the curvature correction's plan and review C1-C7).
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/attempts.md`: attempts at limits missed, with their figures.
 - `doc/crossings.md`: the shortest benches at the 16 crossings of process,

@@ -59,6 +59,14 @@ row stand unmet at a release.
 | 2026-12-25 | 2: hand decks: the supply sweep from the starting guess at reltol 1e-5, at 1e-6 and with bypass=0 | every one alternated by 0.1-0.15 % from point to point (the sink's cascode line vcn), one at 1e-6 started on a false state (13.4 uA); a sweep from a 360 us settled state was smooth | hand ngspice decks on the bench's run files, not the bench |
 | 2026-12-25 | 3 (kept): the line bench verifies its three supplies first and sweeps from every node voltage of the verified 1.8 V state | met, 0.05315 % (iref 9.87356 uA); the sweep within 0.01 % of the verified points | same command as 1 |
 
+## corrected_drift (project row, <= 0.8 % p-p at every corner; aim 0.5 %), bench trim (met after attempt 2)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 0: no correction (99dc5ab) | tt 0.896 %, ss_cold 1.099 %, ff_hot 0.632 % | bash .ci/run on a clean clone of 99dc5ab, schematic |
+| 2026-12-25 | 1: cedaro_curve first cut, each vgc copy one wide lvt device (16.42/6, 13.68/6), NMOS copies uncascoded | tt 0.755 %: the wide copies carried 0.67 of their share and the hot hinge conducted over the whole range | signoff sim trim --corner tt --samples 0, schematic |
+| 2026-12-25 | 2: every vgc copy made of slope units, NMOS copies cascoded on vcn | tt 0.297 %, ss_cold 0.270 %, ff_hot 0.465 % | signoff sim trim --samples 0 at each corner, schematic |
+| 2026-12-25 | 3 (kept): after the review, NMOS copies 10/8, diode and output 12 and 2 regular-Vt units | tt 0.315 %, ss_cold 0.283 %, ff_hot 0.419 %; the 0.5 % aim is met at the corners | signoff sim trim --samples 0 at each corner, schematic |
+
 ## Start-up overshoot (design review R4-3; aim: peak output at most 3x nominal, recorded, no row)
 | date | change | figure | run |
 |---|---|---|---|
