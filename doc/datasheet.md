@@ -244,22 +244,32 @@ against each parameter alone is in the sweep record (`make sweep`). Both
 records name their runs and list any refused trim.
 
 The table below is typed from the trim yield record (`make yield` on
-commit 8008352, 2000 draws a corner, the model with the block benches'
-parameters of that run and the trim procedure with its level refinement).
-Every figure in it is from the model. The 27 C error is now set by half a
-level step: the worst draws sit at the 31/32 and 15/16 carries of the level
-mirror, where one step is about 1.4 %.
+commit 1e99966, 2000 draws a corner, the model with the block benches'
+parameters of that run). Each draw is trimmed in both modes. Every figure
+in it is from the model. The 27 C error is set by half a level step in
+both modes.
 
-| corner | within ±2 % and 2 % p-p | refused | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 1 % (stretch) |
-|---|---|---|---|---|---|
-| tt | 2000 of 2000 | 0 | -0.73 / +0.76 % | 0.91 / 1.02 % | 11 of 2000 |
-| ss_cold | 2000 of 2000 | 0 | -0.56 / +0.58 % | 1.07 / 1.19 % | 1990 of 2000 |
-| ff_hot | 2000 of 2000 | 0 | -0.70 / +0.68 % | 0.53 / 0.66 % | 0 of 2000 |
+| corner | mode | within ±2 % and 2 % p-p | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 0.8 % (project row) | drift over 1 % (stretch) |
+|---|---|---|---|---|---|---|
+| tt | three temperatures | 2000 of 2000 | -0.89 / +0.66 % | 0.23 / 0.41 % | 0 | 0 |
+| tt | 27 C alone | 2000 of 2000 | -0.68 / +0.80 % | 0.35 / 1.40 % | 122 | 28 |
+| ss_cold | three temperatures | 2000 of 2000 | -0.53 / +0.60 % | 0.32 / 0.50 % | 0 | 0 |
+| ss_cold | 27 C alone | 2000 of 2000 | -0.52 / +0.51 % | 0.46 / 1.59 % | 247 | 83 |
+| ff_hot | three temperatures | 2000 of 2000 | -0.58 / +0.62 % | 0.45 / 0.64 % | 0 | 0 |
+| ff_hot | 27 C alone | 1995 of 2000 | -0.70 / +0.59 % | 0.89 / 2.16 % | 1239 | 704 |
+
+The one-temperature trim takes the typical corner's shape for every part,
+so it cannot follow the trim mirrors' temperature errors at fast FETs and
+1.98 V. Its drift there is ~0.4 % worse than the three-temperature trim's
+at the nominal part, and 5 of 2000 draws exceed 2 %. Across the crossings
+(`doc/crossings.md`, transistors) it reaches 1.36 % at ff, high R,
+1.62 V, where the three-temperature trim gives 0.60 %.
 
 The draws hold OTA1's offset with the pnp pair's delta-VBE, OTA2's offset,
-the vgp copies, R_C against R_P, and each bit group, fixed block and
-reference of both trim mirrors, with the 27 C sigmas of the mismatch record
-held over temperature. They leave out the sink's NMOS mirrors and any
+the vgp copies, R_C against R_P, each bit group, fixed block and
+reference of both trim mirrors, and each hinge's gain and knee ratio
+(sigma/mean 3.8 / 2.2 % hot, 3.2 / 2.5 % cold at 27 C), with the 27 C
+sigmas of the mismatch record held over temperature. They leave out the sink's NMOS mirrors and any
 process spread beyond the three corners.
 
 ## 7. Typical curves
