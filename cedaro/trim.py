@@ -357,15 +357,19 @@ def level_neighbour(level, i27, target=10e-6):
     return nxt if 0 <= nxt <= CODE_MAX else None
 
 
-def _level_current(currents, level):
-    what = f"27 C current at level code {level}"
+def _value(table, key, what, missing=None):
+    """table[key] as a finite current > 0, else TrimError naming what."""
     try:
-        value = currents[level]
+        value = table[key]
     except KeyError:
-        raise TrimError(f"no {what}") from None
+        raise TrimError(missing or f"no {what}") from None
     except TypeError:
         raise TrimError(f"{what} is not a number") from None
     return _positive(value, what)
+
+
+def _level_current(currents, level):
+    return _value(currents, level, f"27 C current at level code {level}")
 
 
 def refine_level(currents, l_solved, target=10e-6):
@@ -403,6 +407,22 @@ def measure_levels(c, l_solved, i_guess, levels_at, target=10e-6):
     if want is not None and want not in levels:
         levels.update(levels_at(c, [want]))
     return levels
+
+
+def level_step(c, i27, levels_at, l0, target, refused):
+    """The level step at slope code c from its 27 C current i27 at l0:
+    (solved level, {level: A} measured, level to program). A solved level
+    outside 0..63 is carried at the nearest code, its reason appended to
+    refused."""
+    try:
+        l_solved = pick_level(i27, l0, target)
+    except Refused as e:
+        refused.append(str(e))
+        l_solved = e.result
+    levels = measure_levels(c, l_solved, i27 * g(l_solved) / g(l0), levels_at, target)
+    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
+    pair = {x: levels[x] for x in (l_solved, want) if x in levels}
+    return l_solved, levels, refine_level(pair, l_solved, target)
 
 
 @dataclass
@@ -445,15 +465,7 @@ def run_procedure(chord, points_at, levels_at, c1=16, c2=48, l0=32, target=10e-6
 
     # level
     i27 = _current(measured, c_star, 27.0)
-    try:
-        l_solved = pick_level(i27, l0, target)
-    except Refused as e:
-        refused.append(str(e))
-        l_solved = e.result
-    levels = measure_levels(c_star, l_solved, i27 * g(l_solved) / g(l0), levels_at, target)
-    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
-    pair = {x: levels[x] for x in (l_solved, want) if x in levels}
-    l_star = refine_level(pair, l_solved, target)
+    l_solved, levels, l_star = level_step(c_star, i27, levels_at, l0, target, refused)
     return Trim(fit, measured, c_real, c_star, drift, l_solved, levels, l_star, tuple(refused))
 
 
@@ -624,14 +636,7 @@ def _one_temp_drift(fit, c):
 
 
 def _current27(data, code):
-    what = f"27 C current at code {code}"
-    try:
-        value = data[code]
-    except KeyError:
-        raise TrimError(f"no 27 C data for code {code}") from None
-    except TypeError:
-        raise TrimError(f"{what} is not a number") from None
-    return _positive(value, what)
+    return _value(data, code, f"27 C current at code {code}", f"no 27 C data for code {code}")
 
 
 def solve_slope_one_temp(data27, shape, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
@@ -726,15 +731,7 @@ def run_one_temp(chord27, i27_at, levels_at, shape, c1=16, c2=48, l0=32, target=
 
     # level
     i27 = measured[c_star]
-    try:
-        l_solved = pick_level(i27, l0, target)
-    except Refused as e:
-        refused.append(str(e))
-        l_solved = e.result
-    levels = measure_levels(c_star, l_solved, i27 * g(l_solved) / g(l0), levels_at, target)
-    want = level_neighbour(l_solved, _level_current(levels, l_solved), target)
-    pair = {x: levels[x] for x in (l_solved, want) if x in levels}
-    l_star = refine_level(pair, l_solved, target)
+    l_solved, levels, l_star = level_step(c_star, i27, levels_at, l0, target, refused)
     return OneTempTrim(fit, measured, c_star, drift, l_solved, levels, l_star, tuple(refused))
 
 
