@@ -13,7 +13,7 @@
            R_P's source; the sink with the level-trim mirror. The mirrors
            are simulated at codes 0, 1, 2, .., 32 and 63 (all_codes)
   hinges   the curvature correction on the same two references, with
-           I_C stepped so that I_P/I_C runs over CURVE_RATIOS; each hinge's
+           I_C swept so that I_P/I_C runs over CURVE_RATIOS; each hinge's
            gain and knee ratio are fitted where it conducts (hinge_fit)
 
 The loops run is fed by the devices run: its reference currents are the
@@ -34,7 +34,8 @@ VOS_MAX = 0.02                          # V, an OTA further off is not balanced
 CODES   = 64
 MEASURED = (0, 1, 2, 4, 8, 16, 32, 63)  # codes simulated; the rest add up (all_codes)
 SUM_TOL = 2e-3                          # the level sink node moves with the code: 0.06 % at 63, -40 C
-CURVE_RATIOS = tuple(np.round(np.arange(0.9, 3.05, 0.1), 2))   # I_P/I_C of the hinge bench
+CURVE_RATIOS = (0.85, 3.0)               # I_P/I_C span of the hinge bench
+CURVE_POINTS = 25                        # its I_C steps, linear in I_C
 HINGE_ON = 0.3                          # fit where a hinge gives over this share of its largest output
 
 # The design, as the model assumes it (cells/cedaro_ptat.spice,
@@ -230,9 +231,10 @@ def loops(est, temps=TEMPS):
             slope += ["op", f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"]
             level += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
             level += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
-        for r in CURVE_RATIOS:
-            slope += [f"alter iic dc = {i_p / r:.6e}", "op",
-                      f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
+        # one DC sweep: a fresh operating point a step cost ~1 s each
+        lo, hi = i_p / CURVE_RATIOS[1], i_p / CURVE_RATIOS[0]
+        slope += [f"dc iic {lo:.6e} {hi:.6e} {(hi - lo) / (CURVE_POINTS - 1):.6e}",
+                  f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
     sim.run("blocks_slope", _slope_deck(), slope)
     sim.run("blocks_level", _level_deck(), level)
 
@@ -266,9 +268,9 @@ def loops(est, temps=TEMPS):
         if np.ptp(a_s) > 1e-4 or not 0.9 < a_s[0] < 1.1:
             raise sim.SimError(f"copy bench at {t:g} C: sink copy {a_s.min():.5f}..{a_s.max():.5f} of I_P")
         h = sim.table(f"curve_{s}.txt")
-        if h.shape != (len(CURVE_RATIOS), 8):
-            raise sim.SimError(f"{t:g} C: hinge table of shape {h.shape}, expected ({len(CURVE_RATIOS)}, 8)")
-        curve = hinge_fit(i_p + h[:, 7], i_p / np.asarray(CURVE_RATIOS) + h[:, 5], h[:, 1], h[:, 3])
+        if h.shape != (CURVE_POINTS, 8):
+            raise sim.SimError(f"{t:g} C: hinge table of shape {h.shape}, expected ({CURVE_POINTS}, 8)")
+        curve = hinge_fit(i_p + h[:, 7], h[:, 0] + h[:, 5], h[:, 1], h[:, 3])
         row = {"k": k, "g": g, "a_s": float(a_s[0]), "curve": curve}
         for j in (1, 2):
             vos, err = _need(values, f"vos{j}_{s}"), _need(values, f"err{j}_{s}")

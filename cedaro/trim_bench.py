@@ -256,16 +256,18 @@ def report_final(fin, prefix=""):
 def main():
     AT27.clear()
     part = trim_part(one_temp=True)
-    ST_SEEN.clear()
-    fin = measure([("final", part.c_star, part.l_star)])["final"]
-    print(f"st_max_final = {max(ST_SEEN):.4f}")
-    report_final(fin)
 
-    # one-temperature trim of the same part; its codes swept where they differ
+    # the one-temperature trim of the same part, from its 27 C points; both
+    # parts' final sweeps then run in one deck
     one = one_temp()
+    codes = [("final", part.c_star, part.l_star)]
     if (one.c_star, one.l_star) != (part.c_star, part.l_star):
-        fin = measure([("one", one.c_star, one.l_star)])["one"]
-    report_final(fin, "one_")
+        codes.append(("one", one.c_star, one.l_star))
+    ST_SEEN.clear()
+    got = measure(codes)
+    print(f"st_max_final = {max(ST_SEEN):.4f}")
+    report_final(got["final"])
+    report_final(got[codes[-1][0]], "one_")
     return 0
 
 

@@ -497,8 +497,8 @@ three corners of 8008352, as the pair whose worst trimmed drift over the
 corners changed least for a 3 % move of either knee ratio or a 5 % move of
 either gain (0.32 to 0.40 % p-p). The term is `model.i_curve`. Its four
 parameters are quadratics in T, fitted by `blocks.hinge_fit` from the
-hinge bench in `blocks.loops`, where I_C is stepped so that I_P/I_C runs
-from 0.9 to 3.0 at each temperature.
+hinge bench in `blocks.loops`, where I_C is swept so that I_P/I_C runs
+from 0.85 to 3.0 at each temperature.
 
 What one fixed correction leaves at each corner follows. These are model
 figures, each corner trimmed by the three-temperature procedure, with the
@@ -571,8 +571,9 @@ with each follow.
      - Kept: the limit is 55 deg. Halving the copies would take the vgp
        copies under the 7 um bin edge of the core's devices and double
        their spread (C2).
-     - bench ``stab`` at every corner and at the crossings (``make
-       crossings``).
+     - bench ``stab`` at every corner and at the crossings: the lowest
+       pm_ctat is 60.3 deg at ff, low R, 1.62 V, -40 C (``make crossings``
+       on 5315b6b).
    * - C2
      - Over 10 mismatch samples (tt, 27 C) the knee ratios spread 2.7 %
        (hot) and 2.3 % (cold) and the gains 5.4 % and 3.6 %, about three
@@ -588,7 +589,8 @@ with each follow.
      - Start-up with 0.5-0.6 pF more on vgp and vgc was not rerun
        (ss_cold settled in 16.96 us against 20 us).
      - medium
-     - Rerun, no change needed (figures in the datasheet's characteristics).
+     - Rerun, no change needed: the slowest crossing settles in 17.0 us
+       (ss, high R, 1.62 V, ``make crossings`` on 5315b6b).
      - bench ``startup`` at every corner and at the crossings.
    * - C4
      - With the cold hinge off, kc sits only 65-75 mV below vdd and the

@@ -66,11 +66,12 @@ def test_fit_needs_the_hinge_bench():
 # Hinge bench fit
 # ----------------------------------------------------------------------------
 def bench_table(s_hot=0.042, b_hot=1.75, s_cold=0.046, b_cold=1.35, soft=2e-9):
-    i_p = np.full(len(blocks.CURVE_RATIOS), 2.6e-6)
-    i_c = i_p / np.asarray(blocks.CURVE_RATIOS)
+    lo, hi = blocks.CURVE_RATIOS
+    i_p = np.full(blocks.CURVE_POINTS, 2.6e-6)
+    i_c = np.linspace(2.6e-6 / hi, 2.6e-6 / lo, blocks.CURVE_POINTS)
     # a rounded knee: softplus of width `soft`
-    hot = s_hot * soft * np.log1p(np.exp((i_p - b_hot * i_c) / soft))
-    cold = s_cold * soft * np.log1p(np.exp((b_cold * i_c - i_p) / soft))
+    hot = s_hot * soft * np.logaddexp(0.0, (i_p - b_hot * i_c) / soft)
+    cold = s_cold * soft * np.logaddexp(0.0, (b_cold * i_c - i_p) / soft)
     return i_p, i_c, hot, cold
 
 

@@ -183,7 +183,7 @@ corner through the same models and netlists: res_high_po at R_P's and R_C's
 designed sizes at -40, 27 and 125 C; one pnp_05v5 at five emitter currents;
 each OTA with its own compensation, its offset read where its output sits at
 its mirror's gate voltage; the two hinges on the same references as the
-slope mirror, with I_C stepped so that I_P/I_C runs from 0.9 to 3.0, each
+slope mirror, with I_C swept so that I_P/I_C runs from 0.85 to 3.0, each
 hinge's gain s and knee ratio b fitted where it conducts; the slope-trim mirror (extracted) against its
 32-unit reference held as R_C holds it; the sink and level mirror at the
 sum's current; and the sink's PTAT copy against R_P's source. The model is
