@@ -231,9 +231,12 @@ def loops(est, temps=TEMPS):
             slope += ["op", f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"]
             level += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
             level += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
-        # one DC sweep: a fresh operating point a step cost ~1 s each
+        # one DC sweep: a fresh operating point a step cost ~1 s each. The
+        # stop lies half a step past the last point, which rounding of the
+        # step otherwise dropped (ss_cold, 27 C).
         lo, hi = i_p / CURVE_RATIOS[1], i_p / CURVE_RATIOS[0]
-        slope += [f"dc iic {lo:.6e} {hi:.6e} {(hi - lo) / (CURVE_POINTS - 1):.6e}",
+        step = (hi - lo) / (CURVE_POINTS - 1)
+        slope += [f"dc iic {lo:.6e} {hi + step / 2:.6e} {step:.6e}",
                   f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
     sim.run("blocks_slope", _slope_deck(), slope)
     sim.run("blocks_level", _level_deck(), level)

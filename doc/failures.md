@@ -489,3 +489,18 @@ simulations of the circuit as it then stood, on this machine.
   1.3-1.7 V against their diodes' 0.58 V, carried 5 % and 9 % more than
   their diodes, which moves each knee by 3 to 5 C. Fix: each NMOS diode
   and copy is low-voltage cascoded on vcn as in the sink.
+- **The hinge bench's operating points cost a second each.** The first
+  hinge bench stepped I_C by `alter` and took a fresh operating point at
+  each of 22 ratios and three temperatures. Near each knee, where a diode
+  node swings toward vdd, every one was solved afresh, and the slope deck
+  took 65-72 s in place of 4-6 s (bench model in `bash .ci/run` on a clean
+  clone of fb8d70f). Fix: one DC sweep of I_C a temperature, 25 points
+  from I_P/3.0 to I_P/0.85. The deck then took 25 s at tt, and the fitted
+  gains and knee ratios were the same to the fourth digit.
+- **The hinge sweep lost its last point to rounding.** The first DC sweep
+  of I_C stopped at the last point exactly, and at ss_cold, 27 C the
+  rounded step left 24 points in place of 25. The bench refused its table
+  and the model row had no value at two corners (`bash .ci/run` on a
+  clean clone of 003a3c3, SIGNOFF FAIL). Fix: the sweep stops half a step
+  past its last point. Bench model_blocks then gave the same fitted
+  figures at ss_cold and ff_hot as the yield record's run.
