@@ -504,3 +504,11 @@ simulations of the circuit as it then stood, on this machine.
   clean clone of 003a3c3, SIGNOFF FAIL). Fix: the sweep stops half a step
   past its last point. Bench model_blocks then gave the same fitted
   figures at ss_cold and ff_hot as the yield record's run.
+- **CI went over its 30 minutes.** `bash .ci/run` took 2610 s on a clean
+  clone of fb8d70f and 2199 s on 4d251ba, against 1591 s for 99dc5ab.
+  Side by side at one hour (eight runs at a time at tt), bench trim took
+  18 % longer a run than on 99dc5ab's tree and bench detector 6 % longer;
+  the planted fault of the correction runs the trim bench at three
+  corners beside the others; and the host itself ran slower than at
+  99dc5ab's run. The hinge bench's and the final sweeps' fixes above took
+  back part of it. Not fixed: it stands in `signoff/pending`.
