@@ -148,10 +148,10 @@ class Params:
     a3: float = 1.0                # Q3's source over R_P's
     a_s: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
                                    # the sink's PTAT copy over R_P's, quadratic in T
-    s_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(3))
-    b_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
-    s_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(3))
-    b_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.array([0.0, 0.0, 1.0]))
+    s_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.array(HINGE_NONE["s_hot"]))
+    b_hot: np.ndarray = dataclasses.field(default_factory=lambda: np.array(HINGE_NONE["b_hot"]))
+    s_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.array(HINGE_NONE["s_cold"]))
+    b_cold: np.ndarray = dataclasses.field(default_factory=lambda: np.array(HINGE_NONE["b_cold"]))
                                    # curvature hinges: gains and knee ratios, quadratic in T
 
     def to_json(self):
@@ -297,12 +297,8 @@ def trim_model_one_temp(p, shape, steps=2):
 
 
 def trimmed_one_temp(p, shape, carry=False):
-    """(c, L, error at 27 C %, drift %) of the model trimmed at 27 C alone."""
-    t = trim_model_one_temp(p, shape)
-    if t.refused and not carry:
-        raise trim.TrimError("; ".join(t.refused))
-    c, l = t.c_star, t.l_star
-    return c, l, float((i_out(p, 27.0, c, l) / TARGET - 1) * 100), drift_pp_pct(p, c, l)
+    """As trimmed(), with the model trimmed at 27 C alone."""
+    return _judged(p, trim_model_one_temp(p, shape), carry)
 
 
 def drift_pp_pct(p, c, l, temps=SWEEP):
@@ -382,7 +378,12 @@ def trimmed(p, carry=False):
     """(c*, L*, error at 27 C %, drift %) of the model trimmed as the part
     is. A part that the trim refuses raises TrimError, or with carry is
     given at its nearest codes."""
-    t = trim_model(p)
+    return _judged(p, trim_model(p), carry)
+
+
+def _judged(p, t, carry):
+    """(c, L, error at 27 C %, drift %) of the model at the codes of trim
+    result t; a refused t raises TrimError unless carry."""
     if t.refused and not carry:
         raise trim.TrimError("; ".join(t.refused))
     c, l = t.c_star, t.l_star

@@ -5,7 +5,8 @@
 mismatch sample, then a final temperature sweep at the chosen codes. The
 one-temperature trim (trim.run_one_temp, with the shape of
 cedaro/trim_shape.csv) then runs on the same part from its verified 27 C
-points, and its codes are swept too where they differ (one_* figures).
+points, and where its codes differ they are swept in the same deck as the
+final sweep (one_* figures).
 The 27 C current of each measured code is a verified operating point
 (sim.verify_lines); its -40 and 125 C currents come from the two halves of
 a sweep started at 27 C, which must agree with the verified point there.
