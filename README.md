@@ -82,8 +82,9 @@ three-temperature procedure only.
 
 ## Curvature correction
 
-A first-order trim leaves a downward bow of 0.6-1.1 % p-p, mostly from the
-resistors' TC2 and VBE's curvature. `cedaro_curve` adds two hinges to the
+A first-order trim leaves a downward bow of 0.6-1.1 % p-p (schematic, CI
+run of 99dc5ab, before the correction), mostly from the resistors' TC2 and
+VBE's curvature (error model). `cedaro_curve` adds two hinges to the
 sum: a quarter of I_P against 14 slope units of I_C, whose excess above
 I_P/I_C = 1.75 (about 55 C) is copied 1:6 into isum, and 12 slope units
 against 0.278 I_P, whose excess below I_P/I_C = 1.35 (about 10 C) is copied

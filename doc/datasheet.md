@@ -196,8 +196,9 @@ Untrimmed (codes 32/32), the output at 27 C lies between about -22 %
 PTAT slope (section 5 and the table below give each corner's figures and
 their sources). After trim the error at 27 C is set by the level code's
 half LSB (0.39 %) and the level mirror's errors. A first-order trim alone
-leaves a downward bow of 0.6 to 1.1 % p-p, from the curvature of VBE and
-the resistors' TC2 (TC2 is +1.22 ppm/C^2, so 1/R bends down). The
+leaves a downward bow of 0.6 to 1.1 % p-p (schematic, CI run of 99dc5ab,
+before the correction), from the curvature of VBE and the resistors' TC2
+(TC2 is +1.22 ppm/C^2 in the model's parameters, so 1/R bends down). The
 curvature correction I_K adds a convex current that the trim then
 levels, and what remains is the slope code's quantisation, the mirrors'
 temperature errors and the part of the bow that two straight hinges
@@ -298,10 +299,11 @@ both modes.
 
 The one-temperature trim takes the typical corner's shape for every part,
 so it cannot follow the trim mirrors' temperature errors at fast FETs and
-1.98 V. Its drift there is ~0.4 % worse than the three-temperature trim's
-at the nominal part, and 5 of 2000 draws exceed 2 %. Across the crossings
-(`doc/crossings.md`, transistors) it reaches 1.36 % at ff, high R,
-1.62 V, where the three-temperature trim gives 0.60 %.
+1.98 V. In the model its drift there is ~0.4 % worse than the
+three-temperature trim's at the nominal part, and 5 of 2000 draws exceed
+2 %. Across the crossings (make crossings on 5315b6b, schematic) it
+reaches 1.36 % at ff, high R, 1.62 V, where the three-temperature trim
+gives 0.60 %.
 
 The draws hold OTA1's offset with the pnp pair's delta-VBE, OTA2's offset,
 the vgp copies, R_C against R_P, each bit group, fixed block and
