@@ -150,7 +150,31 @@ def _pins(names):
     return out
 
 
-def _slope_deck():
+def _indexed_pins(name, vdd):
+    """Code pins through 1 k, each bit a table of the index source vidx:
+    at vidx = k the pins hold MEASURED[k], so that one DC sweep of vidx
+    (code_sweep) steps the codes by continuation. The slope bench's eight
+    codes took 2,357 Newton steps swept against 5,452 as an op each, every
+    op through dynamic gmin stepping (tt, 27 C); the mirror's code steps
+    agreed within 4e-6 at -40, 27 and 125 C. Not for the level bench: there
+    every swept point fell back to gmin stepping, and at 125 C the swept
+    points sat 57e-6 off the ops, its code steps up to 0.55 % (guessed_runs
+    serves it)."""
+    out = ["", "* code pins through 1 k, stepped by the index vidx", "vidx idx 0 0"]
+    for b in range(6):
+        table = " ".join(f"({k},{vdd * ((code >> b) & 1):g})" for k, code in enumerate(MEASURED))
+        out += [f"e{name}{b} {name}{b}d 0 TABLE {{V(idx)}} = {table}",
+                f"r{name}{b} {name}{b}d {name}{b} {sim.R_PIN}"]
+    return out
+
+
+def code_sweep():
+    """The DC sweep of vidx over MEASURED; the stop lies half a step past
+    the last index, as rounding of the step could drop it."""
+    return f"dc vidx 0 {len(MEASURED) - 0.5:g} 1"
+
+
+def _slope_deck(vdd):
     lines = _bias() + ["",
                        "* vgc: the slope reference, 32 units as in cedaro_ctat, their",
                        "* cascodes' drains held at VBE3 as R_C's top is (vcb). A bench loop",
@@ -193,7 +217,7 @@ def _slope_deck():
               "xcurve vdd 0 vgpc vgc vcp vcn ihot icold cedaro_curve",
               "vhot ihot sv 0",
               "vcold icold sv 0"]
-    return lines + _pins("s") + [".option reltol=1e-6"]
+    return lines + _indexed_pins("s", vdd) + [".option reltol=1e-6"]
 
 
 def _level_deck():
@@ -211,35 +235,77 @@ def _level_deck():
     return lines + _pins("l") + [".option reltol=1e-6"]
 
 
+GUESS_MIN = 20                          # nodes a block bench's guess must hold
+
+
+def guessed_runs(name, body, steps, mirror, pins):
+    """A mirror bench run a temperature from a guess of its own. steps:
+    (tag, set-up lines, measuring lines) a temperature. A first run solves
+    the deck at each temperature after its set-up, the pins at code 0, and
+    keeps its node voltages; each temperature's run then starts every
+    operating point from them (block_guess). From nothing each code's
+    operating point went through dynamic gmin stepping: the level bench's 24
+    took 21,110 Newton steps at tt, from the guess 3,072 in all, the output
+    currents within 1e-7 and every code step within 3e-7 of the former at
+    -40, 27 and 125 C. Not for the slope bench, whose code sweep
+    (code_sweep) went through gmin stepping more often from such a guess."""
+    first = []
+    for t, setup, _ in steps:
+        first += setup + ["op", f"wrnodev {name}_{t}.ic"]
+    sim.run(f"{name}_guess", body, first)
+    for t, setup, measure in steps:
+        guess = block_guess(sim.Path(sim.env("SIGNOFF_DIR")) / f"{name}_{t}.ic", mirror, pins)
+        sim.run(f"{name}_{t}", body + guess, ["set appendwrite"] + setup + measure)
+
+
+def block_guess(path, mirror, pins):
+    """.nodeset lines from a wrnodev file, the nodes under the prefix
+    mirror and the code pins (pins0 .. pins5, pins0d .. pins5d) left out:
+    they follow the code."""
+    out = []
+    for line in sim.Path(path).read_text().splitlines():
+        m = re.fullmatch(r"\.ic v\(([^)\s]+)\) = (\S+)", line.strip())
+        if not m:
+            continue
+        node, value = m[1], float(m[2])
+        if node.startswith(mirror) or re.fullmatch(rf"{pins}[0-5]d?", node):
+            continue
+        out.append(f".nodeset v({node})={value:g}")
+    if len(out) < GUESS_MIN:
+        raise sim.SimError(f"{sim.Path(path).name}: {len(out)} nodes of a guess, under {GUESS_MIN}")
+    return out
+
+
 def loops(est, temps=TEMPS):
     """est: {T: (I_P, I_C, VBE3, I_sum)} from the devices run. Returns
     {T: {"vos1": V, "vos2": V, "k": 64 ratios of the slope mirror's output
     to its reference current, "g": 64 ratios of iout to twice the sum,
     "a_s": the sink's PTAT copy over R_P's source}}."""
     vdd = float(sim.env("SIGNOFF_VDD"))
-    slope, level = ["set appendwrite"], ["set appendwrite"]
+    slope, level = [], []                   # (tag, set-up lines, measuring lines) a temperature
     for t in temps:
         i_p, i_c, vbe, i_sum = est[t]
         s = tag(t)
-        slope += [f"option temp={t:g}",
-                  f"alter iref dc = {i_p:.6e}", f"alter iic dc = {i_c:.6e}",
-                  f"alter ipb dc = {i_p:.6e}", f"alter vpb dc = {vbe:.6f}", f"alter vcb dc = {vbe:.6f}",
-                  f"alter isk dc = {i_sum:.6e}"]
-        level += [f"option temp={t:g}", f"alter iref dc = {i_p:.6e}", f"alter iis dc = {i_sum:.6e}"]
+        set_s = [f"option temp={t:g}",
+                 f"alter iref dc = {i_p:.6e}", f"alter iic dc = {i_c:.6e}",
+                 f"alter ipb dc = {i_p:.6e}", f"alter vpb dc = {vbe:.6f}", f"alter vcb dc = {vbe:.6f}",
+                 f"alter isk dc = {i_sum:.6e}"]
+        set_l = [f"option temp={t:g}", f"alter iref dc = {i_p:.6e}", f"alter iis dc = {i_sum:.6e}"]
+        run_s, run_l = [code_sweep(), f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"], []
         for code in MEASURED:
-            slope += [f"alter vs{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
-            slope += ["op", f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"]
-            level += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
-            level += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
+            run_l += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
+            run_l += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
         # one DC sweep: a fresh operating point a step cost ~1 s each. The
         # stop lies half a step past the last point, which rounding of the
         # step otherwise dropped (ss_cold, 27 C).
         lo, hi = i_p / CURVE_RATIOS[1], i_p / CURVE_RATIOS[0]
         step = (hi - lo) / (CURVE_POINTS - 1)
-        slope += [f"dc iic {lo:.6e} {hi + step / 2:.6e} {step:.6e}",
+        run_s += [f"dc iic {lo:.6e} {hi + step / 2:.6e} {step:.6e}",
                   f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
-    sim.run("blocks_slope", _slope_deck(), slope)
-    sim.run("blocks_level", _level_deck(), level)
+        slope.append((s, set_s, run_s))
+        level.append((s, set_l, run_l))
+    sim.run("blocks_slope", _slope_deck(vdd), ["set appendwrite"] + [x for _, a, b in slope for x in a + b])
+    guessed_runs("blocks_level", _level_deck(), level, "xlevel.", "l")
 
     ota = ["set numdgt=10"]
     for t in temps:

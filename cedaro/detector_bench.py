@@ -39,7 +39,8 @@ KNEE = {-40.0: 420e-9, 125.0: 200e-9}
 T_FAST = 40e-6                  # fast ramp, 5-10.5 nA/us
 RATE = 0.1e-9 / 1e-6            # slow ramp, A/s
 I_END = 1.5e-6                  # the ramp's end: no trip below it fails the run
-STEP = 5e-6                     # largest time step: the trip moved < 0.01 nA from 1 us to 5 us
+STEP = 10e-6                    # largest time step: the trip moved < 0.01 nA from 1 to 5 us and
+                                # from 5 to 10 us (tt, 125 C), with a quarter fewer Newton steps
 GUARD = 30e-9                   # least trip above the knee
 
 

@@ -4,9 +4,10 @@
 """Decks of the command benches include the corner's header
 ($SIGNOFF_HEADER) and the leaves ($SIGNOFF_NETLIST), then cells/cedaro.spice.
 
-ngspice runs with the project's start-up file (cedaro/ngspice/.spiceinit),
-not the tool's ngbehavior=hsa, under which the temperature sweeps of this
-circuit took 16x more Newton iterations.
+ngspice runs with the project's start-up file (cedaro/ngspice/.spiceinit):
+ngbehavior=spe, which keeps only each kit device's own model bin (a parse of
+2 s in place of 10-17 s), and not the tool's ngbehavior=hsa, under which the
+temperature sweeps of this circuit took 16x more Newton iterations.
 """
 import os
 import re

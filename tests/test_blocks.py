@@ -49,3 +49,55 @@ def test_printed_values():
 def test_missing_printed_value_fails():
     with pytest.raises(sim.SimError):
         blocks._need({"rp_p27": 1.0}, "rc_p27")
+
+
+CASES = sim.ROOT / "tests" / "cases"
+
+
+def test_block_guess_leaves_out_the_mirror_and_the_pins():
+    out = blocks.block_guess(CASES / "block_guess_level.ic", "xlevel.", "l")
+    assert len(out) == 24
+    assert ".nodeset v(vgl)=1.27" in out and ".nodeset v(isin)=0.5833" in out
+    assert ".nodeset v(xsink.n3)=0.53" in out
+    assert not any("xlevel." in x or "v(l0)" in x or "v(l5d)" in x for x in out)
+
+
+def test_block_guess_keeps_another_benchs_pins():
+    # the slope bench's pins are s0 .. s5: l0 is a node like any other there
+    out = blocks.block_guess(CASES / "block_guess_level.ic", "xslope.", "s")
+    assert ".nodeset v(l0)=0" in out and ".nodeset v(xlevel.h0)=1.2" in out
+
+
+def test_block_guess_too_few_nodes_fails(tmp_path):
+    f = tmp_path / "few.ic"
+    f.write_text("".join(f".ic v(n{k}) = 0.5\n" for k in range(blocks.GUESS_MIN - 1)))
+    with pytest.raises(sim.SimError):
+        blocks.block_guess(f, "xlevel.", "l")
+
+
+def test_block_guess_garbled_value_fails(tmp_path):
+    f = tmp_path / "bad.ic"
+    text = (CASES / "block_guess_level.ic").read_text().replace("= 1.27", "= 1.2.7")
+    f.write_text(text)
+    with pytest.raises(ValueError):
+        blocks.block_guess(f, "xlevel.", "l")
+
+
+def test_block_guess_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        blocks.block_guess(tmp_path / "none.ic", "xlevel.", "l")
+
+
+def test_indexed_pins_hold_each_measured_code():
+    """At vidx = k the six pin tables give the bits of MEASURED[k], and the
+    code sweep reaches every index."""
+    lines = [x for x in blocks._indexed_pins("s", 1.8) if x.startswith("es")]
+    assert len(lines) == 6
+    for b, line in enumerate(lines):
+        assert line.startswith(f"es{b} s{b}d 0 TABLE {{V(idx)}} = ")
+        points = [tuple(map(float, p.strip("()").split(","))) for p in line.split(" = ")[1].split()]
+        assert [x for x, _ in points] == list(range(len(blocks.MEASURED)))
+        assert [y for _, y in points] == [1.8 * ((c >> b) & 1) for c in blocks.MEASURED]
+    start, stop, step = map(float, blocks.code_sweep().split()[2:])
+    assert (start, step) == (0, 1)
+    assert len(blocks.MEASURED) - 1 < stop < len(blocks.MEASURED)
