@@ -512,3 +512,39 @@ simulations of the circuit as it then stood, on this machine.
   corners beside the others; and the host itself ran slower than at
   99dc5ab's run. The hinge bench's and the final sweeps' fixes above took
   back part of it. Not fixed: it stands in `signoff/pending`.
+- **Half of every ngspice run was its parse.** Counted with ngspice's
+  rusage in copies of the benches' decks outside the project (tt, 27 C,
+  schematic leaves, extracted slope array): the subcircuit expansion took
+  9.3-17 s of each run, whatever the run did next, and a trim makes five
+  runs. Each kit device is a subcircuit that carries every model bin of its
+  type, and ngspice copies all of them for each of the circuit's 1,330
+  devices (1,600 lvt PMOS alone expanded in 12.3 s, 800 in 3.7 s). Under
+  ngbehavior=spe ngspice keeps only the bin of the device's own W and L:
+  1.8-2.7 s. The 61 device sizes of the circuit gave the same drain
+  currents to 15 digits in both modes, and bench trim, model, line, idd,
+  noise, outv and startup gave each figure within 0.5 % of itself at tt
+  (outv at ss_cold; startup's settling 13.357 against 13.389 us, outv's
+  compliance 0.3655 against 0.3670 %). A device evaluation costs more in that mode (the circuit's
+  temperature sweeps 40-60 % more), so bench trim gained 5 % (120 against
+  127 s at tt), the detector 22 % (50 samples at ss_cold, 125 C: 220 s
+  against 282 s) and stab 25 % (97 against 129 s). The mismatch draws differ
+  between the modes (a pruned bin draws no more), so every mismatch sample
+  is a new draw from this change on. Fix: `set ngbehavior=spe` in
+  cedaro/ngspice/.spiceinit, the start-up file of every command bench.
+- **The block benches solved each code afresh.** The slope and level
+  benches of the error model took an operating point a code, eight codes
+  at three temperatures, and ngspice solved each from nothing by dynamic
+  gmin stepping (22,000 and 21,000 Newton steps a run at tt, 30 and 35 s).
+  Fix: the slope bench steps its codes in one DC sweep of an index source
+  that drives the pins through tables (2,357 steps against 5,452 at 27 C,
+  code steps within 4e-6 of the ops at -40, 27 and 125 C); the level bench,
+  where a sweep fell back to gmin stepping at every point and sat 57e-6 off
+  the ops at 125 C, first solves each temperature once and starts that
+  temperature's ops from its node voltages (3,072 steps in all, within
+  3e-7 of the ops). Bench model at tt gave the same figures to the fourth
+  digit (model_agreement 0.0966 %), in 121 s run alone.
+- **A planted fault runs its row on one core.** signoff gives each fault's
+  run the machine's cores over the number of faults, one of eight here, so
+  a fault's corners run one after another and the faults took 513 s of the
+  2156 s on 7c5a0fa: about the model bench three times over
+  (core_resistor_length). The block benches' fix above shortens it.
