@@ -73,3 +73,11 @@ row stand unmet at a release.
 | 2026-12-25 | 0: new detector, limiter as landed (I_P/32 against 2 I_f, 1/4 pull-up on vgp) | ramp peak 17.9x at ff_hot (177 uA, >3x for 3.2 us), 14.3x at ss_cold; releases stay within 1.2x after their first 1 us | scratch ramp decks with static pins (46/11 ff_hot, 44/47 ss_cold), schematic leaves |
 | 2026-12-25 | A: limiter at I_P/32 against I_f and a 4/1 pull-up on vgp | ff_hot 7.5x but above 3x for 5.2 us and settling 9.9 us after the ramp (was 8.8); ss_cold 11.6x, settling 17.0 us (was 9.9) | same decks |
 | 2026-12-25 | B: limiter threshold as landed, 4/1 pull-up | ff_hot 12.9x, ss_cold 11.8x settling 14.5 us; ff, high R, 1.62 V, 125 C 8.9x settling 17.7 us | same decks; dropped, the limiter stays as landed |
+
+## CI time (`bash .ci/run` at most 30 minutes on 8 cores; issue 13; met after attempt 1)
+| date | change | figure | run |
+|---|---|---|---|
+| 2026-12-25 | 0: the curvature stage as first built | 2610 s | bash .ci/run, clean clone of fb8d70f |
+| 2026-12-25 | 0b: the hinge bench one DC sweep a temperature; bench trim's two final sweeps in one deck | 2199 s; 2156 s on 7c5a0fa (no circuit change) | bash .ci/run, clean clones of 4d251ba and 7c5a0fa |
+| 2026-12-26 | 1: every command bench parses under ngbehavior=spe (each kit device keeps its own model bin); bench detector's largest step 10 us; the slope block bench sweeps its codes, the level block bench starts its ops from a guess a temperature (Design failures, curvature correction) | 1664 s, 27.7 min: spec rows 1182 s (1585 s before), planted faults 414 s (513 s); met | bash .ci/run, clean clone of a66c817 (env -i, empty HOME, CI=true) |
+
