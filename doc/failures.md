@@ -527,9 +527,10 @@ simulations of the circuit as it then stood, on this machine.
   compliance 0.3655 against 0.3670 %). A device evaluation costs more in that mode (the circuit's
   temperature sweeps 40-60 % more), so bench trim gained 5 % (120 against
   127 s at tt), the detector 22 % (50 samples at ss_cold, 125 C: 220 s
-  against 282 s) and stab 25 % (97 against 129 s). The mismatch draws differ
-  between the modes (a pruned bin draws no more), so every mismatch sample
-  is a new draw from this change on. Fix: `set ngbehavior=spe` in
+  against 282 s) and stab 25 % (97 against 129 s). One seed gives another
+  mismatch sample in each mode (bench trim's 20 samples at tt trimmed to
+  other codes in the CI runs of 7c5a0fa and a66c817), so every mismatch
+  sample is a new draw from this change on. Fix: `set ngbehavior=spe` in
   cedaro/ngspice/.spiceinit, the start-up file of every command bench.
 - **The block benches solved each code afresh.** The slope and level
   benches of the error model took an operating point a code, eight codes
