@@ -259,21 +259,11 @@ def guessed_runs(name, body, steps, mirror, pins):
 
 
 def block_guess(path, mirror, pins):
-    """.nodeset lines from a wrnodev file, the nodes under the prefix
-    mirror and the code pins (pins0 .. pins5, pins0d .. pins5d) left out:
-    they follow the code."""
-    out = []
-    for line in sim.Path(path).read_text().splitlines():
-        m = re.fullmatch(r"\.ic v\(([^)\s]+)\) = (\S+)", line.strip())
-        if not m:
-            continue
-        node, value = m[1], float(m[2])
-        if node.startswith(mirror) or re.fullmatch(rf"{pins}[0-5]d?", node):
-            continue
-        out.append(f".nodeset v({node})={value:g}")
-    if len(out) < GUESS_MIN:
-        raise sim.SimError(f"{sim.Path(path).name}: {len(out)} nodes of a guess, under {GUESS_MIN}")
-    return out
+    """.nodeset lines from a wrnodev file (sim.guess_lines), the nodes under
+    the prefix mirror and the code pins (pins0 .. pins5, pins0d .. pins5d)
+    left out: they follow the code."""
+    return sim.guess_lines(path, skip=(mirror,), nodes=rf"(?!{pins}[0-5]d?\))[^)\s]+",
+                           least=GUESS_MIN)
 
 
 def loops(est, temps=TEMPS):
@@ -282,16 +272,18 @@ def loops(est, temps=TEMPS):
     to its reference current, "g": 64 ratios of iout to twice the sum,
     "a_s": the sink's PTAT copy over R_P's source}}."""
     vdd = float(sim.env("SIGNOFF_VDD"))
-    slope, level = [], []                   # (tag, set-up lines, measuring lines) a temperature
+    slope = ["set appendwrite"]
+    level = []                              # (tag, set-up lines, measuring lines) a temperature
     for t in temps:
         i_p, i_c, vbe, i_sum = est[t]
         s = tag(t)
-        set_s = [f"option temp={t:g}",
-                 f"alter iref dc = {i_p:.6e}", f"alter iic dc = {i_c:.6e}",
-                 f"alter ipb dc = {i_p:.6e}", f"alter vpb dc = {vbe:.6f}", f"alter vcb dc = {vbe:.6f}",
-                 f"alter isk dc = {i_sum:.6e}"]
+        slope += [f"option temp={t:g}",
+                  f"alter iref dc = {i_p:.6e}", f"alter iic dc = {i_c:.6e}",
+                  f"alter ipb dc = {i_p:.6e}", f"alter vpb dc = {vbe:.6f}", f"alter vcb dc = {vbe:.6f}",
+                  f"alter isk dc = {i_sum:.6e}",
+                  code_sweep(), f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"]
         set_l = [f"option temp={t:g}", f"alter iref dc = {i_p:.6e}", f"alter iis dc = {i_sum:.6e}"]
-        run_s, run_l = [code_sweep(), f"wrdata slope_{s}.txt i(vsum) i(vcopy) i(vcb) i(vpb)"], []
+        run_l = []
         for code in MEASURED:
             run_l += [f"alter vl{b} dc = {vdd * ((code >> b) & 1):g}" for b in range(6)]
             run_l += ["op", f"wrdata level_{s}.txt i(vout) v(isin)"]
@@ -300,11 +292,10 @@ def loops(est, temps=TEMPS):
         # step otherwise dropped (ss_cold, 27 C).
         lo, hi = i_p / CURVE_RATIOS[1], i_p / CURVE_RATIOS[0]
         step = (hi - lo) / (CURVE_POINTS - 1)
-        run_s += [f"dc iic {lo:.6e} {hi + step / 2:.6e} {step:.6e}",
+        slope += [f"dc iic {lo:.6e} {hi + step / 2:.6e} {step:.6e}",
                   f"wrdata curve_{s}.txt i(vhot) i(vcold) i(vcb) i(vpb)"]
-        slope.append((s, set_s, run_s))
         level.append((s, set_l, run_l))
-    sim.run("blocks_slope", _slope_deck(vdd), ["set appendwrite"] + [x for _, a, b in slope for x in a + b])
+    sim.run("blocks_slope", _slope_deck(vdd), slope)
     guessed_runs("blocks_level", _level_deck(), level, "xlevel.", "l")
 
     ota = ["set numdgt=10"]

@@ -231,14 +231,18 @@ GUESS = {}                                  # temperature, C -> .nodeset lines
 GUESS_SKIP = ("xdut.xslope.", "xdut.xlevel.")
 
 
-def guess_lines(path, skip=GUESS_SKIP):
-    """The circuit's node voltages that wrnodev wrote, as .nodeset lines,
-    those under the prefixes in skip left out."""
-    out = [f".nodeset v({m[1]})={m[2]}" for m in
-           (re.fullmatch(r"\.ic v\((xdut\.[^)]+)\) = (\S+)", x.strip())
-            for x in Path(path).read_text().splitlines())
-           if m and not m[1].startswith(tuple(skip))]
-    if len(out) < 50:
+def guess_lines(path, skip=GUESS_SKIP, nodes=r"xdut\.[^)\s]+", least=50):
+    """The node voltages that wrnodev wrote, as .nodeset lines: the nodes
+    whose names match the pattern nodes (the circuit's, by default), those
+    under the prefixes in skip left out. Fewer than least nodes, or a value
+    that is no number, fails."""
+    out = []
+    for x in Path(path).read_text().splitlines():
+        m = re.fullmatch(rf"\.ic v\(({nodes})\) = (\S+)", x.strip())
+        if m and not m[1].startswith(tuple(skip)):
+            float(m[2])                     # ValueError on a garbled value
+            out.append(f".nodeset v({m[1]})={m[2]}")
+    if len(out) < least:
         raise SimError(f"{Path(path).name}: only {len(out)} circuit nodes")
     return out
 
