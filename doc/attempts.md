@@ -80,4 +80,5 @@ row stand unmet at a release.
 | 2026-12-25 | 0: the curvature stage as first built | 2610 s | bash .ci/run, clean clone of fb8d70f |
 | 2026-12-25 | 0b: the hinge bench one DC sweep a temperature; bench trim's two final sweeps in one deck | 2199 s; 2156 s on 7c5a0fa (no circuit change) | bash .ci/run, clean clones of 4d251ba and 7c5a0fa |
 | 2026-12-26 | 1: every command bench parses under ngbehavior=spe (each kit device keeps its own model bin); bench detector's largest step 10 us; the slope block bench sweeps its codes, the level block bench starts its ops from a guess a temperature (Design failures, curvature correction) | 1664 s, 27.7 min: spec rows 1182 s (1585 s before), planted faults 414 s (513 s); met | bash .ci/run, clean clone of a66c817 (env -i, empty HOME, CI=true) |
+| 2026-12-26 | 1 after review: the level bench's guess read through sim.guess_lines (no change of figures) | 1781 s, 29.7 min: spec rows 1304 s, planted faults 409 s; met by 19 s, the same figures as on a66c817 | bash .ci/run, clean clone of 3d76f79 in a mktemp -d folder |
 
