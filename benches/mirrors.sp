@@ -68,33 +68,33 @@ xsu3   su3   gs3  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=
 xsuc3  so3   vcp  su3   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vso3   so3   vs   0
 
-* level units: 0.8/6 at isum/128, four pairs
+* level units: pfet_01v8 0.8/6 at isum/128, four pairs
 bl0    gln0  0    i = v(isv)*1e-6/128
 vl0    gl0   gln0 0
-xld0   ld0   gl0  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
+xld0   ld0   gl0  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
 xldc0  gl0   vcp  ld0   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu0   lu0   gl0  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
+xlu0   lu0   gl0  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
 xluc0  lo0   vcp  lu0   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vlo0   lo0   vs   0
 bl1    gln1  0    i = v(isv)*1e-6/128
 vl1    gl1   gln1 0
-xld1   ld1   gl1  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
+xld1   ld1   gl1  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
 xldc1  gl1   vcp  ld1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1   lu1   gl1  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
+xlu1   lu1   gl1  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
 xluc1  lo1   vcp  lu1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vlo1   lo1   vs   0
 bl2    gln2  0    i = v(isv)*1e-6/128
 vl2    gl2   gln2 0
-xld2   ld2   gl2  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
+xld2   ld2   gl2  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
 xldc2  gl2   vcp  ld2   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2   lu2   gl2  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
+xlu2   lu2   gl2  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
 xluc2  lo2   vcp  lu2   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vlo2   lo2   vs   0
 bl3    gln3  0    i = v(isv)*1e-6/128
 vl3    gl3   gln3 0
-xld3   ld3   gl3  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
+xld3   ld3   gl3  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; diode
 xldc3  gl3   vcp  ld3   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3   lu3   gl3  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
+xlu3   lu3   gl3  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.8  l=6 ad=0.232  as=0.232  pd=2.18   ps=2.18 ; copy
 xluc3  lo3   vcp  lu3   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 vlo3   lo3   vs   0
 

@@ -39,7 +39,7 @@ ITEMS = (
     ("R_C/R_P ratio",                         "passives",   ("rc_rp",),        "relative", "%"),
     ("pnp delta-VBE, 1:8 pair",               "passives",   ("dvbe_mv",),      "sigma",    "mV"),
     ("slope unit current, 1.14/6 at I_C/32",  "mirrors",    SLOPE_PAIRS,       "unit",     "%"),
-    ("level unit current, 0.8/6 at isum/128", "mirrors",    LEVEL_PAIRS,       "unit",     "%"),
+    ("level unit current, pfet_01v8 0.8/6 at isum/128", "mirrors",    LEVEL_PAIRS,       "unit",     "%"),
     ("hinge gain, hot (sH)",                  "mirrors",    ("hinge_s_hot",),  "relative", "%"),
     ("hinge knee ratio, hot (bH)",            "mirrors",    ("hinge_b_hot",),  "relative", "%"),
     ("hinge gain, cold (sL)",                 "mirrors",    ("hinge_s_cold",), "relative", "%"),
