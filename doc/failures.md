@@ -549,3 +549,30 @@ simulations of the circuit as it then stood, on this machine.
   a fault's corners run one after another and the faults took 513 s of the
   2156 s on 7c5a0fa: about the model bench three times over
   (core_resistor_length). The block benches' fix above shortens it.
+
+## Headroom at the process skews (design review R5-6)
+
+- **The level reference ran out of headroom at fs, 125 C.** The vgl
+  reference in `cedaro_sink` is a low-voltage cascoded diode of 128 lvt
+  units. At fs (fast NMOS, slow PMOS), low R, 1.62 V and 125 C its mains
+  had a VSG of only 0.23 V, so its cascode, whose VSD is that VSG less the
+  mains' VSD, fell into triode: the mains sat at 0.21 V against 0.35 V in
+  the level copies, and a copy carried 3.4 % more than a reference unit
+  (0.9 % at 80 C). The trimmed drift was 1.35 % p-p (bench trim at
+  fs_rl_162_125 on 4ef7320, schematic leaves). No bench saw it, as the
+  crossings held no skewed process. A scratch deck of the whole circuit at
+  codes 44/30 over every process, passives and supply gave the copy 1.3 to
+  1.7 % over the reference at ff, 125 C as well. Fix: the level units'
+  mains (reference and array) are regular-Vt pfet_01v8, whose VSG at 40 nA
+  is 0.79-1.18 V over the corners and skews, with the cascodes left lvt on
+  vcp. The copies then sat within 0.03 % of the reference everywhere, and
+  bench trim at that crossing gave 0.524 % p-p.
+- **The NMOS mains sat at 0.09 V when cold.** On vcn the NMOS cascodes'
+  body effect took ~0.07 V of the 0.2 V drop of xrcn, so the sink's and
+  the hinges' NMOS mains sat at VDS 0.09 V at -40 C, below saturation: the
+  isum copy read 0.4 % over its diode at -40 C and 0.1 % at 125 C, a
+  drift term of its own that also moved with the supply (0.26 against
+  0.43 % at 1.62 and 1.98 V, fs, -40 C). Fix: xrcn is 600 k (0.3 V at
+  27 C). The mains sit at 0.15 V at -40 C and 0.29-0.31 V at 125 C, each
+  copy within 0.05 % of its diode, and the output compliance at ss_cold is
+  0.081 % (bench outv).
