@@ -7,8 +7,8 @@
 *   diode whose cascoded 1:2 copy sinks iout = 2*g(L)*(I_P + k*I_C).
 * NMOS: nfet_01v8 at 0.5 uA/sq, L = 4 um (VGS ~0.58 V at tt, 0.64 V at ss
 * -40 C); cascodes at the same W/L with L = 1 um on vcn, which holds each
-* main device's VDS at 0.15 V (-40 C) to 0.31 V (125 C), diode and copy
-* within 4 mV at every corner and skew (output compliance from ~0.4 V).
+* main device's VDS at 0.13 V (-40 C) to 0.28 V (125 C), diode and copy
+* within 0.07 % at every corner and skew (output compliance from ~0.4 V).
 .subckt cedaro_sink vdd vss vgp vcp vcn isum vgl isnk iout
 * PTAT copy into isum (equal to the core sources)
 xmp  cp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=6 ad=15.66 as=15.66 pd=108.58 ps=108.58 ; I_P, matched to cedaro_ptat xm1
