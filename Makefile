@@ -11,18 +11,20 @@
 #   make flow   OTP read path through the stock ORFS flow (build/flow)
 #   make mismatch   mismatch record of the block benches, doc/mismatch.md
 #               (outside CI, a few minutes on 2 cores)
+#   make params the error model's parameters at three corners (block
+#               benches), cedaro/params (after a change to the circuit)
+#   make shape  the trim's tables from cedaro/params: the hinges of the
+#               three-temperature prediction and the one-temperature shapes
+#               with their envelope (cedaro/trim_*.csv)
 #   make yield  trim yield on the error model over mismatch draws, doc/yield.md
-#               (outside CI: block benches at three corners, then the model)
 #   make sweep  trimmed drift against each model parameter, doc/sweep.md
-#   make shape  the one-temperature trim's shape from the typical corner's
-#               model, cedaro/trim_shape.csv (after a change to the circuit)
 #   make plots RUN=dir  datasheet curves (doc/*.png) from a sign-off run's
 #               spec folder, e.g. build/signoff/cedaro/spec; BEFORE=dir adds
 #               the curvature plot against a run without the correction
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch yield sweep shape plots
+.PHONY: trim test unit signoff pending dacs crossings logic flow mismatch params yield sweep shape plots
 
 trim:
 	signoff sim signoff/cedaro.toml trim --corner tt --samples 0
@@ -56,14 +58,17 @@ crossings: layout
 mismatch: layout
 	$(PYTHON) tools/mismatch.py -j 2
 
-yield: layout
+params: layout
+	$(PYTHON) tools/model_records.py params
+
+shape:
+	$(PYTHON) tools/model_records.py shape
+
+yield:
 	$(PYTHON) tools/model_records.py yield
 
-sweep: layout
+sweep:
 	$(PYTHON) tools/model_records.py sweep
-
-shape: layout
-	$(PYTHON) tools/model_records.py shape
 
 plots:
 	$(PYTHON) tools/plots.py $(RUN) "$(or $(LABEL),$(RUN))" $(if $(BEFORE),--before $(BEFORE) "$(or $(BEFORE_LABEL),$(BEFORE))")

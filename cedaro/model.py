@@ -29,6 +29,7 @@ reference model (design review R3-10), so the model runs with either.
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -47,6 +48,7 @@ HEAD_TC_NGSPICE   = (0.0, 0.0)
 HEAD_TC_REFERENCE = (-4.3e-4, 12e-6)
 
 C1, C2, L0 = 16, 48, 32
+C1_ONE = 0                         # the one-temperature chord's first code
 TARGET = 10e-6
 SWEEP = np.arange(-40.0, 125.5, 1.0)
 HINGE_NONE = {"s_hot": [0.0, 0.0, 0.0], "b_hot": [0.0, 0.0, 1.0],
@@ -264,12 +266,31 @@ def points(p, c, l=L0):
     return {t: float(i_out(p, t, c, l)) for t in trim.TEMPS}
 
 
-def trim_model(p, refine_runs=4):
+def hinges_of(p, temps=SWEEP):
+    """The trim's Hinge of parameters p on temps: their hinges, PTAT copy,
+    and the smooth PTAT and CTAT currents as the level path delivers them
+    (the CTAT one as the chord through codes C1 and C2 sees it)."""
+    temps = np.asarray(temps, float)
+    i_p = i_ptat(p, temps)
+    ctat = (i_out(p, temps, C2, L0) - i_out(p, temps, C1, L0)) * 32 / (C2 - C1)
+    ptat = 2 * ratio(p.g, L0, temps) * i_p
+    at27 = np.flatnonzero(np.abs(temps - 27.0) < 1e-9)
+    if at27.size != 1:
+        raise ModelError("the hinge's temperatures hold no single 27 C point")
+    return trim.Hinge(temps, *(np.polyval(getattr(p, x), temps) for x in trim.HINGE_TERMS[:5]),
+                      ptat / ptat[at27[0]], ctat / ctat[at27[0]])
+
+
+def trim_model(p, refine_runs=4, hinge=trim.HINGE_TABLE):
     """The trim procedure run on the model: a trim.Trim, whose refused
-    lists the reasons of a part that the trim refuses."""
+    lists the reasons of a part that the trim refuses. The prediction
+    carries the hinges of a table (cedaro/trim_hinge.csv, as on the
+    tester) or a Hinge, or none."""
+    if isinstance(hinge, (str, Path)):
+        hinge = trim.load_hinge(hinge)
     return trim.run_procedure({C1: points(p, C1), C2: points(p, C2)}, lambda c: points(p, c),
                               lambda c, levels: {x: float(i_out(p, 27.0, c, x)) for x in levels},
-                              C1, C2, L0, TARGET, refine_runs)
+                              C1, C2, L0, TARGET, refine_runs, hinge=hinge)
 
 
 def shape(p, c1=C1, c2=C2, l=L0, temps=SWEEP):
@@ -285,15 +306,15 @@ def shape(p, c1=C1, c2=C2, l=L0, temps=SWEEP):
     return trim.Shape(temps, a / a[at27[0]], b / b[at27[0]])
 
 
-def trim_model_one_temp(p, shape, steps=2):
-    """The one-temperature trim run on the model with a given shape: a
-    trim.OneTempTrim."""
+def trim_model_one_temp(p, shape, steps=2, c1=C1_ONE):
+    """The one-temperature trim run on the model with a given Shape or
+    ShapeFamily, its chord through codes c1 and C2: a trim.OneTempTrim."""
     def at27(c):
         return float(i_out(p, 27.0, c, L0))
 
-    return trim.run_one_temp({C1: at27(C1), C2: at27(C2)}, at27,
+    return trim.run_one_temp({c1: at27(c1), C2: at27(C2)}, at27,
                              lambda c, levels: {x: float(i_out(p, 27.0, c, x)) for x in levels},
-                             shape, C1, C2, L0, TARGET, steps)
+                             shape, c1, C2, L0, TARGET, steps)
 
 
 def trimmed_one_temp(p, shape, carry=False):
@@ -374,11 +395,11 @@ def without(p, term):
 TERMS = ("tc2", "vbe_curvature", "ota_offset", "mirrors", "heads", "curvature")
 
 
-def trimmed(p, carry=False):
+def trimmed(p, carry=False, hinge=trim.HINGE_TABLE):
     """(c*, L*, error at 27 C %, drift %) of the model trimmed as the part
-    is. A part that the trim refuses raises TrimError, or with carry is
-    given at its nearest codes."""
-    return _judged(p, trim_model(p), carry)
+    is, hinge as in trim_model. A part that the trim refuses raises
+    TrimError, or with carry is given at its nearest codes."""
+    return _judged(p, trim_model(p, hinge=hinge), carry)
 
 
 def _judged(p, t, carry):

@@ -44,9 +44,10 @@ def report_model(p):
     print(f"model_untrim_drift_pp_pct = {model.drift_pp_pct(p, 32, 32):.4f}")
     report_shares(p, drift_m, l_m, "")
 
-    # the same shares with the curvature correction taken out: "before" it
+    # the same shares with the curvature correction taken out: "before" it,
+    # trimmed as a circuit without the hinges would be
     q = model.without(p, "curvature")
-    _, l_q, _, drift_q = model.trimmed(q, carry=True)
+    _, l_q, _, drift_q = model.trimmed(q, carry=True, hinge=None)
     print(f"nocurve_drift_pp_pct = {drift_q:.4f}")
     report_shares(q, drift_q, l_q, "nocurve_")
 
@@ -56,8 +57,10 @@ def report_shares(p, drift, level, prefix):
     for term in model.TERMS:
         if prefix and term == "curvature":
             continue
+        hinge = None if prefix or term == "curvature" else trim.HINGE_TABLE
         try:
-            print(f"{prefix}share_{term}_pp_pct = {drift - model.trimmed(model.without(p, term))[3]:.4f}")
+            q = model.without(p, term)
+            print(f"{prefix}share_{term}_pp_pct = {drift - model.trimmed(q, hinge=hinge)[3]:.4f}")
         except trim.TrimError as e:
             print(f"note: the model without its {term} term does not trim: {e}")
 

@@ -8,19 +8,32 @@
 Slope step, at level L0, from I(T, c) measured at T = -40, 27, 125 C for two
 codes c1 < c2. The output is affine in c at each T:
     I(T, c) = A(T) + c B(T),  B = (I(c2) - I(c1)) / (c2 - c1),  A = I(c1) - c1 B
-A and B are the quadratics in T through the three points. The real code
-    c_real = argmin_c  pp(c),  pp(c) = max_T - min_T of A(T) + c B(T),  T in -40..125 C
-is solved without bounds: pp is convex in c, and the extremes of a quadratic
-on an interval are at its ends or its vertex, so pp(c) is exact. c_real must
-lie in -0.5..63.5; c* = round(c_real). The predicted drift is
-    pp(c*) / mean_T(A + c* B) * 100 %   (mean over -40..125 C),
-and a part above max_drift_pct is refused.
+The curvature hinges put knees into A(T) (near 10 and 55 C) that no
+quadratic through three points sees, so the predicted curve carries them
+(Hinge, from cedaro/trim_hinge.csv, load_hinge). In currents through the
+level path, with P and C the PTAT and CTAT currents,
+    A = a_s P + I_K(P, C),  I_K = sH max(0, P - bH C) + sL max(0, bL C - P),  B = C/32
+with the typical part's a_s, sH, bH, sL and bL. At each trim temperature
+C = 32 B, and P is solved from A (the sum rises with P in each region).
+Over the table's grid (-40..125 C by 1 C) P and C are the typical
+smooth currents fp(T), fc(T) times quadratics through the three points,
+and A is rebuilt with the hinges, its knees where the part's own P/C
+passes bH and bL. The real code
+    c_real = argmin_c  pp(c),  pp(c) = max_T - min_T of A(T) + c B(T)
+is exact: pp is convex and piecewise linear in c on the grid, its minimum
+at a kink. c_real must lie in -0.5..63.5; c* = round(c_real). The
+predicted drift is
+    pp(c*) / mean_T(A + c* B) * 100 %,
+and a part above max_drift_pct is refused. Without a Hinge (a circuit
+without the correction), A and B are the quadratics through the three
+points, and pp is exact from their ends and vertex on -40..125 C.
 
 Refinement: the chord's interpolation carries the array's INL, so the code
 c* itself is measured, the best code near it is solved from that curve and
 the chord's B (refine_slope), steps across a multiple of 8 stop at the next
 block (block_step), and the code programmed is the measured one of least
-drift on its own three points (best_measured).
+drift on its own three points (best_measured). Both predict as the slope
+step does, with the measured code's curve in place of A.
 
 Level step, from I27 measured at (c*, L0):
     L_solved = round(128 g(L0) I_target / I27 - 96),  which must lie in 0..63,
@@ -32,10 +45,16 @@ step, and the level mirror's INL no longer enters through the prediction.
 
 One-temperature mode (run_one_temp), from I27 measured at codes c1, c2
 and L0 alone, the temperature behaviour being taken from the error model as
-a shape table fa(T) = A(T)/A(27), fb(T) = B(T)/B(27) on a grid over
--40..125 C (load_shape):
+a shape fa(T) = A(T)/A(27), fb(T) = B(T)/B(27) on a grid over -40..125 C:
     B27 = (I27(c2) - I27(c1)) / (c2 - c1),  A27 = I27(c1) - c1 B27
     I(T, c) = A27 fa(T) + c B27 fb(T)
+The product takes c1 = 0, so that A27 is measured and the array's INL at
+c1 does not move it. The shape is one table (load_shape), or a family
+(ShapeFamily, load_family) over the 27 C ratio r = I_C/I_P = 32 B27/A27,
+taken linearly between its nodes at the part's r. The family's envelope
+names the nodes that the model's draws vouch for (ten draws or more near
+the node, every one predicted within 10 % of its drift), and a part whose
+r lies outside the nodes or next to one not vouched for is refused.
 pp(c) on the grid is convex and piecewise linear in c, so c_real is taken
 exactly at a kink of its upper or lower envelope. The range and drift rules
 are those of the slope step, with the mean taken over the grid. The slope
@@ -46,8 +65,9 @@ code from c_real its neighbour toward c_real is measured too
 (refine_one_temp). The measured code of c_eff nearest c_real is kept, its
 predicted drift is taken at its c_eff, and the level step follows as above.
 
-A part whose solved code lies outside 0..63, or whose best code drifts over
-max_drift_pct, raises Refused, which holds the result at the nearest code:
+A part whose solved code lies outside 0..63, whose best code drifts over
+max_drift_pct, or whose 27 C ratio the family does not vouch for, raises
+Refused, which holds the result at the nearest code:
 the procedure (run_procedure) goes on there and lists the reason, so that
 the part is measured as a failed part. Two measurements of one point that
 disagree (check_common_points) refuse the data, not the part: one of them
@@ -57,7 +77,8 @@ reason in its text. Rounding is half up.
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize_scalar
@@ -65,6 +86,8 @@ from scipy.optimize import minimize_scalar
 TEMPS = (-40.0, 27.0, 125.0)   # trim temperatures, C
 T_LO, T_HI = TEMPS[0], TEMPS[-1]
 CODE_MAX = 63                  # 6-bit slope and level codes
+SHAPE_TOL = 1e-9               # tables' ends and 27 C rows, and fa, fb at 27 C
+HINGE_TABLE = Path(__file__).with_name("trim_hinge.csv")
 
 
 class TrimError(ValueError):
@@ -116,6 +139,149 @@ def _mean(p):
     return float((np.polyval(ip, T_HI) - np.polyval(ip, T_LO)) / (T_HI - T_LO))
 
 
+# ----------------------------------------------------------------------------
+# Predicted curve
+# ----------------------------------------------------------------------------
+HINGE_TERMS = ("a_s", "s_hot", "b_hot", "s_cold", "b_cold", "fp", "fc")
+
+
+@dataclass
+class Hinge:
+    """The typical part's curvature hinges, PTAT copy and smooth currents
+    on a grid over -40..125 C."""
+    temps: np.ndarray    # C, strictly increasing, exactly -40..125 with 27 C
+    a_s: np.ndarray      # sink's PTAT copy over R_P's branch
+    s_hot: np.ndarray    # hot hinge gain
+    b_hot: np.ndarray    # hot knee, I_P/I_C
+    s_cold: np.ndarray   # cold hinge gain
+    b_cold: np.ndarray   # cold knee, I_P/I_C
+    fp: np.ndarray       # I_P(T)/I_P(27), with the level path's own TC
+    fc: np.ndarray       # I_C(T)/I_C(27), likewise
+    rows: list = field(init=False, repr=False)   # grid rows of TEMPS
+
+    def __post_init__(self):
+        names = ("temps",) + HINGE_TERMS
+        try:
+            for name in names:
+                setattr(self, name, np.array(getattr(self, name), dtype=float))
+        except (TypeError, ValueError):
+            raise TrimError("hinge table is not numeric") from None
+        t = self.temps
+        for name in names:
+            x = getattr(self, name)
+            if x.ndim != 1 or x.shape != t.shape:
+                raise TrimError(f"hinge {name} has shape {x.shape}, temperatures {t.shape}")
+            bad = np.flatnonzero(~np.isfinite(x))
+            if bad.size:
+                raise TrimError(f"hinge {name} is {float(x[bad[0]])!r} in row {bad[0] + 1}: must be finite")
+        if len(t) < 3 or np.any(np.diff(t) <= 0):
+            raise TrimError("hinge temperatures must be 3 or more, strictly increasing")
+        self.rows = [np.flatnonzero(np.abs(t - x) <= SHAPE_TOL) for x in TEMPS]
+        if abs(t[0] - T_LO) > SHAPE_TOL or abs(t[-1] - T_HI) > SHAPE_TOL or not all(r.size for r in self.rows):
+            raise TrimError(f"hinge temperatures span {t[0]:g}..{t[-1]:g} C: must be exactly "
+                            f"{T_LO:g}..{T_HI:g} C with a row at 27 C")
+        self.rows = [int(r[0]) for r in self.rows]
+        checks = (("a_s", self.a_s > 0), ("s_hot", self.s_hot >= 0),
+                  ("s_cold", (self.s_cold >= 0) & (self.s_cold < self.a_s)),
+                  ("b_cold", (self.b_cold > 0) & (self.b_cold < self.b_hot)),
+                  ("fp", self.fp > 0), ("fc", self.fc > 0))
+        for name, good in checks:
+            if not good.all():
+                k = int(np.argmin(good))
+                raise TrimError(f"hinge {name} is {getattr(self, name)[k]:.4g} at {t[k]:g} C: need "
+                                "a_s, fp, fc > 0, 0 <= s_cold < a_s, s_hot >= 0, 0 < b_cold < b_hot")
+
+    def kink(self, p, c):
+        """I_K of PTAT and CTAT currents p, c on the grid."""
+        return self.s_hot * np.maximum(0.0, p - self.b_hot * c) + self.s_cold * np.maximum(0.0, self.b_cold * c - p)
+
+    def ptat(self, a, c):
+        """P at TEMPS from A = a_s P + I_K(P, C) there, C the CTAT current
+        in the same scale: the sum rises with P in each region."""
+        r = self.rows
+        a_s, s_hot, b_hot, s_cold, b_cold = (getattr(self, x)[r] for x in HINGE_TERMS[:5])
+        p = a / a_s
+        p = np.where(p > b_hot * c, (a + s_hot * b_hot * c) / (a_s + s_hot), p)
+        return np.where(p < b_cold * c, (a - s_cold * b_cold * c) / (a_s - s_cold), p)
+
+    def curves(self, a, b):
+        """A(T) and B(T) on the grid from their values at TEMPS. The part's
+        PTAT and CTAT currents are the typical fp and fc times quadratics
+        through the three points, and the hinges are added back with knees
+        where their own ratio passes b_hot and b_cold."""
+        c = 32 * np.asarray(b, float)
+        p = self.ptat(np.asarray(a, float), c)
+        if not (np.all(p > 0) and np.all(c > 0)):
+            raise TrimError("PTAT or CTAT current under the hinges is not > 0 at a trim temperature")
+        pg, cg = (f * np.polyval(np.polyfit(TEMPS, x / f[self.rows], 2), self.temps)
+                  for x, f in ((p, self.fp), (c, self.fc)))
+        return self.a_s * pg + self.kink(pg, cg), cg / 32
+
+
+def load_hinge(path=HINGE_TABLE):
+    """Read `temp_c,a_s,s_hot,b_hot,s_cold,b_cold,fp,fc` CSV (# comments
+    allowed) into a checked Hinge."""
+    rows = []
+    for n, fields, s in _csv_rows(path, ["temp_c", *HINGE_TERMS]):
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+    if not rows:
+        raise TrimError(f"{path}: no data")
+    try:
+        return Hinge(*np.array(rows).T)
+    except TrimError as e:
+        raise TrimError(f"{path}: {e}") from None
+
+
+class _Smooth:
+    """I(T, c) = A(T) + c B(T), A and B quadratics: pp exact from the
+    ends and vertex."""
+
+    def __init__(self, a, b):
+        self.a, self.b = (np.polyfit(TEMPS, x, 2) for x in (a, b))
+
+    def pp(self, c):
+        lo, hi = _extremes(self.a + c * self.b)
+        return hi - lo
+
+    def mean(self, c):
+        return _mean(self.a + c * self.b)
+
+    def best(self, bracket):
+        return float(minimize_scalar(self.pp, bracket=bracket, method="brent",
+                                     options={"xtol": 1e-10}).x)
+
+
+class _Hinged:
+    """I(T, c) = A(T) + c B(T) on the hinge table's grid: pp is convex and
+    piecewise linear in c, its minimum at a kink."""
+
+    def __init__(self, a, b, hinge):
+        self.a, self.b = hinge.curves(a, b)
+
+    def pp(self, c):
+        return float(np.ptp(self.a + c * self.b))
+
+    def mean(self, c):
+        return float(np.mean(self.a + c * self.b))
+
+    def best(self, bracket):
+        return _flattest(self.a, self.b)
+
+
+def _predicted(a, b, hinge):
+    return _Smooth(a, b) if hinge is None else _Hinged(a, b, hinge)
+
+
+def _drift_of(curve, c):
+    mean = curve.mean(c)
+    if mean <= 0:
+        raise TrimError(f"mean output at code {c:.2f} is {mean:.3g} A: must be > 0")
+    return curve.pp(c) / mean * 100
+
+
 @dataclass
 class SlopeFit:
     c_real: float        # unbounded optimum of the drift over c
@@ -124,6 +290,7 @@ class SlopeFit:
     a_coef: np.ndarray   # A(T) = polyval(a_coef, T), highest power first, A
     b_coef: np.ndarray   # B(T), A per code
     temps: tuple         # trim temperatures, C
+    hinge: object = None # Hinge of the prediction, None for a smooth part
 
 
 def _positive(value, what):
@@ -150,12 +317,14 @@ def _current(data, code, temp):
     return _positive(value, what)
 
 
-def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
+def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01, hinge=None):
     """Slope step: data = {code: {temp_C: current_A}} at level L0.
 
     flat_b_rel is the noise floor on B's slope: |B(125) - B(-40)| must be at
     least flat_b_rel times the mean of B over -40..125 C, else c only scales
-    the output and its optimum is set by measurement noise.
+    the output and its optimum is set by measurement noise. hinge (a Hinge)
+    gives the predicted curve its curvature hinges; None predicts a part
+    without them by the quadratics alone.
     """
     c1, c2 = sorted((c1, c2))
     if c1 == c2:
@@ -176,19 +345,11 @@ def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
         raise TrimError(f"B(T) is flat: |B(125) - B(-40)| = {abs(db):.3g} A/code is under "
                         f"{flat_b_rel:g} of its mean {b_mean:.3g}; the slope code has no lever")
 
-    def pp(c):
-        lo, hi = _extremes(a_coef + c * b_coef)
-        return hi - lo
-
-    c_real = float(minimize_scalar(pp, bracket=(c1, c2), method="brent",
-                                   options={"xtol": 1e-10}).x)
+    curve = _predicted(a, b, hinge)
+    c_real = curve.best((c1, c2))
     c_star = _clamp(c_real)
-
-    mean = _mean(a_coef + c_star * b_coef)
-    if mean <= 0:
-        raise TrimError(f"mean output at code {c_star} is {mean:.3g} A: must be > 0")
-    drift = pp(c_star) / mean * 100
-    fit = SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS)
+    drift = _drift_of(curve, c_star)
+    fit = SlopeFit(c_real, c_star, drift, a_coef, b_coef, TEMPS, hinge)
     if not -0.5 <= c_real <= CODE_MAX + 0.5:
         raise Refused(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}", fit)
     if drift > max_drift_pct:
@@ -210,23 +371,22 @@ def _curve(points, code):
     return np.polyfit(TEMPS, [_current(points, code, t) for t in TEMPS], 2)
 
 
-def refine_slope(b_coef, points, c_at):
+def _at_code(points, code, b_coef, hinge):
+    """The predicted curve I(T, code + d) = M(T) + d B(T) from the three
+    points measured at code and the chord's B."""
+    m = np.array([_current(points, code, t) for t in TEMPS])
+    b = np.polyval(np.asarray(b_coef, dtype=float), TEMPS)
+    return _predicted(m - code * b, b, hinge)
+
+
+def refine_slope(b_coef, points, c_at, hinge=None):
     """Refinement step: points = {code: {temp_C: current_A}} holds the three
-    temperatures measured at code c_at itself. With M(T) the quadratic
-    through them and B(T) the slope of the chord, the best code near c_at is
+    temperatures measured at code c_at itself. With M(T) the curve through
+    them and B(T) the slope of the chord, the best code near c_at is
         c_at + round(argmin_d pp(M + d B)),
     so the chord's INL only enters through the step d, never through the
     interpolation to c_at. Returns (code, real code)."""
-    m_coef = _curve(points, c_at)
-    b_coef = np.asarray(b_coef, dtype=float)
-
-    def pp(d):
-        lo, hi = _extremes(m_coef + d * b_coef)
-        return hi - lo
-
-    d = float(minimize_scalar(pp, bracket=(-1.0, 1.0), method="brent",
-                              options={"xtol": 1e-10}).x)
-    c_real = c_at + d
+    c_real = _at_code(points, c_at, b_coef, hinge).best((c_at - 1.0, c_at + 1.0))
     if not -0.5 <= c_real <= CODE_MAX + 0.5:
         raise Refused(f"refined slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}",
                       (_clamp(c_real), c_real))
@@ -244,7 +404,7 @@ def block_step(c_at, c_next, block=8):
     return (c_at // block + 1) * block if c_next > c_at else (c_at // block) * block - 1
 
 
-def refine_search(b_coef, c_start, points_at, runs=4):
+def refine_search(b_coef, c_start, points_at, runs=4, hinge=None):
     """The refinement of the slope code: measures c_start, steps by
     refine_slope and block_step, and stops at a code measured before or
     after `runs` measurements. points_at(code) gives {temp_C: current_A} at
@@ -257,7 +417,7 @@ def refine_search(b_coef, c_start, points_at, runs=4):
             break
         measured[c_at] = points_at(c_at)
         try:
-            c_next, c_real = refine_slope(b_coef, measured, c_at)
+            c_next, c_real = refine_slope(b_coef, measured, c_at, hinge)
             refusal = None
         except Refused as e:
             refusal = e
@@ -268,13 +428,19 @@ def refine_search(b_coef, c_start, points_at, runs=4):
     return measured, c_real
 
 
-def best_measured(points, max_drift_pct=2.0):
-    """The measured code of least drift, each from its own three points:
-    returns (code, predicted drift % p-p). A part whose best code drifts
-    more than max_drift_pct is refused."""
+def best_measured(points, max_drift_pct=2.0, b_coef=None, hinge=None):
+    """The measured code of least drift, each from its own three points
+    (and with a Hinge, the chord's B placing the knees): returns (code,
+    predicted drift % p-p). A part whose best code drifts more than
+    max_drift_pct is refused."""
     if not points:
         raise TrimError("no measured slope code")
-    drifts = {c: _drift_pct(_curve(points, c)) for c in sorted(points)}
+    if hinge is None:
+        drifts = {c: _drift_pct(_curve(points, c)) for c in sorted(points)}
+    elif b_coef is None:
+        raise TrimError("the hinged prediction needs the chord's B")
+    else:
+        drifts = {c: _drift_of(_at_code(points, c, b_coef, hinge), c) for c in sorted(points)}
     code = min(drifts, key=drifts.get)
     if drifts[code] > max_drift_pct:
         raise Refused(f"predicted drift {drifts[code]:.3f} % p-p at code {code} exceeds "
@@ -439,26 +605,27 @@ class Trim:
 
 
 def run_procedure(chord, points_at, levels_at, c1=16, c2=48, l0=32, target=10e-6,
-                  runs=4, max_drift_pct=2.0):
+                  runs=4, max_drift_pct=2.0, hinge=None):
     """The whole procedure on one part. chord = {c1: points, c2: points}
     at level l0; points_at(c) gives {temp_C: A} at (c, l0); levels_at(c,
-    levels) gives {level: A at 27 C} at slope code c. A refused part is
+    levels) gives {level: A at 27 C} at slope code c; hinge as in
+    solve_slope (the product passes load_hinge()). A refused part is
     carried on at its nearest codes with the reasons in Trim.refused, so
     that it can be measured; bad data still raise TrimError."""
     refused = []
     try:
-        fit = solve_slope(chord, c1, c2, max_drift_pct)
+        fit = solve_slope(chord, c1, c2, max_drift_pct, hinge=hinge)
     except Refused as e:
         # The chord only guides: the refinement measures the code and
         # judges the part, so a chord beyond 63 starts it at 63.
         fit = e.result
     try:
-        measured, c_real = refine_search(fit.b_coef, fit.c_star, points_at, runs)
+        measured, c_real = refine_search(fit.b_coef, fit.c_star, points_at, runs, hinge)
     except Refused as e:
         refused.append(str(e))
         measured, c_real = e.result
     try:
-        c_star, drift = best_measured(measured, max_drift_pct)
+        c_star, drift = best_measured(measured, max_drift_pct, fit.b_coef, hinge)
     except Refused as e:
         refused.append(str(e))
         c_star, drift = e.result
@@ -509,9 +676,6 @@ def load_curves(path):
 # ----------------------------------------------------------------------------
 # One-temperature mode
 # ----------------------------------------------------------------------------
-SHAPE_TOL = 1e-9               # fa, fb at 27 C and the grid's ends
-
-
 @dataclass
 class Shape:
     temps: np.ndarray    # grid over -40..125 C, strictly increasing, C
@@ -576,6 +740,83 @@ def load_shape(path):
         raise TrimError(f"{path}: {e}") from None
 
 
+@dataclass
+class ShapeFamily:
+    """Shapes indexed by the 27 C ratio r = I_C/I_P = 32 B(27)/A(27), each
+    node vouched for or not by the model draws near it."""
+    ratios: np.ndarray   # nodes, strictly increasing
+    shapes: list         # a Shape a node, on one grid
+    vouched: np.ndarray  # bool a node
+
+    def __post_init__(self):
+        self.ratios = np.asarray(self.ratios, dtype=float)
+        self.vouched = np.asarray(self.vouched, dtype=bool)
+        n = len(self.ratios)
+        if n < 2 or len(self.shapes) != n or self.vouched.shape != (n,):
+            raise TrimError(f"shape family of {n} ratios, {len(self.shapes)} shapes and "
+                            f"{self.vouched.size} vouched flags: need two nodes or more, one of each a node")
+        if not np.all(np.isfinite(self.ratios)) or np.any(np.diff(self.ratios) <= 0):
+            raise TrimError(f"shape ratios {self.ratios.tolist()} are not finite and strictly increasing")
+        for x in self.shapes:
+            x.check()
+            if x.temps.shape != self.shapes[0].temps.shape or np.any(x.temps != self.shapes[0].temps):
+                raise TrimError("the family's shapes are on different grids")
+
+    def at(self, ratio):
+        """(Shape at ratio, linear between the nodes, the end node beyond
+        them; the reason a part of this ratio is not vouched for, or None)."""
+        r = self.ratios
+        if not math.isfinite(ratio):
+            raise TrimError(f"27 C ratio I_C/I_P is {ratio!r}")
+        k = int(np.clip(np.searchsorted(r, ratio) - 1, 0, len(r) - 2))
+        w = float(np.clip((ratio - r[k]) / (r[k + 1] - r[k]), 0.0, 1.0))
+        lo, hi = self.shapes[k], self.shapes[k + 1]
+        shape = Shape(lo.temps, (1 - w) * lo.fa + w * hi.fa, (1 - w) * lo.fb + w * hi.fb)
+        if not r[0] <= ratio <= r[-1]:
+            return shape, (f"27 C ratio I_C/I_P {ratio:.4f} outside the shapes' "
+                           f"{r[0]:.4f}..{r[-1]:.4f}: part refused")
+        if not (self.vouched[k] and self.vouched[k + 1]):
+            return shape, (f"27 C ratio I_C/I_P {ratio:.4f} lies where the model draws are not all "
+                           "predicted within 10 %: part refused")
+        return shape, None
+
+
+def load_family(path, envelope):
+    """Read `ratio,temp_c,fa,fb` CSV (the shape at each ratio) and the
+    envelope `ratio,draws,within,vouched` CSV into a ShapeFamily."""
+    rows = {}
+    for n, fields, s in _csv_rows(path, ["ratio", "temp_c", "fa", "fb"]):
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise TrimError(f"{path}:{n}: not finite: {s!r}")
+        rows.setdefault(values[0], []).append(values[1:])
+    if not rows:
+        raise TrimError(f"{path}: no data")
+    vouched = {}
+    for n, fields, s in _csv_rows(envelope, ["ratio", "draws", "within", "vouched"]):
+        try:
+            ratio, draws, within, flag = float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3])
+        except ValueError:
+            raise TrimError(f"{envelope}:{n}: not numeric: {s!r}") from None
+        if ratio not in rows:
+            raise TrimError(f"{envelope}:{n}: ratio {fields[0]} has no shape in {path}")
+        if not (0 <= within <= draws and flag in (0, 1)) or (flag and within < draws):
+            raise TrimError(f"{envelope}:{n}: counts {draws}, {within}, vouched {flag} do not agree")
+        vouched[ratio] = bool(flag)
+    missing = sorted(set(rows) - set(vouched))
+    if missing:
+        raise TrimError(f"{envelope}: no row for ratio {missing[0]:g}")
+    ratios = sorted(rows)
+    try:
+        shapes = [Shape(*np.array(rows[r]).T) for r in ratios]
+        return ShapeFamily(ratios, shapes, [vouched[r] for r in ratios])
+    except TrimError as e:
+        raise TrimError(f"{path}: {e}") from None
+
+
 def load_curves_27(path):
     """Read `code,temp_c,current_a` CSV of 27 C rows alone into {code: current}."""
     curves = load_curves(path)
@@ -595,6 +836,7 @@ class OneTempFit:
     a27: float           # A(27 C), A
     b27: float           # B(27 C), A per code
     shape: Shape         # fa, fb of the error model
+    ratio: float = math.nan   # 32 B(27)/A(27), I_C/I_P
 
 
 def _kinks(a, b):
@@ -641,9 +883,13 @@ def _current27(data, code):
 
 def solve_slope_one_temp(data27, shape, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01):
     """Slope step from 27 C alone: data27 = {code: current_A at 27 C} at
-    level L0, shape the error model's Shape. fb must vary over the grid by
-    at least flat_b_rel of its mean, else c only scales the output."""
-    shape.check()
+    level L0, shape the error model's Shape, or a ShapeFamily from which
+    the shape at the part's ratio is taken (a part outside the vouched
+    nodes is refused). fb must vary over the grid by at least flat_b_rel of
+    its mean, else c only scales the output."""
+    family = shape if isinstance(shape, ShapeFamily) else None
+    if family is None:
+        shape.check()
     c1, c2 = sorted((c1, c2))
     if c1 == c2:
         raise TrimError(f"the two slope codes are equal ({c1}): need two distinct codes")
@@ -654,16 +900,23 @@ def solve_slope_one_temp(data27, shape, c1=16, c2=48, max_drift_pct=2.0, flat_b_
     a27 = i1 - c1 * b27
     if b27 <= 0:
         raise TrimError(f"B(27 C) = dI/dc is {b27:.3g} A/code: must be > 0")
+    if a27 <= 0:
+        raise TrimError(f"A(27 C) = I27 at code 0 is {a27:.3g} A: must be > 0")
+    ratio, outside = 32 * b27 / a27, None
+    if family is not None:
+        shape, outside = family.at(ratio)
     if np.ptp(shape.fb) < flat_b_rel * shape.fb.mean():
         raise TrimError(f"fb(T) is flat: it varies {np.ptp(shape.fb):.3g} over the grid, under "
                         f"{flat_b_rel:g} of its mean; the slope code has no lever")
 
     c_real = _flattest(a27 * shape.fa, b27 * shape.fb)
     c_star = _clamp(c_real)
-    fit = OneTempFit(c_real, c_star, 0.0, a27, b27, shape)
+    fit = OneTempFit(c_real, c_star, 0.0, a27, b27, shape, ratio)
     fit.drift_pp_pct = _one_temp_drift(fit, c_star)
     if not -0.5 <= c_real <= CODE_MAX + 0.5:
         raise Refused(f"optimal slope code {c_real:.2f} outside -0.5..{CODE_MAX + 0.5}", fit)
+    if outside:
+        raise Refused(outside, fit)
     if fit.drift_pp_pct > max_drift_pct:
         raise Refused(f"predicted drift {fit.drift_pp_pct:.3f} % p-p at code {c_star} exceeds "
                       f"{max_drift_pct:g} %: part refused", fit)
@@ -745,12 +998,15 @@ def main(argv=None):
     ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also solve the level")
     ap.add_argument("--levels", help="level,current_a at 27 C and c*, the solved level and its "
                                      "neighbour toward 10 uA: also keep the nearest (needs --i27)")
+    ap.add_argument("--hinge", default=str(HINGE_TABLE), help="the hinge table of the predicted curve, "
+                    "or none for a circuit without the correction (default %(default)s)")
     ap.add_argument("--one-temp", metavar="SHAPE_CSV", help="temp_c,fa,fb of the error model: solve "
                     "the slope from 27 C alone, the csv holding 27 C rows only")
     args = ap.parse_args(argv)
     try:
         if args.one_temp is None:
-            fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift)
+            hinge = None if args.hinge == "none" else load_hinge(args.hinge)
+            fit = solve_slope(load_curves(args.csv), args.c1, args.c2, args.max_drift, hinge=hinge)
         else:
             fit = solve_slope_one_temp(load_curves_27(args.csv), load_shape(args.one_temp),
                                        args.c1, args.c2, args.max_drift)

@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------------
 """Bench 'trim': the trim procedure on the transistors at one corner or
 mismatch sample, then a final temperature sweep at the chosen codes. The
-one-temperature trim (trim.run_one_temp, with the shape of
-cedaro/trim_shape.csv) then runs on the same part from its verified 27 C
-points, and where its codes differ they are swept in the same deck as the
-final sweep (one_* figures).
+one-temperature trim (trim.run_one_temp, with the shapes of
+cedaro/trim_shape.csv and their envelope) then runs on the same part from
+its verified 27 C points, and where its codes differ they are swept in the
+same deck as the final sweep (one_* figures). Bench 'trim_chuck' (argument
+chuck) runs the one-temperature trim alone, twice, with its "27 C" points
+taken at 25 and at 29 C, as on a tester whose chuck is 2 C off, and sweeps
+each programmed part (one25_*, one29_* figures).
 The 27 C current of each measured code is a verified operating point
 (sim.verify_lines); its -40 and 125 C currents come from the two halves of
 a sweep started at 27 C, which must agree with the verified point there.
@@ -22,7 +25,10 @@ from cedaro import sim, trim
 from cedaro.measure import peak_to_peak_pct
 
 C1, C2, L0, C_MID = 16, 48, 32, 32
+ONE_C1 = 0                     # the one-temperature chord's first code
 SHAPE = sim.ROOT / "cedaro" / "trim_shape.csv"
+ENVELOPE = sim.ROOT / "cedaro" / "trim_envelope.csv"
+CHUCK = (25.0, 29.0)           # C, the tester's "27 C"
 TARGET = 10e-6
 REFINE_RUNS = 4
 
@@ -51,19 +57,22 @@ ST_SEEN = []
 AT27 = {}
 
 
-def measure(tag_codes, sweep=None):
-    """One run: for each (tag, c, l), the verified operating point at 27 C
-    and, for every tag (or the tags in sweep), the two halves of a
-    -40..125 C sweep, each starting at 27 C and checked there against the
-    verified point. Returns {tag:
-    {"points": {T: A}, "curve": (temps, amps, up27) or None}}."""
-    out = sim.with_retry(lambda first: _measure(tag_codes, sweep, first))
+def measure(tag_codes, sweep=None, temp=27.0, store=AT27):
+    """One run: for each (tag, c, l), the verified operating point at temp
+    (27 C unless told) and, for every tag (or the tags in sweep), the two
+    halves of a -40..125 C sweep, each starting at 27 C and checked there
+    against the verified point. Returns {tag:
+    {"points": {T: A}, "curve": (temps, amps, up27) or None}}; the
+    verified currents also go to store, {(c, l): A}."""
+    if sweep != () and temp != 27.0:
+        raise ValueError("sweeps are checked against a verified point at 27 C")
+    out = sim.with_retry(lambda first: _measure(tag_codes, sweep, first, temp))
     for tag, c, l in tag_codes:
-        AT27[(c, l)] = out[tag]["points"][27.0]
+        store[(c, l)] = out[tag]["points"][temp]
     return out
 
 
-def _measure(tag_codes, sweep, first):
+def _measure(tag_codes, sweep, first, temp=27.0):
     # All sweeps first, then the kicked transients: a dc sweep that came
     # after a transient in the same run gave 8-9 % too much (tt, 27 C). The
     # codes change by the pin sources' gains (sim.alter_codes), no reparse.
@@ -83,14 +92,14 @@ def _measure(tag_codes, sweep, first):
                             f"wrdata {tag}_{half}_st.txt {sim.ST}"]
     for tag, c, l in tag_codes:
         codes(c, l)
-        control += sim.verify_lines(f"{tag}_27", 27)
+        control += sim.verify_lines(f"{tag}_27", temp)
     tag0, c0, l0 = tag_codes[0]
     sim.run("trim_" + tag0, sim.dut(c0, l0, follow=True, kick=True), control)
 
     out = {}
     for tag, _, _ in tag_codes:
         i27 = sim.check_verified(f"{tag}_27")
-        points, curve = {27.0: i27}, None
+        points, curve = {temp: i27}, None
         if sweep is None or tag in sweep:
             curve = read_sweep(tag)
             trim.check_common_points([(f"{tag} verified", 27, i27),
@@ -164,7 +173,7 @@ def trim_part(report=print, one_temp=False):
 
     part = trim.run_procedure({C1: runs["c1"]["points"], C2: runs["c2"]["points"]},
                               lambda c: measure([(f"s{c}", c, L0)])[f"s{c}"]["points"],
-                              levels_at, C1, C2, L0, TARGET, REFINE_RUNS)
+                              levels_at, C1, C2, L0, TARGET, REFINE_RUNS, hinge=trim.load_hinge())
 
     fit = part.fit
     mid = np.polyval(fit.a_coef + C_MID * fit.b_coef, np.arange(-40, 126))
@@ -195,17 +204,24 @@ def trim_part(report=print, one_temp=False):
     return part
 
 
-def one_temp_guess():
+def load_family():
+    return trim.load_family(SHAPE, ENVELOPE)
+
+
+def one_temp_guess(at=None, chord=(C1, C2)):
     """The 27 C points that the one-temperature trim will most likely ask
-    for, from the two chord points already measured: its slope code at
-    level L0, and at the level that the chord predicts and either
-    neighbour. Measuring them in a run of the three-temperature trim saves
-    a run of their own. Nothing is guessed from bad data."""
+    for, from two chord points already measured (at: {(c, l): A}, AT27
+    unless told): code ONE_C1 and its slope code at level L0, and that
+    code at the level the chord predicts and either neighbour. Measuring
+    them in a run of the three-temperature trim saves a run of their own.
+    Nothing is guessed from bad data."""
+    at = AT27 if at is None else at
+    c1, c2 = chord
     try:
-        shape = trim.load_shape(SHAPE)
+        family = load_family()
         try:
-            fit = trim.solve_slope_one_temp({C1: AT27[(C1, L0)], C2: AT27[(C2, L0)]}, shape,
-                                            C1, C2, float("inf"))
+            fit = trim.solve_slope_one_temp({c1: at[(c1, L0)], c2: at[(c2, L0)]}, family,
+                                            c1, c2, float("inf"))
         except trim.Refused as e:
             fit = e.result
         c = fit.c_star
@@ -215,34 +231,38 @@ def one_temp_guess():
             level = e.result
     except (KeyError, trim.TrimError):
         return []
-    want = [(c, L0)] + [(c, x) for x in (level, level - 1, level + 1) if 0 <= x <= trim.CODE_MAX]
-    return [x for x in dict.fromkeys(want) if x not in AT27]
+    want = [(ONE_C1, L0), (c, L0)] + [(c, x) for x in (level, level - 1, level + 1)
+                                      if 0 <= x <= trim.CODE_MAX]
+    return [x for x in dict.fromkeys(want) if x not in at]
 
 
-def one_temp(report=print):
-    """The one-temperature trim on the part that trim_part measured: its
-    27 C points are reused and only the missing ones are run."""
-    shape = trim.load_shape(SHAPE)
+def one_temp(report=print, prefix="one_", temp=27.0, at=None):
+    """The one-temperature trim on the part whose points at temp (the
+    tester's 27 C) are in at ({(c, l): A}, AT27 unless told): those are
+    reused and only the missing ones are run."""
+    at = AT27 if at is None else at
+    family = load_family()
     runs = []
 
     def levels_at(c, levels):
-        need = [x for x in levels if (c, x) not in AT27]
+        need = [x for x in levels if (c, x) not in at]
         if need:
             runs.append(len(need))
-            measure([(f"o{c}_{x}", c, x) for x in need], sweep=())
-        return {x: AT27[(c, x)] for x in levels}
+            measure([(f"o{c}_{x}", c, x) for x in need], sweep=(), temp=temp, store=at)
+        return {x: at[(c, x)] for x in levels}
 
-    part = trim.run_one_temp({C1: AT27[(C1, L0)], C2: AT27[(C2, L0)]},
-                             lambda c: levels_at(c, [L0])[L0], levels_at, shape,
-                             C1, C2, L0, TARGET)
-    report(f"one_c_real = {part.fit.c_real:.4f}")
-    report(f"one_c_star = {part.c_star}")
-    report(f"one_pred_drift_pp_pct = {part.drift_pp_pct:.4f}")
-    report(f"one_l_star = {part.l_star}")
-    report(f"one_points_run = {sum(runs)}")
-    report(f"one_refused = {int(bool(part.refused))}")
+    chord = {c: levels_at(c, [L0])[L0] for c in (ONE_C1, C2)}
+    part = trim.run_one_temp(chord, lambda c: levels_at(c, [L0])[L0], levels_at, family,
+                             ONE_C1, C2, L0, TARGET)
+    report(f"{prefix}ratio27 = {part.fit.ratio:.5f}")
+    report(f"{prefix}c_real = {part.fit.c_real:.4f}")
+    report(f"{prefix}c_star = {part.c_star}")
+    report(f"{prefix}pred_drift_pp_pct = {part.drift_pp_pct:.4f}")
+    report(f"{prefix}l_star = {part.l_star}")
+    report(f"{prefix}points_run = {sum(runs)}")
+    report(f"{prefix}refused = {int(bool(part.refused))}")
     for reason in part.refused:
-        print(f"note: the one-temperature trim refused the part, run at codes "
+        print(f"note: the one-temperature trim ({temp:g} C) refused the part, run at codes "
               f"{part.c_star}/{part.l_star}: {reason}", file=sys.stderr)
     return part
 
@@ -252,6 +272,29 @@ def report_final(fin, prefix=""):
         print(f"{prefix}iout{name}_ua = {fin['points'][float(t)] * 1e6:.5f}")
     print(f"{prefix}err27_pct = {(fin['points'][27.0] / TARGET - 1) * 100:.4f}")
     print(f"{prefix}drift_pp_pct = {peak_to_peak_pct(fin['curve'][1]):.4f}")
+
+
+def main_chuck():
+    """The one-temperature trim with the chuck at 25 and at 29 C: the chord
+    at each temperature in one run, its likely points in a second, what it
+    still asks for after; then both programmed parts swept in one deck."""
+    sim.seed_guess(C2, L0)
+    parts = {}
+    for temp in CHUCK:
+        at, tag = {}, f"{temp:g}"
+        measure([(f"t{tag}_{c}", c, L0) for c in (ONE_C1, C2)], sweep=(), temp=temp, store=at)
+        guess = one_temp_guess(at, (ONE_C1, C2))
+        if guess:
+            measure([(f"t{tag}_{c}_{x}", c, x) for c, x in guess], sweep=(), temp=temp, store=at)
+        parts[temp] = one_temp(prefix=f"one{tag}_", temp=temp, at=at)
+
+    codes = list(dict.fromkeys((p.c_star, p.l_star) for p in parts.values()))
+    ST_SEEN.clear()
+    got = measure([(f"p{c}_{l}", c, l) for c, l in codes])
+    print(f"st_max_final = {max(ST_SEEN):.4f}")
+    for temp, p in parts.items():
+        report_final(got[f"p{p.c_star}_{p.l_star}"], f"one{temp:g}_")
+    return 0
 
 
 def main():
@@ -273,4 +316,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sim.bench_main(main, "trim")
+    if sys.argv[1:] not in ([], ["chuck"]):
+        sys.exit("usage: python3 -m cedaro.trim_bench [chuck]")
+    sim.bench_main(main_chuck if sys.argv[1:] == ["chuck"] else main,
+                   "trim_chuck" if sys.argv[1:] == ["chuck"] else "trim")

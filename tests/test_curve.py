@@ -140,17 +140,21 @@ def test_one_temp_on_its_own_shape_matches_the_three_temp_code():
 # ----------------------------------------------------------------------------
 def test_one_temp_guess(monkeypatch, tmp_path):
     # a linear part: A27 = 5 uA, B27 = 0.1 uA a code, A rising 0.2 %/C, B
-    # falling 0.5 %/C: zero drift at c = 5 * 0.2 / (0.1 * 0.5) = 20
+    # falling 0.5 %/C: zero drift at c = 5 * 0.2 / (0.1 * 0.5) = 20; one
+    # shape at both ratios around the part's 32 * 0.1 / 5 = 0.64
     temps = np.arange(-40.0, 125.5, 1.0)
-    rows = [f"{t:g},{1 + 0.002 * (t - 27)},{1 - 0.005 * (t - 27)}" for t in temps]
-    path = tmp_path / "shape.csv"
-    path.write_text("temp_c,fa,fb\n" + "\n".join(rows) + "\n")
-    monkeypatch.setattr(trim_bench, "SHAPE", path)
+    rows = [f"{r},{t:g},{1 + 0.002 * (t - 27)},{1 - 0.005 * (t - 27)}" for r in (0.6, 0.7) for t in temps]
+    shape, envelope = tmp_path / "shape.csv", tmp_path / "envelope.csv"
+    shape.write_text("ratio,temp_c,fa,fb\n" + "\n".join(rows) + "\n")
+    envelope.write_text("ratio,draws,within,vouched\n0.6,10,10,1\n0.7,10,10,1\n")
+    monkeypatch.setattr(trim_bench, "SHAPE", shape)
+    monkeypatch.setattr(trim_bench, "ENVELOPE", envelope)
     monkeypatch.setattr(trim_bench, "AT27", {(16, 32): 5e-6 + 16 * 0.1e-6, (48, 32): 5e-6 + 48 * 0.1e-6})
-    # at c = 20 the chord gives 7 uA at L0 = 32: level 128 * 10/7 - 96 = 86.9, refused at 63
-    assert trim_bench.one_temp_guess() == [(20, 32), (20, 63), (20, 62)]
+    # at c = 20 the chord gives 7 uA at L0 = 32: level 128 * 10/7 - 96 = 86.9,
+    # refused at 63; code 0 is the one-temperature chord's first point
+    assert trim_bench.one_temp_guess() == [(0, 32), (20, 32), (20, 63), (20, 62)]
     trim_bench.AT27[(20, 32)] = 7e-6
-    assert trim_bench.one_temp_guess() == [(20, 63), (20, 62)]
+    assert trim_bench.one_temp_guess() == [(0, 32), (20, 63), (20, 62)]
     # no chord points: nothing guessed
     monkeypatch.setattr(trim_bench, "AT27", {})
     assert trim_bench.one_temp_guess() == []

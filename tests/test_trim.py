@@ -144,7 +144,8 @@ def test_load_good():
 
 
 def test_cli(capsys):
-    assert main([str(CASES / "trim_lin_rising_c37.csv"), "--i27", "10.5e-6"]) == 0
+    # a part without the hinges, so the quadratics alone
+    assert main([str(CASES / "trim_lin_rising_c37.csv"), "--i27", "10.5e-6", "--hinge", "none"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "c_star = 37" and out[-1] == "l_solved = 26"
     assert out[1].startswith("c_real = 37.0") and out[2].startswith("predicted_drift_pp_pct = ")

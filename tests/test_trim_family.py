@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------
+# test_trim_family.py: one-temperature shapes over I_C/I_P, envelope
+# ----------------------------------------------------------------------------
+"""The shape family of the one-temperature trim on tests/cases/family_*.csv
+(make_family_cases.py), its envelope, the committed tables against the
+committed model parameters, and parts that it must refuse or predict
+within 10 %."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cedaro import model, trim
+from cedaro.trim import TrimError, load_family, run_one_temp
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import model_records as records  # noqa: E402
+
+A27 = 7e-6
+
+
+def family(shape="shape", envelope="envelope"):
+    return load_family(CASES / f"family_{shape}.csv", CASES / f"family_{envelope}.csv")
+
+
+def linear_part(ratio):
+    """27 C currents at L0 of a part with A27 = 7 uA and I_C/I_P = ratio."""
+    b27 = ratio * A27 / 32
+    return lambda c: A27 + c * b27
+
+
+def one_temp(i27_at, shapes, c1=0):
+    return run_one_temp({c1: i27_at(c1), 48: i27_at(48)}, i27_at,
+                        lambda c, levels: {x: i27_at(c) * trim.g(x) / trim.g(32) for x in levels},
+                        shapes, c1, 48)
+
+
+# ---- the family ----
+def test_shape_between_nodes_known_answer():
+    # a quarter of the way from 0.60 to 0.65: alpha 2.05e-3, beta -5.125e-3
+    shape, reason = family().at(0.6125)
+    assert reason is None
+    u = shape.temps - 27
+    assert shape.fa == pytest.approx(1 + 2.05e-3 * u, rel=1e-12)
+    assert shape.fb == pytest.approx(1 - 5.125e-3 * u, rel=1e-12)
+    assert family().at(0.70)[0].fb == pytest.approx(1 - 6e-3 * u, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio, envelope, msg", [
+    (0.59, "envelope", "outside the shapes' 0.6000..0.7000"),
+    (0.71, "envelope", "outside the shapes' 0.6000..0.7000"),
+    (0.62, "envelope_middle", "not all predicted within 10 %"),
+    (0.68, "envelope_middle", "not all predicted within 10 %"),
+])
+def test_unvouched_ratios_refused(ratio, envelope, msg):
+    shape, reason = family(envelope=envelope).at(ratio)
+    assert msg in reason
+    assert shape.fa[0] == pytest.approx(family().at(min(max(ratio, 0.6), 0.7))[0].fa[0], rel=1e-12)
+
+
+def test_one_temp_takes_the_part_ratio():
+    # at 0.65 the middle node: A rises 2.2e-3/C and B falls 5.5e-3/C, so
+    # the linear parts cancel at c = 32 * 2.2 / (0.65 * 5.5) = 19.69
+    t = one_temp(linear_part(0.65), family())
+    assert t.fit.ratio == pytest.approx(0.65, rel=1e-12)
+    assert t.fit.c_real == pytest.approx(32 * 2.2 / (0.65 * 5.5), abs=1e-6)
+    assert t.c_star == 20 and t.refused == ()
+
+
+def test_one_temp_refuses_unvouched_part_at_its_codes():
+    t = one_temp(linear_part(0.65), family(envelope="envelope_middle"))
+    assert t.c_star == 20 and len(t.refused) == 1 and "not all predicted" in t.refused[0]
+    t = one_temp(linear_part(0.75), family())
+    assert "outside the shapes'" in t.refused[0]
+
+
+@pytest.mark.parametrize("shape, envelope, msg", [
+    ("shape_one_node", "envelope", "0.65 has no shape"),
+    ("shape_grids", "envelope", "different grids"),
+    ("shape_nan", "envelope", "not finite"),
+    ("shape", "envelope_missing", "no row for ratio 0.7"),
+    ("shape", "envelope_stranger", "0.75 has no shape"),
+    ("shape", "envelope_vouched_miss", "do not agree"),
+    ("shape", "envelope_text", "not numeric"),
+])
+def test_bad_family_fails(shape, envelope, msg):
+    with pytest.raises(TrimError, match=msg):
+        family(shape, envelope)
+
+
+def test_missing_family_file_fails():
+    with pytest.raises(OSError):
+        family("nothere")
+
+
+# ---- committed tables ----
+def committed_rows(path):
+    return [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+
+def same_rows(got, want, what):
+    assert len(got) == len(want), f"{what}: {len(got)} rows against {len(want)} committed; run make shape"
+    assert got[0] == want[0], f"{what}: header differs; run make shape"
+    a = np.array([[float(x) for x in r.split(",")] for r in got[1:]])
+    b = np.array([[float(x) for x in r.split(",")] for r in want[1:]])
+    assert a == pytest.approx(b, rel=1e-7, abs=1e-12), f"{what} differs from the model; run make shape"
+
+
+def test_committed_tables_follow_the_committed_parameters():
+    params = records.committed_params()
+    same_rows(records.hinge_rows(params["tt"]), committed_rows(trim.HINGE_TABLE), "cedaro/trim_hinge.csv")
+    shape, envelope = records.family_rows(*records.family(params, records.sigmas()))
+    same_rows(shape, committed_rows(records.SHAPE), "cedaro/trim_shape.csv")
+    same_rows(envelope, committed_rows(records.ENVELOPE), "cedaro/trim_envelope.csv")
+
+
+def test_committed_params_name_their_run():
+    for corner in records.CORNERS:
+        text = (records.PARAMS / f"{corner}.json").read_text()
+        assert '"generated": "generated by tools/model_records.py params' in text
+
+
+# ---- parts that must be refused or predicted within 10 % ----
+def committed_family():
+    return load_family(records.SHAPE, records.ENVELOPE)
+
+
+def test_ff_hot_part_refused_or_predicted():
+    p = records.committed_params(("ff_hot",))["ff_hot"]
+    t = model.trim_model_one_temp(p, committed_family())
+    drift = model.drift_pp_pct(p, t.c_star, t.l_star)
+    assert t.refused or abs(t.drift_pp_pct / drift - 1) <= 0.10
+
+
+def test_fb_shifted_3_percent_refused_or_predicted():
+    # the typical part's 27 C currents, with its fb swinging 3 % more over
+    # temperature than the family's shape at its ratio
+    p = records.committed_params(("tt",))["tt"]
+    fam = committed_family()
+    a27 = float(model.i_out(p, 27.0, 0, 32))
+    b27 = (float(model.i_out(p, 27.0, 48, 32)) - a27) / 48
+    shape, _ = fam.at(32 * b27 / a27)
+    fb = 1 + 1.03 * (shape.fb - 1)
+
+    def i27_at(c):
+        return a27 + c * b27
+
+    def drift(c):
+        i = a27 * shape.fa + c * b27 * fb
+        return float(np.ptp(i) / i.mean() * 100)
+
+    t = one_temp(i27_at, fam)
+    assert t.refused or abs(t.drift_pp_pct / drift(t.c_star) - 1) <= 0.10
+    # the envelope is what holds it: with every ratio vouched for, the
+    # printed drift is off by more than 10 %
+    opened = trim.ShapeFamily(fam.ratios, fam.shapes, np.ones(len(fam.ratios), bool))
+    t = one_temp(i27_at, opened)
+    assert t.refused == () and abs(t.drift_pp_pct / drift(t.c_star) - 1) > 0.10

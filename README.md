@@ -71,14 +71,21 @@ failed part: the benches run it at the nearest codes, print
 the procedure and its checks; the other benches verify their own operating
 points the same way.
 
-The one-temperature trim (`trim.run_one_temp`) takes the same part's 27 C
-outputs at codes 16 and 48 and gives them the temperature behaviour of the
-typical corner's error model (`cedaro/trim_shape.csv`, made by `make
-shape`). It picks the slope code of least predicted drift, checks it at
-27 C against the code that its measured current implies, and then picks
-the level as above. Bench trim prints what it would program (`one_*`
-figures) and sweeps the part at those codes. The rows judge the
-three-temperature procedure only.
+The three-temperature trim predicts its part's drift with the curvature
+hinges in the curve: the PTAT current is solved from the measured points
+with the typical hinges of `cedaro/trim_hinge.csv`, and the knees are
+placed where the part's own I_P/I_C passes theirs. The one-temperature
+trim (`trim.run_one_temp`) takes the same part's 27 C outputs at codes 0
+and 48 and gives them the temperature behaviour of the error model at the
+part's I_C/I_P (`cedaro/trim_shape.csv`). It refuses a part whose ratio
+lies where the model's draws are not all predicted within 10 %
+(`cedaro/trim_envelope.csv`); both tables are made by `make shape` from
+the model parameters in `cedaro/params`. It picks the slope code of least
+predicted drift, checks it at 27 C against the code that its measured
+current implies, and then picks the level as above. Bench trim prints what
+it would program (`one_*` figures) and sweeps the part at those codes, and
+bench trim_chuck does the same with the 27 C points taken at 25 and 29 C.
+The rows judge the three-temperature procedure only.
 
 ## Curvature correction
 
@@ -259,13 +266,15 @@ correction, and the crossings (`doc/crossings.md`, make crossings on
     make mismatch   # block benches ota_offset, mirrors and passives over 100
                  # mismatch samples at tt, 27 and -40 C, outside CI:
                  # doc/mismatch.md and doc/mismatch.csv (~2 min on 2 cores)
-    make yield   # the error model's parameters at the three corners (bench
-                 # model_blocks), then 2000 mismatch draws a corner, each
+    make params  # the error model's parameters at the three corners (bench
+                 # model_blocks): cedaro/params
+    make yield   # 2000 mismatch draws a corner of those parameters, each
                  # trimmed: doc/yield.md and doc/yield.csv
     make sweep   # trimmed drift against each model parameter at tt:
                  # doc/sweep.md and doc/sweep.csv
-    make shape   # the one-temperature trim's shape from the typical
-                 # corner's model: cedaro/trim_shape.csv
+    make shape   # the trim's tables from cedaro/params: the hinges of the
+                 # three-temperature prediction, the one-temperature shapes
+                 # and their envelope (cedaro/trim_*.csv)
     make plots RUN=build/signoff/cedaro/spec LABEL="..." [BEFORE=dir]
                  # the datasheet's curves (doc/*.png) from a run's folders;
                  # BEFORE, a run without the correction, adds its plot
