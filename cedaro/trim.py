@@ -86,6 +86,15 @@ from scipy.optimize import minimize_scalar
 TEMPS = (-40.0, 27.0, 125.0)   # trim temperatures, C
 T_LO, T_HI = TEMPS[0], TEMPS[-1]
 CODE_MAX = 63                  # 6-bit slope and level codes
+
+# Refusal of the three-temperature trim, on its predicted drift. Hinge
+# gains and knees differ from part to part, which three temperatures cannot
+# show, so the prediction reads RATIO_LOW to 1.24 of the part's drift over
+# the model's mismatch draws (make yield). The bound is the 2 % row times
+# RATIO_LOW, so that no part over 2 % is programmed.
+DRIFT_ROW = 2.0                # %, the specification's drift row
+RATIO_LOW = 0.59               # least predicted over measured drift, model draws
+REFUSE_PCT = 1.15              # %, under DRIFT_ROW * RATIO_LOW
 SHAPE_TOL = 1e-9               # tables' ends and 27 C rows, and fa, fb at 27 C
 HINGE_TABLE = Path(__file__).with_name("trim_hinge.csv")
 
@@ -317,7 +326,7 @@ def _current(data, code, temp):
     return _positive(value, what)
 
 
-def solve_slope(data, c1=16, c2=48, max_drift_pct=2.0, flat_b_rel=0.01, hinge=None):
+def solve_slope(data, c1=16, c2=48, max_drift_pct=REFUSE_PCT, flat_b_rel=0.01, hinge=None):
     """Slope step: data = {code: {temp_C: current_A}} at level L0.
 
     flat_b_rel is the noise floor on B's slope: |B(125) - B(-40)| must be at
@@ -428,7 +437,7 @@ def refine_search(b_coef, c_start, points_at, runs=4, hinge=None):
     return measured, c_real
 
 
-def best_measured(points, max_drift_pct=2.0, b_coef=None, hinge=None):
+def best_measured(points, max_drift_pct=REFUSE_PCT, b_coef=None, hinge=None):
     """The measured code of least drift, each from its own three points
     (and with a Hinge, the chord's B placing the knees): returns (code,
     predicted drift % p-p). A part whose best code drifts more than
@@ -605,7 +614,7 @@ class Trim:
 
 
 def run_procedure(chord, points_at, levels_at, c1=16, c2=48, l0=32, target=10e-6,
-                  runs=4, max_drift_pct=2.0, hinge=None):
+                  runs=4, max_drift_pct=REFUSE_PCT, hinge=None):
     """The whole procedure on one part. chord = {c1: points, c2: points}
     at level l0; points_at(c) gives {temp_C: A} at (c, l0); levels_at(c,
     levels) gives {level: A at 27 C} at slope code c; hinge as in
@@ -994,7 +1003,7 @@ def main(argv=None):
     ap.add_argument("--c1", type=int, default=16)
     ap.add_argument("--c2", type=int, default=48)
     ap.add_argument("--l0", type=int, default=32)
-    ap.add_argument("--max-drift", type=float, default=2.0, help="refuse above this predicted p-p drift, %%")
+    ap.add_argument("--max-drift", type=float, default=REFUSE_PCT, help="refuse above this predicted p-p drift, %%")
     ap.add_argument("--i27", type=float, help="I(27 C) measured at (c*, L0), A: also solve the level")
     ap.add_argument("--levels", help="level,current_a at 27 C and c*, the solved level and its "
                                      "neighbour toward 10 uA: also keep the nearest (needs --i27)")

@@ -166,6 +166,8 @@ TRIM = """c_star = 45
 l_star = 30
 err27_pct = 0.1151
 drift_pp_pct = 0.2968
+pred_drift_pp_pct = 0.2800
+one_refused = 1
 one_c_star = 44
 one_l_star = 31
 one_pred_drift_pp_pct = 0.2501
@@ -184,7 +186,15 @@ def write_trim(root, names, text):
 def test_one_temp_row_known_answer(tmp_path):
     write_trim(tmp_path, results.CORNERS, TRIM)
     rows = results.one_temp_rows(tmp_path)
-    assert rows[2] == "| tt | 45 / 30 | 0.30 % | 44 / 31 | 0.25 % | -0.18 % | 0.31 % |"
+    assert rows[2] == "| tt | 45 / 30 | 0.28 % | 0.30 % | 0.94 | 44 / 31 | yes | 0.25 % | -0.18 % | 0.31 % |"
+    write_trim(tmp_path / "b", results.CORNERS, TRIM.replace("one_refused = 1", "one_refused = 0"))
+    assert "| 44 / 31 | no |" in results.one_temp_rows(tmp_path / "b")[2]
+
+
+def test_one_temp_row_garbled_refusal_fails(tmp_path):
+    write_trim(tmp_path, results.CORNERS, TRIM.replace("one_refused = 1", "one_refused = 2"))
+    with pytest.raises(results.ResultsError, match="refused flag"):
+        results.one_temp_rows(tmp_path)
 
 
 def test_one_temp_row_missing_figure_fails(tmp_path):
@@ -200,7 +210,7 @@ def test_sample_rows_in_sample_order_with_both_extremes(tmp_path):
     write_trim(tmp_path, ["tt_sample_2"], TRIM.replace("0.2968", "0.5500").replace("0.3140", "0.1000"))
     rows = results.sample_rows(tmp_path)
     assert [r.split(" | ")[0] for r in rows[2:4]] == ["| 2", "| 10"]
-    assert rows[-1] == "| least / greatest | | | 0.30 / 0.55 % | | | 0.10 / 0.31 % |"
+    assert rows[-1] == "| least / greatest | | | 0.30 / 0.55 % | 0.51 / 0.94 | | | | 0.10 / 0.31 % |"
 
 
 def test_sample_rows_without_samples_fail(tmp_path):

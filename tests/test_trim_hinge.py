@@ -56,6 +56,23 @@ def test_steep_part_refused():
     assert e.value.result.drift_pp_pct == pytest.approx(gen.drift(40, gen.STEEP), rel=0.01)
 
 
+def test_refusal_guard_banded_under_the_row(tmp_path):
+    # 1.33 % p-p is inside the 2 % row but over the guard-banded bound,
+    # 0.80 % is programmed
+    assert trim.REFUSE_PCT <= trim.DRIFT_ROW * trim.RATIO_LOW
+    for gain, refused in ((2.0, True), (1.5, False)):
+        path = tmp_path / f"hinge_{gain:g}.csv"
+        path.write_text("\n".join(gen.table_rows(gain=gain)) + "\n")
+        code, drift = gen.best(gain)
+        if refused:
+            with pytest.raises(Refused, match=r"exceeds 1\.15 %") as e:
+                solve_slope(points((16, 48), gain), hinge=load_hinge(path))
+            assert e.value.result.drift_pp_pct == pytest.approx(drift, rel=0.01)      # 1.33 %
+        else:
+            f = solve_slope(points((16, 48), gain), hinge=load_hinge(path))
+            assert (f.c_star, f.drift_pp_pct) == (code, pytest.approx(drift, rel=0.01))
+
+
 def test_refine_and_best_measured_with_hinges():
     f = solve_slope(part(), hinge=table())
     for start in (36, 42):

@@ -95,7 +95,7 @@ def sigmas(path=ROOT / "doc" / "mismatch.csv"):
     out = {r["quantity"]: float(r["sigma"]) for r in rows if r["temp_c"] == "27"}
     need = ("OTA1 input offset", "OTA2 input offset", "vgp copy ratio, ptat xm2 against xm1",
             "R_C/R_P ratio", "pnp delta-VBE, 1:8 pair", "slope unit current, 1.14/6 at I_C/32",
-            "level unit current, 0.8/6 at isum/128") + tuple(HINGES.values())
+            "level unit current, pfet_01v8 0.8/6 at isum/128") + tuple(HINGES.values())
     missing = [q for q in need if q not in out]
     if missing:
         raise SystemExit(f"{path}: no 27 C sigma for {missing}")
@@ -117,7 +117,7 @@ def draw(p, s, rng):
                             a1=(1 + e1) / (1 + e2), a3=(1 + e3) / (1 + e2), a_s=p.a_s * ((1 + ep) / (1 + e2)))
     q.r_c = dataclasses.replace(p.r_c, body=p.r_c.body * (1 + rng.normal(0, s["R_C/R_P ratio"] / 100)))
     q.k = units(p.k, s["slope unit current, 1.14/6 at I_C/32"] / 100, 0, 32, rng)
-    q.g = units(p.g, s["level unit current, 0.8/6 at isum/128"] / 100, 96, 128, rng)
+    q.g = units(p.g, s["level unit current, pfet_01v8 0.8/6 at isum/128"] / 100, 96, 128, rng)
 
     # drawn last, so that the draws above keep their order
     for name, quantity in HINGES.items():

@@ -84,38 +84,55 @@ def trim_rows(spec):
 
 
 def one_temp_rows(spec):
-    """Both trim modes on the same part at each corner (bench trim)."""
-    rows = ["| corner | three-temperature c* / L* | its drift | one-temperature c / L | predicted drift "
-            "| its 27 C error | its drift |", "|---|---|---|---|---|---|---|"]
+    """Both trim modes on the same part at each corner (bench trim): the
+    three-temperature codes, predicted and measured drift and their ratio,
+    and the one-temperature trim's codes, whether it refused the part, its
+    predicted drift and the part's drift at its codes."""
+    rows = ["| corner | three-temperature c* / L* | predicted drift | its drift | predicted / measured "
+            "| one-temperature c / L | refused | predicted drift | its 27 C error | its drift |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         f = figures(spec / "trim" / c / "command.log")
         g = lambda n: need(f, n, f"trim {c}")
-        rows.append(f"| {c} | {g('c_star')} / {g('l_star')} | {float(g('drift_pp_pct')):.2f} % | "
-                    f"{g('one_c_star')} / {g('one_l_star')} | {float(g('one_pred_drift_pp_pct')):.2f} % | "
+        rows.append(f"| {c} | {g('c_star')} / {g('l_star')} | {float(g('pred_drift_pp_pct')):.2f} % | "
+                    f"{float(g('drift_pp_pct')):.2f} % | "
+                    f"{float(g('pred_drift_pp_pct')) / float(g('drift_pp_pct')):.2f} | "
+                    f"{g('one_c_star')} / {g('one_l_star')} | {refused(g('one_refused'))} | "
+                    f"{float(g('one_pred_drift_pp_pct')):.2f} % | "
                     f"{float(g('one_err27_pct')):+.2f} % | {float(g('one_drift_pp_pct')):.2f} % |")
     return rows
 
 
+def refused(flag):
+    if flag not in ("0", "1"):
+        raise ResultsError(f"refused flag {flag!r}: must be 0 or 1")
+    return "yes" if flag == "1" else "no"
+
+
 def sample_rows(spec, corner="tt"):
     """Both trim modes at each mismatch sample of the bench trim, with the
-    least and greatest drift of each mode under the table."""
+    least and greatest drift of each mode and the predicted over measured
+    drift of the three-temperature trim under the table."""
     dirs = sorted((d for d in (spec / "trim").glob(f"{corner}_sample_*") if d.is_dir()),
                   key=lambda d: int(d.name.rsplit("_", 1)[1]))
     if not dirs:
         raise ResultsError(f"{spec / 'trim'}: no mismatch samples at {corner}")
-    rows = ["| sample | c* / L* | 27 C error | drift | one-temperature c / L | 27 C error | drift |",
-            "|---|---|---|---|---|---|---|"]
-    drifts = {"": [], "one_": []}
+    rows = ["| sample | c* / L* | 27 C error | drift | predicted / measured | one-temperature c / L "
+            "| refused | 27 C error | drift |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    drifts, ratios = {"": [], "one_": []}, []
     for d in dirs:
         f = figures(d / "command.log")
         g = lambda n: need(f, n, f"trim {d.name}")
         for mode in drifts:
             drifts[mode].append(float(g(mode + "drift_pp_pct")))
+        ratios.append(float(g("pred_drift_pp_pct")) / float(g("drift_pp_pct")))
         rows.append(f"| {d.name.rsplit('_', 1)[1]} | {g('c_star')} / {g('l_star')} | "
-                    f"{float(g('err27_pct')):+.2f} % | {float(g('drift_pp_pct')):.2f} % | "
-                    f"{g('one_c_star')} / {g('one_l_star')} | {float(g('one_err27_pct')):+.2f} % | "
-                    f"{float(g('one_drift_pp_pct')):.2f} % |")
-    rows.append(f"| least / greatest | | | {min(drifts['']):.2f} / {max(drifts['']):.2f} % | | | "
+                    f"{float(g('err27_pct')):+.2f} % | {float(g('drift_pp_pct')):.2f} % | {ratios[-1]:.2f} | "
+                    f"{g('one_c_star')} / {g('one_l_star')} | {refused(g('one_refused'))} | "
+                    f"{float(g('one_err27_pct')):+.2f} % | {float(g('one_drift_pp_pct')):.2f} % |")
+    rows.append(f"| least / greatest | | | {min(drifts['']):.2f} / {max(drifts['']):.2f} % | "
+                f"{min(ratios):.2f} / {max(ratios):.2f} | | | | "
                 f"{min(drifts['one_']):.2f} / {max(drifts['one_']):.2f} % |")
     return rows
 
