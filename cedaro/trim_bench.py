@@ -2,14 +2,12 @@
 # trim_bench.py: trim procedure on the whole circuit
 # ----------------------------------------------------------------------------
 """Bench 'trim': the trim procedure on the transistors at one corner or
-mismatch sample, then a final temperature sweep at the chosen codes. The
-one-temperature trim (trim.run_one_temp, with the shapes of
-cedaro/trim_shape.csv and their envelope) then runs on the same part from
-its verified 27 C points, and where its codes differ they are swept in the
-same deck as the final sweep (one_* figures). Bench 'trim_chuck' (argument
-chuck) runs the one-temperature trim alone, twice, with its "27 C" points
-taken at 25 and at 29 C, as on a tester whose chuck is 2 C off, and sweeps
-each programmed part (one25_*, one29_* figures).
+mismatch sample, then a final temperature sweep at the chosen codes.
+Bench 'trim_chuck' (argument chuck) runs the one-temperature trim
+(trim.run_one_temp, with the shapes of cedaro/trim_shape.csv and their
+envelope) on the same part three times, with its "27 C" points taken at
+27 C and, as on a tester whose chuck is 2 C off, at 25 and at 29 C, and
+sweeps each programmed part (one_*, one25_*, one29_* figures).
 The 27 C current of each measured code is a verified operating point
 (sim.verify_lines); its -40 and 125 C currents come from the two halves of
 a sweep started at 27 C, which must agree with the verified point there.
@@ -28,7 +26,7 @@ C1, C2, L0, C_MID = 16, 48, 32, 32
 ONE_C1 = 0                     # the one-temperature chord's first code
 SHAPE = sim.ROOT / "cedaro" / "trim_shape.csv"
 ENVELOPE = sim.ROOT / "cedaro" / "trim_envelope.csv"
-CHUCK = (25.0, 29.0)           # C, the tester's "27 C"
+CHUCK = (27.0, 25.0, 29.0)     # C, the tester's "27 C": right, and 2 C off
 TARGET = 10e-6
 REFINE_RUNS = 4
 
@@ -148,14 +146,13 @@ def at(curve, t):
     return amps[i]
 
 
-def trim_part(report=print, one_temp=False):
+def trim_part(report=print):
     """The trim procedure on this corner's transistors: returns a
     trim.Trim, whose c_star and l_star are the codes to run at, and
     reports the untrimmed figures and each step. A part that the procedure
     refuses comes back at its nearest codes (clamped into 0..63) with
     trim_refused = 1 and each reason as a note, so that the bench's own
-    figures judge it as a failed part. With one_temp, the level run also
-    measures the points that the one-temperature trim will likely need."""
+    figures judge it as a failed part."""
     sim.seed_guess(C1, L0)
     ST_SEEN.clear()
     runs = measure([("c1", C1, L0), ("c2", C2, L0), ("mid", C_MID, L0)], sweep=("c1", "c2"))
@@ -165,10 +162,7 @@ def trim_part(report=print, one_temp=False):
     # level from the verified 27 C point at (c*, L0), then the solved level
     # and its neighbour toward 10 uA measured as verified points in one run.
     def levels_at(c, levels):
-        # with one_temp, that trim's likely points ride along (one_temp_guess)
-        extra = [(f"o{cc}_{x}", cc, x) for cc, x in (one_temp_guess() if one_temp else [])
-                 if not (cc == c and x in levels)]
-        got = measure([(f"l{x}", c, x) for x in levels] + extra, sweep=())
+        got = measure([(f"l{x}", c, x) for x in levels], sweep=())
         return {x: got[f"l{x}"]["points"][27.0] for x in levels}
 
     part = trim.run_procedure({C1: runs["c1"]["points"], C2: runs["c2"]["points"]},
@@ -274,10 +268,15 @@ def report_final(fin, prefix=""):
     print(f"{prefix}drift_pp_pct = {peak_to_peak_pct(fin['curve'][1]):.4f}")
 
 
+def chuck_prefix(temp):
+    return "one_" if temp == 27.0 else f"one{temp:g}_"
+
+
 def main_chuck():
-    """The one-temperature trim with the chuck at 25 and at 29 C: the chord
-    at each temperature in one run, its likely points in a second, what it
-    still asks for after; then both programmed parts swept in one deck."""
+    """The one-temperature trim with the chuck at 27, 25 and 29 C: the
+    chord at each temperature in one run, its likely points in a second,
+    what it still asks for after; then the programmed parts swept in one
+    deck."""
     sim.seed_guess(C2, L0)
     parts = {}
     for temp in CHUCK:
@@ -286,32 +285,24 @@ def main_chuck():
         guess = one_temp_guess(at, (ONE_C1, C2))
         if guess:
             measure([(f"t{tag}_{c}_{x}", c, x) for c, x in guess], sweep=(), temp=temp, store=at)
-        parts[temp] = one_temp(prefix=f"one{tag}_", temp=temp, at=at)
+        parts[temp] = one_temp(prefix=chuck_prefix(temp), temp=temp, at=at)
 
     codes = list(dict.fromkeys((p.c_star, p.l_star) for p in parts.values()))
     ST_SEEN.clear()
     got = measure([(f"p{c}_{l}", c, l) for c, l in codes])
     print(f"st_max_final = {max(ST_SEEN):.4f}")
     for temp, p in parts.items():
-        report_final(got[f"p{p.c_star}_{p.l_star}"], f"one{temp:g}_")
+        report_final(got[f"p{p.c_star}_{p.l_star}"], chuck_prefix(temp))
     return 0
 
 
 def main():
     AT27.clear()
-    part = trim_part(one_temp=True)
-
-    # the one-temperature trim of the same part, from its 27 C points; both
-    # parts' final sweeps then run in one deck
-    one = one_temp()
-    codes = [("final", part.c_star, part.l_star)]
-    if (one.c_star, one.l_star) != (part.c_star, part.l_star):
-        codes.append(("one", one.c_star, one.l_star))
+    part = trim_part()
     ST_SEEN.clear()
-    got = measure(codes)
+    got = measure([("final", part.c_star, part.l_star)])
     print(f"st_max_final = {max(ST_SEEN):.4f}")
     report_final(got["final"])
-    report_final(got[codes[-1][0]], "one_")
     return 0
 
 

@@ -167,7 +167,6 @@ l_star = 30
 err27_pct = 0.1151
 drift_pp_pct = 0.2968
 pred_drift_pp_pct = 0.2800
-one_refused = 1
 one_c_star = 44
 one_l_star = 31
 one_pred_drift_pp_pct = 0.2501
@@ -183,34 +182,26 @@ def write_trim(root, names, text):
         (d / "command.log").write_text(text)
 
 
-def test_one_temp_row_known_answer(tmp_path):
+def test_prediction_row_known_answer(tmp_path):
     write_trim(tmp_path, results.CORNERS, TRIM)
-    rows = results.one_temp_rows(tmp_path)
-    assert rows[2] == "| tt | 45 / 30 | 0.28 % | 0.30 % | 0.94 | 44 / 31 | yes | 0.25 % | -0.18 % | 0.31 % |"
-    write_trim(tmp_path / "b", results.CORNERS, TRIM.replace("one_refused = 1", "one_refused = 0"))
-    assert "| 44 / 31 | no |" in results.one_temp_rows(tmp_path / "b")[2]
+    rows = results.prediction_rows(tmp_path)
+    assert rows[2] == "| tt | 45 / 30 | 0.28 % | 0.30 % | 0.94 |"
 
 
-def test_one_temp_row_garbled_refusal_fails(tmp_path):
-    write_trim(tmp_path, results.CORNERS, TRIM.replace("one_refused = 1", "one_refused = 2"))
-    with pytest.raises(results.ResultsError, match="refused flag"):
-        results.one_temp_rows(tmp_path)
-
-
-def test_one_temp_row_missing_figure_fails(tmp_path):
-    write_trim(tmp_path, results.CORNERS, TRIM.replace("one_drift_pp_pct", "one_drift"))
+def test_prediction_row_missing_figure_fails(tmp_path):
+    write_trim(tmp_path, results.CORNERS, TRIM.replace("pred_drift_pp_pct", "pred_drift"))
     with pytest.raises(results.ResultsError):
-        results.one_temp_rows(tmp_path)
+        results.prediction_rows(tmp_path)
 
 
 def test_sample_rows_in_sample_order_with_both_extremes(tmp_path):
-    # samples 2 and 10: numeric order, not text order; the worst of each
-    # mode comes from a different sample
+    # samples 2 and 10: numeric order, not text order; the worst drift and
+    # the worst ratio come from different samples
     write_trim(tmp_path, ["tt_sample_10"], TRIM)
-    write_trim(tmp_path, ["tt_sample_2"], TRIM.replace("0.2968", "0.5500").replace("0.3140", "0.1000"))
+    write_trim(tmp_path, ["tt_sample_2"], TRIM.replace("0.2968", "0.5500").replace("0.2800", "0.6000"))
     rows = results.sample_rows(tmp_path)
     assert [r.split(" | ")[0] for r in rows[2:4]] == ["| 2", "| 10"]
-    assert rows[-1] == "| least / greatest | | | 0.30 / 0.55 % | 0.51 / 0.94 | | | | 0.10 / 0.31 % |"
+    assert rows[-1] == "| least / greatest | | | | 0.30 / 0.55 % | 0.94 / 1.09 |"
 
 
 def test_sample_rows_without_samples_fail(tmp_path):

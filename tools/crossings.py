@@ -24,10 +24,9 @@ CONFIG = "crossings/cedaro_crossings.toml"
 BENCHES = ("trim", "trim_chuck", "headroom", "startup", "stab", "line", "detector")
 ONCE = ("trim", "trim_chuck", "headroom")
 SHOWN = {
-    "trim":    ("c_star", "l_star", "err27_pct", "drift_pp_pct", "pred_drift_pp_pct", "pred_over_measured",
-                "one_c_star", "one_l_star", "one_refused", "one_err27_pct", "one_drift_pp_pct",
-                "one_pred_drift_pp_pct", "one_pred_over_measured"),
-    "trim_chuck": ("one25_c_star", "one25_l_star", "one25_refused", "one25_drift_pp_pct",
+    "trim":    ("c_star", "l_star", "err27_pct", "drift_pp_pct", "pred_drift_pp_pct", "pred_over_measured"),
+    "trim_chuck": ("one_c_star", "one_l_star", "one_refused", "one_drift_pp_pct", "one_pred_over_measured",
+                   "one25_c_star", "one25_l_star", "one25_refused", "one25_drift_pp_pct",
                    "one25_pred_over_measured", "one29_c_star", "one29_l_star", "one29_refused",
                    "one29_drift_pp_pct", "one29_pred_over_measured"),
     "headroom": ("vgl_ratio_pct", "isum_ratio_pct", "ratio_pct", "dvsd_mv", "main_vsd_vt", "casc_vsd_vt"),
@@ -111,14 +110,11 @@ def verdict(bench, fig):
         ok = ok and abs(float(fig["err27_pct"])) <= 2 and float(fig["drift_pp_pct"]) <= CORRECTED
         if not ok:
             return f"missed (codes spare under {SPARE}, or a row)"
-        aims = []
         if abs(float(fig["pred_drift_pp_pct"]) / float(fig["drift_pp_pct"]) - 1) > PREDICTED:
-            aims.append("prediction off by more than 10 %")
-        if "one_refused" in fig and not one_temp_ok(fig, "one_"):
-            aims.append("one-temperature trim vouches wrongly")
-        return "met" if not aims else "met; aim missed: " + ", ".join(aims)
+            return "met; aim missed: prediction off by more than 10 %"
+        return "met"
     if bench == "trim_chuck":
-        bad = [p[:-1] for p in ("one25_", "one29_") if not one_temp_ok(fig, p)]
+        bad = [p[:-1] for p in ("one_", "one25_", "one29_") if not one_temp_ok(fig, p)]
         return "met" if not bad else "missed at " + ", ".join(bad)
     limits = {
               "headroom": lambda f: (abs(float(f["ratio_pct"])) <= RATIO_MAX
@@ -160,12 +156,12 @@ def write(runs, names, made):
              f"`{CONFIG}`: process, passives high or low, supply and temperature (the trim sweeps "
              f"temperature itself). The trim must keep {SPARE} codes spare at each end of 0..63, and "
              f"its drift must meet the project's corrected-drift row ({CORRECTED:g} % p-p). The "
-             "one_* figures are the one-temperature trim of the same part, which no row judges: "
-             "it must refuse its part or program it within the specification's drift row "
-             f"({DRIFT_MAX:g} % p-p) with a printed drift within {PREDICTED * 100:g} % of the part's, and "
-             f"aims at {ONE_AIM:g} %. The three-temperature prediction aims at {PREDICTED * 100:g} % of "
-             "the measured drift (pred_over_measured). Bench trim_chuck runs the one-temperature "
-             "trim with its 27 C points taken at 25 C and at 29 C (a chuck off by 2 C). Bench "
+             f"three-temperature prediction aims at {PREDICTED * 100:g} % of the measured drift "
+             "(pred_over_measured). Bench trim_chuck runs the one-temperature trim on the same part "
+             "with its 27 C points taken at 27 C (one_*) and at 25 and 29 C (a chuck off by 2 C), "
+             "which no row judges: it must refuse its part or program it within the specification's "
+             f"drift row ({DRIFT_MAX:g} % p-p) with a printed drift within {PREDICTED * 100:g} % of the "
+             f"part's, and aims at {ONE_AIM:g} %. Bench "
              "headroom gives each mirror's copy against its reference (ratio, VSD difference) and "
              f"the least VSD of every main and cascode in VT, at -40 and 125 C and codes 4/4 and "
              f"59/59: a copy within {RATIO_MAX:g} % and every device at {SAT_VT:g} VT or more. "

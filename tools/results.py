@@ -83,57 +83,41 @@ def trim_rows(spec):
     return rows
 
 
-def one_temp_rows(spec):
-    """Both trim modes on the same part at each corner (bench trim): the
-    three-temperature codes, predicted and measured drift and their ratio,
-    and the one-temperature trim's codes, whether it refused the part, its
-    predicted drift and the part's drift at its codes."""
-    rows = ["| corner | three-temperature c* / L* | predicted drift | its drift | predicted / measured "
-            "| one-temperature c / L | refused | predicted drift | its 27 C error | its drift |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+def prediction_rows(spec):
+    """The three-temperature trim at each corner (bench trim): codes,
+    predicted and measured drift and their ratio."""
+    rows = ["| corner | c* / L* | predicted drift | drift after trim | predicted / measured |",
+            "|---|---|---|---|---|"]
     for c in CORNERS:
         f = figures(spec / "trim" / c / "command.log")
         g = lambda n: need(f, n, f"trim {c}")
-        rows.append(f"| {c} | {g('c_star')} / {g('l_star')} | {float(g('pred_drift_pp_pct')):.2f} % | "
-                    f"{float(g('drift_pp_pct')):.2f} % | "
-                    f"{float(g('pred_drift_pp_pct')) / float(g('drift_pp_pct')):.2f} | "
-                    f"{g('one_c_star')} / {g('one_l_star')} | {refused(g('one_refused'))} | "
-                    f"{float(g('one_pred_drift_pp_pct')):.2f} % | "
-                    f"{float(g('one_err27_pct')):+.2f} % | {float(g('one_drift_pp_pct')):.2f} % |")
+        pred, drift = float(g("pred_drift_pp_pct")), float(g("drift_pp_pct"))
+        rows.append(f"| {c} | {g('c_star')} / {g('l_star')} | {pred:.2f} % | {drift:.2f} % | "
+                    f"{pred / drift:.2f} |")
     return rows
 
 
-def refused(flag):
-    if flag not in ("0", "1"):
-        raise ResultsError(f"refused flag {flag!r}: must be 0 or 1")
-    return "yes" if flag == "1" else "no"
-
-
 def sample_rows(spec, corner="tt"):
-    """Both trim modes at each mismatch sample of the bench trim, with the
-    least and greatest drift of each mode and the predicted over measured
-    drift of the three-temperature trim under the table."""
+    """The three-temperature trim at each mismatch sample of the bench
+    trim, with the least and greatest drift and predicted over measured
+    drift under the table."""
     dirs = sorted((d for d in (spec / "trim").glob(f"{corner}_sample_*") if d.is_dir()),
                   key=lambda d: int(d.name.rsplit("_", 1)[1]))
     if not dirs:
         raise ResultsError(f"{spec / 'trim'}: no mismatch samples at {corner}")
-    rows = ["| sample | c* / L* | 27 C error | drift | predicted / measured | one-temperature c / L "
-            "| refused | 27 C error | drift |",
-            "|---|---|---|---|---|---|---|---|---|"]
-    drifts, ratios = {"": [], "one_": []}, []
+    rows = ["| sample | c* / L* | 27 C error | predicted drift | drift | predicted / measured |",
+            "|---|---|---|---|---|---|"]
+    drifts, ratios = [], []
     for d in dirs:
         f = figures(d / "command.log")
         g = lambda n: need(f, n, f"trim {d.name}")
-        for mode in drifts:
-            drifts[mode].append(float(g(mode + "drift_pp_pct")))
-        ratios.append(float(g("pred_drift_pp_pct")) / float(g("drift_pp_pct")))
+        pred, drift = float(g("pred_drift_pp_pct")), float(g("drift_pp_pct"))
+        drifts.append(drift)
+        ratios.append(pred / drift)
         rows.append(f"| {d.name.rsplit('_', 1)[1]} | {g('c_star')} / {g('l_star')} | "
-                    f"{float(g('err27_pct')):+.2f} % | {float(g('drift_pp_pct')):.2f} % | {ratios[-1]:.2f} | "
-                    f"{g('one_c_star')} / {g('one_l_star')} | {refused(g('one_refused'))} | "
-                    f"{float(g('one_err27_pct')):+.2f} % | {float(g('one_drift_pp_pct')):.2f} % |")
-    rows.append(f"| least / greatest | | | {min(drifts['']):.2f} / {max(drifts['']):.2f} % | "
-                f"{min(ratios):.2f} / {max(ratios):.2f} | | | | "
-                f"{min(drifts['one_']):.2f} / {max(drifts['one_']):.2f} % |")
+                    f"{float(g('err27_pct')):+.2f} % | {pred:.2f} % | {drift:.2f} % | {ratios[-1]:.2f} |")
+    rows.append(f"| least / greatest | | | | {min(drifts):.2f} / {max(drifts):.2f} % | "
+                f"{min(ratios):.2f} / {max(ratios):.2f} |")
     return rows
 
 
@@ -339,10 +323,10 @@ def section(build, commit, date):
     lines += table(spec / "table.md") + [""]
     lines += ["The trim procedure at each corner, same run (bench trim; the trimmed figures come from "
               "the final temperature sweep at the chosen codes).", ""] + trim_rows(spec) + [""]
-    lines += ["The one-temperature trim of the same parts, same run (bench trim: codes from the 27 C "
-              "points alone with the model's shape, then swept from -40 to 125 C at those codes).", ""]
-    lines += one_temp_rows(spec) + [""]
-    lines += ["Both trim modes at each of the 20 mismatch samples at tt, same run (bench trim).", ""]
+    lines += ["The trim's predicted drift against the drift that the final sweep measures, same run "
+              "(bench trim; the prediction carries the curvature hinges).", ""]
+    lines += prediction_rows(spec) + [""]
+    lines += ["The trim at each of the 20 mismatch samples at tt, same run (bench trim).", ""]
     lines += sample_rows(spec) + [""]
     lines += ["Start-up in the same run (bench startup: the 10 us ramp and releases from the "
               "zero-current state at a steady supply, at the corner's supply and at 1.62 and 1.98 V; "
@@ -377,8 +361,8 @@ def datasheet(build, commit, date):
            "schematic leaves with the extracted slope-trim mirror.")
     return {"characteristics": [run, ""] + characteristics(spec),
             "codes": [run, ""] + trim_rows(spec),
-            "one_temp": [run, ""] + one_temp_rows(spec) + ["", "Both modes at each of the 20 mismatch "
-                         "samples at tt, same run (bench trim).", ""] + sample_rows(spec),
+            "prediction": [run, ""] + prediction_rows(spec) + ["", "At each of the 20 mismatch "
+                           "samples at tt, same run (bench trim).", ""] + sample_rows(spec),
             "model": [run, ""] + model_rows(spec) + ["", "The model's parameters at each corner, "
                       "fitted from the block benches of the same run (bench model).", ""] + param_rows(spec) +
                      ["", "Share of each error term in the model's "
