@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * The trimmed output bows down by 0.6 to 1.1 % p-p (resistor TC2, VBE
 * curvature). Two hinges add current into the sum at the ends of the range:
-*   ihot  = sH max(0, I_P - bH I_C)    above ~55 C, bH = 1.75, sH = 0.042
+*   ihot  = sH max(0, I_P - bH I_C)    above ~55 C, bH = 1.75, sH = 0.063
 *   icold = sL max(0, bL I_C - I_P)    below ~10 C, bL = 1.35, sL = 0.046
 * Each knee is a ratio of two mirror copies, so it follows I_P/I_C and not
 * a threshold voltage. ihot and icold both go to isum in the top.
@@ -52,7 +52,10 @@ xmh12 nh12 vgc  vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=
 xch12 kh   vcp  nh12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmh13 nh13 vgc  vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=6 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xch13 kh   vcp  nh13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* kh diode, 12 units, and two units out: sH = 0.25/6. Regular-Vt units give
+* kh diode, 12 units, and three units out: sH = 0.25/4. Two units (sH =
+* 0.042) were chosen with the level reference's hot error in the curve;
+* without it the model's worst drift over its draws is 0.58 % with two and
+* 0.43 % with three (100 draws a corner). Regular-Vt units give
 * the diode ~0.2 V more VSG than lvt, which keeps the slope units' cascodes
 * saturated above the knee, and cut its leak when off (~3 nA at ff, 125 C
 * with lvt). Under the knee the slope units pull kh to vdd and the diode is
@@ -72,6 +75,7 @@ xdh11  kh   kh   vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=6 ad=0.29 as=0.29 
 xdh12  kh   kh   vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoh1  ihot kh   vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output units, 45 nA at 125 C
 xoh2  ihot kh   vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoh3  ihot kh   vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cold hinge: 12 slope units (0.375 I_C) sunk at kc against 0.278 I_P
 * 12 slope units into the NMOS diode
