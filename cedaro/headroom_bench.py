@@ -9,8 +9,12 @@ trim range that a part may use (codes 4/4 and 59/59). Every figure comes
 from the first sample of a kicked transient that shows the operating point
 to be an equilibrium (sim.verify_lines).
 
-The bench runs at fixed codes, not at a trimmed part's: the mirrors' currents
-span the trim range at these two ends, so a trimmed part lies between them.
+The bench runs at fixed codes, not at a trimmed part's. Slope codes 40 and
+52 bracket every trimmed part of the corners, crossings and samples (44 to
+51), and level codes 4 and 59 are the ends that a part may use with 4
+codes spare, so a trimmed part's currents lie between the two points. At
+slope code 4, far below any part, the operating point at ss_cold, 125 C
+was no equilibrium and took four solves.
 """
 import sys
 from dataclasses import dataclass
@@ -19,7 +23,7 @@ import numpy as np
 
 from cedaro import sim
 
-CODES = ((4, 4), (59, 59))
+CODES = ((40, 4), (52, 59))
 VT_PER_K = 1.380649e-23 / 1.602176634e-19
 TEMPS = (-40.0, 125.0)
 PMOS, NMOS, PMOS_HV = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
@@ -126,29 +130,30 @@ def judge(points):
 
 
 def run_codes():
-    """Verified points at each code pair and temperature: [(temp, {name: value})]."""
+    """Verified points at each code pair and temperature: [(temp, {name: value})].
+    Each temperature has its own deck, started from its own guess: one deck
+    for both, from the 27 C guess, left a false operating point at 125 C
+    (ss_cold, codes 4/4) that every retry had to solve again."""
     names = " ".join(e for _, e in columns())
     saves = " ".join(d.current() for pair in MIRRORS.values() for d in pair)
 
-    def job(first):
+    def job(t, first):
         control = list(first) + [f"save all {saves}"]
         for k, (c, l) in enumerate(CODES):
             if k:
                 control += sim.alter_codes(c, l)
-            for t in TEMPS:
-                tag = f"hr_{c}_{l}_{t:g}"
-                control += sim.verify_lines(tag, t) + [f"wrdata {tag}.txt {names}"]
+            tag = f"hr_{c}_{l}_{t:g}"
+            control += sim.verify_lines(tag, t) + [f"wrdata {tag}.txt {names}"]
         c0, l0 = CODES[0]
-        sim.run("headroom", sim.dut(c0, l0, follow=True, kick=True), control)
+        sim.run(f"headroom_{t:g}", sim.dut(c0, l0, t, follow=True, kick=True), control)
         points = []
         for c, l in CODES:
-            for t in TEMPS:
-                tag = f"hr_{c}_{l}_{t:g}"
-                sim.check_verified(tag)
-                points.append((t, read_point(sim.Path(sim.env("SIGNOFF_DIR")) / f"{tag}.txt")))
+            tag = f"hr_{c}_{l}_{t:g}"
+            sim.check_verified(tag)
+            points.append((t, read_point(sim.Path(sim.env("SIGNOFF_DIR")) / f"{tag}.txt")))
         return points
 
-    return sim.with_retry(job)
+    return [x for t in TEMPS for x in sim.with_retry(lambda first, t=t: job(t, first))]
 
 
 def main():

@@ -89,11 +89,11 @@ CODE_MAX = 63                  # 6-bit slope and level codes
 
 # Refusal of the three-temperature trim, on its predicted drift. Hinge
 # gains and knees differ from part to part, which three temperatures cannot
-# show, so the prediction reads RATIO_LOW to 1.23 of the part's drift over
-# the model's mismatch draws (make yield). The bound is the 2 % row times
-# RATIO_LOW, so that no part over 2 % is programmed.
+# show, so the prediction reads RATIO_LOW to 1.68 of the part's drift over
+# the model's mismatch draws (make yield). The bound lies under the 2 % row
+# times RATIO_LOW, so that no part over 2 % is programmed.
 DRIFT_ROW = 2.0                # %, the specification's drift row
-RATIO_LOW = 0.58               # least predicted over measured drift, model draws
+RATIO_LOW = 0.67               # least predicted over measured drift, model draws
 REFUSE_PCT = 1.15              # %, under DRIFT_ROW * RATIO_LOW
 SHAPE_TOL = 1e-9               # tables' ends and 27 C rows, and fa, fb at 27 C
 HINGE_TABLE = Path(__file__).with_name("trim_hinge.csv")
