@@ -12,9 +12,7 @@ to be an equilibrium (sim.verify_lines).
 The bench runs at fixed codes, not at a trimmed part's. Slope codes 40 and
 52 bracket every trimmed part of the corners, crossings and samples (44 to
 51), and level codes 4 and 59 are the ends that a part may use with 4
-codes spare, so a trimmed part's currents lie between the two points. At
-slope code 4, far below any part, the operating point at ss_cold, 125 C
-was no equilibrium and took four solves.
+codes spare, so a trimmed part's currents lie between the two points.
 """
 import sys
 from dataclasses import dataclass
@@ -129,23 +127,33 @@ def judge(points):
     return out, worst_main, worst_casc
 
 
+def guess_at(t, c, l):
+    """.nodeset lines of the state at t (C), reached by a temperature sweep
+    from 27 C at codes c, l, as the trim's sweeps reach it. A fresh
+    operating point at 125 C (ss_cold) lost a loop, and the ones after it
+    were no equilibrium until a 300 us settling transient."""
+    tag = f"walk_{t:g}"
+    step = 2 if t > 27 else -1
+    sim.run(tag, sim.dut(c, l, 27.0, follow=True), [f"dc temp 27 {t:g} {step}", f"wrnodev {tag}.ic"])
+    return sim.guess_lines(sim.Path(sim.env("SIGNOFF_DIR")) / f"{tag}.ic", skip=())
+
+
 def run_codes():
     """Verified points at each code pair and temperature: [(temp, {name: value})].
-    Each temperature has its own deck, started from its own guess: one deck
-    for both, from the 27 C guess, left a false operating point at 125 C
-    (ss_cold, codes 4/4) that every retry had to solve again."""
+    Each temperature has its own deck, started from a state that a
+    temperature sweep from 27 C reached at the first code pair."""
     names = " ".join(e for _, e in columns())
     saves = " ".join(d.current() for pair in MIRRORS.values() for d in pair)
+    c0, l0 = CODES[0]
 
-    def job(t, first):
+    def job(t, guess, first):
         control = list(first) + [f"save all {saves}"]
         for k, (c, l) in enumerate(CODES):
             if k:
                 control += sim.alter_codes(c, l)
             tag = f"hr_{c}_{l}_{t:g}"
             control += sim.verify_lines(tag, t) + [f"wrdata {tag}.txt {names}"]
-        c0, l0 = CODES[0]
-        sim.run(f"headroom_{t:g}", sim.dut(c0, l0, t, follow=True, kick=True), control)
+        sim.run(f"headroom_{t:g}", sim.dut(c0, l0, t, follow=True, kick=True, guess=guess), control)
         points = []
         for c, l in CODES:
             tag = f"hr_{c}_{l}_{t:g}"
@@ -153,7 +161,12 @@ def run_codes():
             points.append((t, read_point(sim.Path(sim.env("SIGNOFF_DIR")) / f"{tag}.txt")))
         return points
 
-    return [x for t in TEMPS for x in sim.with_retry(lambda first, t=t: job(t, first))]
+    sim.seed_guess(c0, l0)
+    out = []
+    for t in TEMPS:
+        guess = guess_at(t, c0, l0)
+        out += sim.with_retry(lambda first, t=t, guess=guess: job(t, guess, first))
+    return out
 
 
 def main():

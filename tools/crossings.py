@@ -210,10 +210,11 @@ def main():
         if not parse(p.stdout):
             print(p.stdout[-2000:] + p.stderr[-2000:], file=sys.stderr)
             return 1
-        # which run each bench's figures come from: this one, or the last
+        # which run each bench's figures come from: this one, or the last;
+        # kept after each group, so that a later group's failure loses none
         for b in group:
             made[b] = {"rev": rev, "cmd": cmd.replace(f"-j {args.j} ", ""), "out": out}
-    record.write_text(json.dumps(made, indent=1))
+        record.write_text(json.dumps(made, indent=1))
     missing = [b for b in BENCHES if b not in made]
     if missing:
         raise SystemExit(f"crossings: no run of {', '.join(missing)} yet: run them all")
