@@ -628,3 +628,83 @@ DC (no new state, the start-up circuit's sense copies unchanged, st low
 in every sweep) and the copies' VDS matching. Not checked by the review:
 noise (a hand estimate of +1-3 % in noise power), start-up transients,
 stab at the other corners, mismatch at -40 and 125 C, and layout.
+
+
+6. Review of the curvature stage
+--------------------------------
+
+Read from the netlists, the trim procedure and the records of the
+curvature stage, with the benches run at crossings outside the grid of
+that stage (the skewed processes). Each row gives what was done and the
+test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R5-1
+     - The one-temperature trim took one shape from the typical model for
+       every part and never refused; at ff_hot it printed 0.28 % for a part
+       that drifted 1.13 %.
+     - high
+     - The shape is a family over the 27 C ratio I_C/I_P, made by
+       ``make shape`` from the committed model parameters, with an envelope
+       that vouches for a ratio only where every model draw near it is
+       predicted within 10 %. None is: the three corners give the same
+       ratio (0.669-0.670) and the OTA offsets and hinges, which set the
+       drift, barely move it. The mode therefore refuses every part. A 2 C
+       chuck error moves the ratio by about 1.2 % (0.6 % a degree).
+     - ``tests/test_trim_family.py`` (the committed tables remade from the
+       parameters, the ff_hot part and the part with fb 3 % off refused);
+       ``make yield``; bench ``trim_chuck`` at the crossings; listed as
+       ``one_temp_trim`` in ``signoff/pending``.
+   * - R5-2
+     - The three-temperature prediction read 10-41 % low once the hinges
+       were in, so the 2 % refusal was about 2.8 % on the part.
+     - medium
+     - The prediction carries the hinges: the PTAT and CTAT currents are
+       solved from the three points with the typical hinges, and the knees
+       are placed at the part's own I_P/I_C. Transistor runs read 0.97 to
+       1.00 of the measured drift. On the model's draws 22 % still miss
+       10 % (ratios 0.585 to 1.228), because the hinges' gains and knees
+       vary from part to part. The refusal is guard-banded at 1.15 %
+       predicted, which is under the 2 % row times the least ratio.
+     - ``tests/test_trim_hinge.py`` (a hinged part within 1 %, a 2.2 %
+       part and a 1.33 % part refused, a 0.80 % part programmed);
+       bench trim and the crossings print predicted over measured;
+       ``make yield``; listed as ``trim_prediction``.
+   * - R5-5
+     - The planted correction fault (2 diode units, 6x) was caught by the
+       2 % row and the refusal as well, so it did not show what the 0.8 %
+       row adds.
+     - low
+     - The fault is now 4 diode units in place of 12 (3x). Bench trim on
+       a patched copy of 9dce94c gave 1.577 / 1.523 / 1.598 % p-p at tt /
+       ss_cold / ff_hot: the project's 0.8 % row misses at every corner,
+       the specification's 2 % row is met. The trim's guard-banded
+       refusal also sees it at tt and ff_hot (predicted 1.17 and 1.22 %,
+       over 1.15 %) but programs it at ss_cold (1.12 %).
+     - fault ``curve_hot_diode_units`` on the row ``corrected_drift``.
+   * - R5-6
+     - At fs, low R, 1.62 V, 125 C the level reference's cascode fell into
+       triode (main VSG 0.23 V), its mains at 0.21 V of VSD against 0.35 V
+       in the copies, +3.4 % a copy; the trimmed drift was 1.35 %.
+     - high
+     - The level units' mains are regular-Vt pfet_01v8 (VSG 0.79-1.18 V),
+       the cascodes stay lvt on vcp: a copy sits within 0.03 % of the
+       reference at every process and skew. The NMOS mains on vcn sat at
+       0.09 V when cold and read 0.4 % apart; vcn now comes from 540 k.
+       The same crossing now drifts 0.52 %.
+     - bench ``headroom`` (rows ``mirror_ratio``, ``mirror_main_headroom``
+       and ``mirror_cascode_headroom`` at the three corners, and the
+       crossings with sf and fs); the bench on the old circuit at that
+       crossing gave 4.46 % and 0.33 VT.
+
+R5-3 (power-down) and the start-up overshoot of R4-3 are the next stage's.
+R5-4 (CI time) was met before this stage, and this stage's run is in the
+README.

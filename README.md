@@ -71,21 +71,23 @@ failed part: the benches run it at the nearest codes, print
 the procedure and its checks; the other benches verify their own operating
 points the same way.
 
-The three-temperature trim predicts its part's drift with the curvature
-hinges in the curve: the PTAT current is solved from the measured points
-with the typical hinges of `cedaro/trim_hinge.csv`, and the knees are
-placed where the part's own I_P/I_C passes theirs. The one-temperature
-trim (`trim.run_one_temp`) takes the same part's 27 C outputs at codes 0
-and 48 and gives them the temperature behaviour of the error model at the
-part's I_C/I_P (`cedaro/trim_shape.csv`). It refuses a part whose ratio
-lies where the model's draws are not all predicted within 10 %
-(`cedaro/trim_envelope.csv`); both tables are made by `make shape` from
-the model parameters in `cedaro/params`. It picks the slope code of least
-predicted drift, checks it at 27 C against the code that its measured
-current implies, and then picks the level as above. Bench trim prints what
-it would program (`one_*` figures) and sweeps the part at those codes, and
-bench trim_chuck does the same with the 27 C points taken at 25 and 29 C.
-The rows judge the three-temperature procedure only.
+The trim predicts its part's drift with the curvature hinges in the
+curve: the PTAT and CTAT currents are solved from the measured points with
+the typical hinges of `cedaro/trim_hinge.csv`, and the knees are placed
+where the part's own I_P/I_C passes theirs. As the hinges themselves vary
+from part to part, a part is refused above 1.15 % predicted, the 2 % row
+times the least predicted-over-measured ratio of the model's draws.
+
+The one-temperature trim (`trim.run_one_temp`) would take the part's 27 C
+outputs at codes 0 and 48 and give them the temperature behaviour of the
+error model at the part's I_C/I_P (`cedaro/trim_shape.csv`), refusing a
+part whose ratio lies where the model's draws are not all predicted within
+10 % (`cedaro/trim_envelope.csv`). Both tables are made by `make shape`
+from the model parameters in `cedaro/params` (`make params`). No ratio
+qualifies, so the mode refuses every part: 27 C shows neither the OTA
+offsets nor the hinges that set the drift. Bench trim_chuck runs it on the
+transistors with the 27 C points taken at 27, 25 and 29 C. The rows judge
+the three-temperature procedure only.
 
 ## Curvature correction
 
@@ -93,13 +95,26 @@ A first-order trim leaves a downward bow of 0.6-1.1 % p-p (schematic, CI
 run of 99dc5ab, before the correction), mostly from the resistors' TC2 and
 VBE's curvature (error model). `cedaro_curve` adds two hinges to the
 sum: a quarter of I_P against 14 slope units of I_C, whose excess above
-I_P/I_C = 1.75 (about 55 C) is copied 1:6 into isum, and 12 slope units
+I_P/I_C = 1.75 (about 55 C) is copied 1:4 into isum, and 12 slope units
 against 0.278 I_P, whose excess below I_P/I_C = 1.35 (about 10 C) is copied
-the same way. The knees are ratios of mirror copies, so they follow the
-cores over process. The project's rows `corrected_drift` (every corner)
-and `corrected_drift_mismatch` (20 samples at tt) hold the trimmed drift at
-0.8 % p-p, and a planted fault (the hot hinge's diode with two units in
-place of twelve) fails the first.
+1:6. The knees are ratios of mirror copies, so they follow the cores over
+process. The project's rows `corrected_drift` (every corner) and
+`corrected_drift_mismatch` (20 samples at tt) hold the trimmed drift at
+0.8 % p-p, and a planted fault (the hot hinge's diode with four units in
+place of twelve, three times the gain) fails the first while the 2 % row
+passes.
+
+## Mirror headroom
+
+Every low-voltage cascoded reference must hold its main devices at the VSD
+of its copies. The level mirror's mains are regular-Vt devices, whose VSG
+(0.79-1.18 V at 40 nA) leaves the reference's cascode saturated at every
+process and skew, and the NMOS cascode line vcn holds the NMOS mains at
+0.13 V or more when cold. Bench `headroom` reads each mirror's reference
+and a copy at -40 and 125 C and codes 4/4 and 59/59; the project's rows
+`mirror_ratio` (a copy within 0.2 %), `mirror_main_headroom` and
+`mirror_cascode_headroom` (every main and cascode at 4 VT or more) judge
+it at each corner, and the crossings record runs it at the skews too.
 
 ## Start-up detector
 

@@ -89,7 +89,7 @@ row stand unmet at a release.
 | 2026-12-26 | 0: A(T) and B(T) quadratics through -40, 27 and 125 C | predicted over measured 0.853 / 0.865 / 0.845 at tt / ss_cold / ff_hot | bench trim on 8bd5fba (signoff sim, schematic leaves) |
 | 2026-12-26 | 1: the prediction carries the hinges: PTAT and CTAT currents solved from A and B at the three temperatures with the typical hinges of `cedaro/trim_hinge.csv`, smooth shapes times quadratics through them, the hinges added back with knees at the part's own I_P/I_C | 0.987 / 1.003 / 0.974 at tt / ss_cold / ff_hot and 0.926-1.044 over 4 mismatch samples at tt (transistors); on the model 408-437 of 2000 draws a corner outside 10 %, ratios 0.59 to 1.24 | bench trim on 8bd5fba; make yield on 36b066d |
 | 2026-12-26 | 2: the error split between the offsets and the hinges weighted by their mismatch sigmas (scratch, not kept) | 21 of 180 model draws outside 10 %, against 36 of 180 for attempt 1 | model draws at the three corners, scratch |
-| 2026-12-26 | 3: attempt 1 kept, the refusal guard-banded: a part is refused above 1.15 % predicted, the 2 % row times the least ratio of the draws | no programmed draw over 2 % (none over 1 %) | make yield on 7172f63 |
+| 2026-12-26 | 3: attempt 1 kept, the refusal guard-banded: a part is refused above 1.15 % predicted, under the 2 % row times the least ratio of the draws (0.58) | after the circuit's last change, 444-449 of 2000 draws a corner outside 10 %, ratios 0.585 to 1.228; every draw programmed, none over 1 % (worst 0.618 %) | make yield on 0a54e74 (the tables of 7172f63) |
 
 The hinges' gains and knees differ from part to part (sigma/mean 2-4 %),
 and three temperatures cannot show them: the model's misses follow the
@@ -102,7 +102,7 @@ listed in `signoff/pending`.
 |---|---|---|---|
 | 2026-12-26 | 0: one shape from the typical corner's model for every part, no refusal | ff_hot: printed 0.28 %, part 1.13 %; 5 of 2000 model draws at ff_hot programmed over 2 % | bash .ci/run on 3d76f79; make yield on 1e99966 |
 | 2026-12-26 | 1: chord through codes 0 and 48, so that A(27) is measured and code 16's INL does not move it | with slope-unit mismatch alone, draws outside 10 %: 0 of 100 (81 of 100 before) | model draws at tt, scratch |
-| 2026-12-26 | 2: a family of shapes over the 27 C ratio I_C/I_P (9 ratios, 60 draws a corner), and an envelope that vouches for a ratio only where every draw near it is predicted within 10 % | no ratio vouched for (25-33 % of the check draws within 10 %): every part refused | make shape on 7172f63 |
+| 2026-12-26 | 2: a family of shapes over the 27 C ratio I_C/I_P (9 ratios, 60 draws a corner), and an envelope that vouches for a ratio only where every draw near it is predicted within 10 % | no ratio vouched for (0 to 42 % of the check draws near a ratio within 10 %, 17 of 55 at the most populated): every part refused, 2000 of 2000 a corner | make shape on a71fc65 with the changes of 7172f63; make yield on 0a54e74 |
 | 2026-12-26 | 3: the same family with the envelope forced open (scratch, not kept) | drift median 0.44-0.47 %, worst 0.96-1.10 %, printed drift within 10 % for 19-28 % of draws, up to 0.62 % p-p low | 200 model draws a corner, scratch |
 
 The three corners give almost the same ratio (0.669-0.670), so I_C/I_P at

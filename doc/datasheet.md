@@ -113,15 +113,30 @@ Figures from `bash .ci/run` in a clean clone of commit 3d76f79 on 2026-12-26, sc
 ## 5. Trim procedure and codes
 
 The trim procedure (`cedaro/trim.py`) measures the output at -40, 27 and
-125 C at slope codes 16 and 48 (level 32), fits each temperature's output
-as A(T) + c B(T), and solves the real slope code that minimises the
-peak-to-peak drift of the fitted quadratics. It then measures that code
+125 C at slope codes 16 and 48 (level 32) and writes each temperature's
+output as A(T) + c B(T). The predicted curve carries the curvature hinges.
+The PTAT and CTAT currents are solved from A and B at the three
+temperatures with the typical hinges of `cedaro/trim_hinge.csv`, each is
+drawn over -40..125 C as the typical shape times a quadratic through its
+three points, and the hinges are added back with their knees where the
+part's own I_P/I_C passes them. The slope code is the one of least
+predicted peak-to-peak drift. The procedure then measures that code
 itself and refines it by steps inside a block of eight codes, so that the
 slope array's error enters only through a short step. The level code comes
 from the 27 C output at the chosen slope code. A part is refused when a
 code falls outside 0..63, a measurement is missing or not finite, the two
 codes' slopes are flat or negative, two measurements of one point disagree
-(a false state of the solver), or the predicted drift exceeds 2 %.
+(a false state of the solver), or the predicted drift exceeds 1.15 %.
+
+The refusal bound is guard-banded. The prediction reads 0.97 to 1.00 of
+the measured drift on the transistor runs at the three corners (table
+below), but the hinges' gains and knees vary from part to part and three
+temperatures cannot show it: over the error model's mismatch draws the
+prediction reads 0.585 to 1.228 of the part's drift, and 22 % of draws
+fall outside 10 % (make yield on 0a54e74). A part is therefore refused
+above 1.15 % predicted, the 2 % row times 0.58, so that no part over 2 %
+is programmed. Every draw of the yield record lies under 0.65 %
+predicted, so the guard band refuses none of them.
 
 The table gives the three-temperature procedure's steps and result at each corner.
 
@@ -135,25 +150,33 @@ Figures from `bash .ci/run` in a clean clone of commit 3d76f79 on 2026-12-26, sc
 | ff_hot | +1.41 % | 8.72 % | 46 | 46 | 11 | 0.31 % | 9.994 / 9.967 / 9.998 uA | 0.42 % |
 <!-- end of codes -->
 
-A second mode, the one-temperature trim (`trim.run_one_temp`), finds both
-codes from 27 C alone, which saves the two hot and cold insertions of the
-production test. From the 27 C outputs at slope codes 16 and 48 it takes
-the part's A(27) and B(27) as the procedure does, and gives them the
-temperature behaviour of the typical corner's error model,
+A second mode, the one-temperature trim (`trim.run_one_temp`), would find
+both codes from 27 C alone and save the hot and cold insertions of the
+production test. From the 27 C outputs at slope codes 0 and 48 it takes
+the part's A(27) and B(27) and gives them a temperature behaviour from the
+error model,
 
     I(T, c) = A(27) fa(T) + c B(27) fb(T),   fa = A(T)/A(27),  fb = B(T)/B(27)
 
-with fa and fb from `cedaro/trim_shape.csv` (made by `make shape` from
-the model of the typical corner). The slope code is the one of least
-predicted drift, checked at 27 C against its effective code (the code that
-its measured current implies on the chord), and the level code follows as
-in the three-temperature procedure. The mode cannot see a part whose
-temperature behaviour differs from the typical corner's (process spread,
-a faulty correction). The locked rows keep the three-temperature
-procedure, and bench trim prints what the one-temperature trim would
-program on the same part, with its drift at those codes.
+with fa and fb taken from a family of shapes over the 27 C ratio
+r = I_C/I_P = 32 B(27)/A(27) (`cedaro/trim_shape.csv`, made by `make shape`
+from the model parameters of the three corners and their mismatch draws).
+It refuses a part whose ratio lies where the model's draws are not all
+predicted within 10 % (`cedaro/trim_envelope.csv`). No ratio qualifies:
+the three corners give the same ratio (0.669 to 0.670), and within a
+corner the OTA offsets and the hinges set the drift while barely moving
+the ratio. The mode therefore refuses every part (2000 of 2000 model draws
+a corner, make yield on 0a54e74), and the three-temperature procedure is
+the production trim. Bench trim_chuck runs the mode on the transistors
+with its 27 C points taken at 27 C and, for a tester's chuck 2 C off, at
+25 and 29 C. The ratio falls by about 0.6 % a degree, so a 2 C chuck error
+moves it by about one mismatch sigma; at tt the mode then picked codes
+44/32 (25 C) and 45/30 (29 C), with 0.48 and 0.49 % p-p on the part
+against 0.31 and 0.39 % printed, and refused both (signoff sim
+trim_chuck at tt on a71fc65). The crossings record gives the mode at
+every crossing.
 
-<!-- one_temp: generated by tools/results.py from a CI run; do not edit -->
+<!-- prediction: generated by tools/results.py from a CI run; do not edit -->
 Figures from `bash .ci/run` in a clean clone of commit 3d76f79 on 2026-12-26, schematic leaves with the extracted slope-trim mirror.
 
 | corner | three-temperature c* / L* | its drift | one-temperature c / L | predicted drift | its 27 C error | its drift |
@@ -187,7 +210,7 @@ Both modes at each of the 20 mismatch samples at tt, same run (bench trim).
 | 19 | 44 / 29 | +0.08 % | 0.33 % | 44 / 29 | +0.08 % | 0.33 % |
 | 20 | 44 / 30 | +0.01 % | 0.12 % | 44 / 30 | +0.01 % | 0.12 % |
 | least / greatest | | | 0.12 / 0.35 % | | | 0.12 / 1.04 % |
-<!-- end of one_temp -->
+<!-- end of prediction -->
 
 ## 6. Accuracy before and after trim, and the error model
 
@@ -283,27 +306,19 @@ against each parameter alone is in the sweep record (`make sweep`). Both
 records name their runs and list any refused trim.
 
 The table below is typed from the trim yield record (`make yield` on
-commit 1e99966, 2000 draws a corner, the model with the block benches'
-parameters of that run). Each draw is trimmed in both modes. Every figure
-in it is from the model. The 27 C error is set by half a level step in
-both modes.
+commit 0a54e74, 2000 draws a corner, the model with the committed
+parameters of `cedaro/params`, made by `make params` on the circuit of
+4001fb4). Each draw is trimmed in both modes. Every figure in it is from
+the model. The 27 C error is set by half a level step.
 
-| corner | mode | within ±2 % and 2 % p-p | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 0.8 % (project row) | drift over 1 % (stretch) |
-|---|---|---|---|---|---|---|
-| tt | three temperatures | 2000 of 2000 | -0.89 / +0.66 % | 0.23 / 0.41 % | 0 | 0 |
-| tt | 27 C alone | 2000 of 2000 | -0.68 / +0.80 % | 0.35 / 1.40 % | 122 | 28 |
-| ss_cold | three temperatures | 2000 of 2000 | -0.53 / +0.60 % | 0.32 / 0.50 % | 0 | 0 |
-| ss_cold | 27 C alone | 2000 of 2000 | -0.52 / +0.51 % | 0.46 / 1.59 % | 247 | 83 |
-| ff_hot | three temperatures | 2000 of 2000 | -0.58 / +0.62 % | 0.45 / 0.64 % | 0 | 0 |
-| ff_hot | 27 C alone | 1995 of 2000 | -0.70 / +0.59 % | 0.89 / 2.16 % | 1239 | 704 |
-
-The one-temperature trim takes the typical corner's shape for every part,
-so it cannot follow the trim mirrors' temperature errors at fast FETs and
-1.98 V. In the model its drift there is ~0.4 % worse than the
-three-temperature trim's at the nominal part, and 5 of 2000 draws exceed
-2 %. Across the crossings (make crossings on 5315b6b, schematic) it
-reaches 1.36 % at ff, high R, 1.62 V, where the three-temperature trim
-gives 0.60 %.
+| corner | mode | programmed | within ±2 % and 2 % p-p | trimmed error at 27 C, least / greatest | trimmed drift, median / worst | drift over 0.8 % (project row) | drift over 1 % (stretch) | printed drift off by over 10 % |
+|---|---|---|---|---|---|---|---|---|
+| tt | three temperatures | 2000 | 2000 of 2000 | -0.63 / +0.74 % | 0.40 / 0.60 % | 0 | 0 | 446 |
+| tt | 27 C alone | 0 (all refused) | - | - | - | - | - | - |
+| ss_cold | three temperatures | 2000 | 2000 of 2000 | -0.47 / +0.47 % | 0.40 / 0.60 % | 0 | 0 | 448 |
+| ss_cold | 27 C alone | 0 (all refused) | - | - | - | - | - | - |
+| ff_hot | three temperatures | 2000 | 2000 of 2000 | -0.68 / +0.53 % | 0.41 / 0.62 % | 0 | 0 | 444 |
+| ff_hot | 27 C alone | 0 (all refused) | - | - | - | - | - | - |
 
 The draws hold OTA1's offset with the pnp pair's delta-VBE, OTA2's offset,
 the vgp copies, R_C against R_P, each bit group, fixed block and

@@ -576,3 +576,12 @@ simulations of the circuit as it then stood, on this machine.
   27 C). The mains sit at 0.15 V at -40 C and 0.29-0.31 V at 125 C, each
   copy within 0.05 % of its diode, and the output compliance at ss_cold is
   0.081 % (bench outv).
+- **The correction had been tuned against the level reference's error.**
+  After the level mirror's fix the trimmed drift rose from 0.32 / 0.28 /
+  0.42 % to 0.48 / 0.46 / 0.48 % p-p at tt / ss_cold / ff_hot (bench trim
+  on 8bd5fba against the CI run of 3d76f79), with both ends of the curve
+  under its middle. The level reference's triode error had added a rising
+  term at the hot end (+0.44 % at tt, 125 C), and the hot hinge's gain
+  had been chosen on the model of that circuit. Fix: three output units on
+  the hot hinge in place of two (sH 0.063). On the model, 100 draws a
+  corner, the worst drift fell from 0.55-0.58 % to 0.39-0.43 %.
