@@ -6,7 +6,7 @@
 #   make dacs   type out the trim mirrors again (cells/gen_dacs.py)
 #   make layout draw the slope-trim mirror (build/gds, doc/ PNG)
 #   make crossings  shortest benches at the crossings, doc/crossings.md
-#               (outside CI, ~1 hour on 6 cores)
+#               (outside CI, ~2 hours on 8 cores)
 #   make logic  OTP read path: Icarus bench and reset test
 #   make flow   OTP read path through the stock ORFS flow (build/flow)
 #   make mismatch   mismatch record of the block benches, doc/mismatch.md
