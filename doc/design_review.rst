@@ -658,7 +658,8 @@ test or run that now covers it.
        predicted within 10 %. None is: the three corners give the same
        ratio (0.669-0.670) and the OTA offsets and hinges, which set the
        drift, barely move it. The mode therefore refuses every part. A 2 C
-       chuck error moves the ratio by about 1.2 % (0.6 % a degree).
+       chuck error moves the ratio by about 1.2 % (0.59 % a degree), and at
+       29 C it would move the slope code by one and add up to 0.36 % p-p.
      - ``tests/test_trim_family.py`` (the committed tables remade from the
        parameters, the ff_hot part and the part with fb 3 % off refused);
        ``make yield``; bench ``trim_chuck`` at the crossings; listed as
@@ -699,7 +700,9 @@ test or run that now covers it.
        the cascodes stay lvt on vcp: a copy sits within 0.03 % of the
        reference at every process and skew. The NMOS mains on vcn sat at
        0.09 V when cold and read 0.4 % apart; vcn now comes from 540 k.
-       The same crossing now drifts 0.52 %.
+       The hot hinge then had three output units in place of two, as its
+       gain had been chosen with the level error in the curve. The same
+       crossing now drifts 0.336 % (make crossings on c743573).
      - bench ``headroom`` (rows ``mirror_ratio``, ``mirror_main_headroom``
        and ``mirror_cascode_headroom`` at the three corners, and the
        crossings with sf and fs); the bench on the old circuit at that
