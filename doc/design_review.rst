@@ -670,26 +670,29 @@ test or run that now covers it.
      - medium
      - The prediction carries the hinges: the PTAT and CTAT currents are
        solved from the three points with the typical hinges, and the knees
-       are placed at the part's own I_P/I_C. Transistor runs read 0.97 to
-       1.00 of the measured drift. On the model's draws 22 % still miss
-       10 % (ratios 0.585 to 1.228), because the hinges' gains and knees
-       vary from part to part. The refusal is guard-banded at 1.15 %
-       predicted, which is under the 2 % row times the least ratio.
+       are placed at the part's own I_P/I_C. The prediction reads 0.94 to
+       1.02 of the measured drift at the three corners and 0.945 to 1.069
+       at the 16 crossings, but 0.60 to 1.19 over the 20 mismatch samples
+       at tt (9 outside 10 %, CI run of c0bfbc3) and 0.68 to 1.68 on the
+       model's draws (35-40 % outside), because the hinges' gains and
+       knees vary from part to part. The refusal is guard-banded at
+       1.15 % predicted, under the 2 % row times the least model ratio.
      - ``tests/test_trim_hinge.py`` (a hinged part within 1 %, a 2.2 %
        part and a 1.33 % part refused, a 0.80 % part programmed);
        bench trim and the crossings print predicted over measured;
-       ``make yield``; listed as ``trim_prediction``.
+       ``make yield``; listed as ``trim_prediction`` in
+       ``signoff/pending``.
    * - R5-5
      - The planted correction fault (2 diode units, 6x) was caught by the
        2 % row and the refusal as well, so it did not show what the 0.8 %
        row adds.
      - low
-     - The fault is now 4 diode units in place of 12 (3x). Bench trim on
-       a patched copy of 9dce94c gave 1.577 / 1.523 / 1.598 % p-p at tt /
-       ss_cold / ff_hot: the project's 0.8 % row misses at every corner,
-       the specification's 2 % row is met. The trim's guard-banded
-       refusal also sees it at tt and ff_hot (predicted 1.17 and 1.22 %,
-       over 1.15 %) but programs it at ss_cold (1.12 %).
+     - The fault is now 4 diode units in place of 12 (3x). In the CI runs
+       of 19a69cb and c0bfbc3 the faulted part drifts 1.577 / 1.523 / 1.598 % p-p at
+       tt / ss_cold / ff_hot: the project's 0.8 % row misses at every
+       corner, the specification's 2 % row is met. The trim's
+       guard-banded refusal sees it too (predicted 1.19-1.28 %, over
+       1.15 %), as a production screen; no row judges the refusal.
      - fault ``curve_hot_diode_units`` on the row ``corrected_drift``.
    * - R5-6
      - At fs, low R, 1.62 V, 125 C the level reference's cascode fell into
@@ -706,7 +709,7 @@ test or run that now covers it.
      - bench ``headroom`` (rows ``mirror_ratio``, ``mirror_main_headroom``
        and ``mirror_cascode_headroom`` at the three corners, and the
        crossings with sf and fs); the bench on the old circuit at that
-       crossing gave 4.46 % and 0.33 VT.
+       crossing (codes 4/4) gave 4.46 % and 0.33 VT.
 
 R5-3 (power-down) and the start-up overshoot of R4-3 are the next stage's.
 R5-4 (CI time) was met before this stage, and this stage's run is in the

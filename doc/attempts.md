@@ -81,6 +81,8 @@ row stand unmet at a release.
 | 2026-12-25 | 0b: the hinge bench one DC sweep a temperature; bench trim's two final sweeps in one deck | 2199 s; 2156 s on 7c5a0fa (no circuit change) | bash .ci/run, clean clones of 4d251ba and 7c5a0fa |
 | 2026-12-26 | 1: every command bench parses under ngbehavior=spe (each kit device keeps its own model bin); bench detector's largest step 10 us; the slope block bench sweeps its codes, the level block bench starts its ops from a guess a temperature (Design failures, curvature correction) | 1664 s, 27.7 min: spec rows 1182 s (1585 s before), planted faults 414 s (513 s); met | bash .ci/run, clean clone of a66c817 (env -i, empty HOME, CI=true) |
 | 2026-12-26 | 1 after review: the level bench's guess read through sim.guess_lines (no change of figures) | 1781 s, 29.7 min: spec rows 1304 s, planted faults 409 s; met by 19 s, the same figures as on a66c817 | bash .ci/run, clean clone of 3d76f79 in a mktemp -d folder |
+| 2026-12-26 | issue 18: bench headroom at three corners (three new rows), the one-temperature trim out of bench trim (into trim_chuck, which no row runs), the fault of the hot hinge at 4 units | 3315 s, 55.3 min: missed. Every job ran about twice as long as on 3d76f79 (bench trim 200-400 s against 85-200 s, startup 540-690 s against ~300 s). Bench trim at tt of the old tree (4ef7320) and of this one, side by side during the run: 272 and 244 s, so the host, not the design, was slower (bench trim at tt alone took 120 s on a66c817) | bash .ci/run, clean clone of 19a69cb |
+| 2026-12-26 | the same code, the planted sink fault's pending row removed (the fault is caught now) | 3481 s, 58.0 min: missed; SIGNOFF PASS on both configurations | bash .ci/run, clean clone of c0bfbc3 in a mktemp -d folder |
 
 
 ## Three-temperature prediction (design review R5-2; aim: printed drift within 10 % of the part's at every corner, crossing and mismatch sample)
@@ -90,6 +92,7 @@ row stand unmet at a release.
 | 2026-12-26 | 1: the prediction carries the hinges: PTAT and CTAT currents solved from A and B at the three temperatures with the typical hinges of `cedaro/trim_hinge.csv`, smooth shapes times quadratics through them, the hinges added back with knees at the part's own I_P/I_C | 0.987 / 1.003 / 0.974 at tt / ss_cold / ff_hot and 0.926-1.044 over 4 mismatch samples at tt (transistors); on the model 408-437 of 2000 draws a corner outside 10 %, ratios 0.59 to 1.24 | bench trim on 8bd5fba; make yield on 36b066d |
 | 2026-12-26 | 2: the error split between the offsets and the hinges weighted by their mismatch sigmas (scratch, not kept) | 21 of 180 model draws outside 10 %, against 36 of 180 for attempt 1 | model draws at the three corners, scratch |
 | 2026-12-26 | 3: attempt 1 kept, the refusal guard-banded: a part is refused above 1.15 % predicted, under the 2 % row times the least ratio of the draws (0.58) | after the circuit's last change, 444-449 of 2000 draws a corner outside 10 %, ratios 0.585 to 1.228; every draw programmed, none over 1 % (worst 0.618 %) | make yield on 0a54e74 (the tables of 7172f63) |
+| 2026-12-26 | 3, on the final circuit (hot hinge with three output units) | transistors: 0.979 / 1.021 / 0.945 at tt / ss_cold / ff_hot, 0.945-1.069 at the 16 crossings; 0.605-1.188 over the 20 mismatch samples at tt, 9 outside 10 %; model: 706 / 781 / 806 of 2000 draws outside 10 %, ratios 0.676-1.679, every draw programmed, worst drift 0.513 % | bash .ci/run on a clean clone of 19a69cb; make crossings and make yield on c743573 |
 
 The hinges' gains and knees differ from part to part (sigma/mean 2-4 %),
 and three temperatures cannot show them: the model's misses follow the
