@@ -270,10 +270,19 @@ holds them with their figures and reasons.
 - The one-temperature trim (design review R5-1, no row) refuses every part:
   27 C shows neither the OTA offsets nor the hinges that set the drift.
 
+- Crossings of this stage's tree (`doc/crossings.md`): the trim, the
+  one-temperature trim and bench headroom ran at all 16 process, passives
+  and supply, the skews included. Benches startup, stab, line and
+  detector were not run at the crossings on this tree, as the host ran
+  about half as fast as before: a run of stab and line at the 16 skewed
+  crossings was stopped unfinished, its 7 finished line runs reading
+  0.005-0.103 % (their logs, outside the record). Their last record is of
+  5315b6b, without the skews.
+
 The planted sink fault is now caught by supply_current (128.2 uA at tt),
 and the planted correction fault (3x hot gain) by the project's 0.8 % row
-alone. The crossings record (`doc/crossings.md`) holds the trim at every
-process, passives and supply, the skews included, within 0.19-0.37 % p-p.
+(the trim's guard band refuses the part too). The trim meets the 0.8 %
+row at every process, passives and supply, within 0.19-0.37 % p-p.
 
 ## Commands
 
