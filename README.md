@@ -269,7 +269,6 @@ holds them with their figures and reasons.
   refusal is guard-banded at 1.15 % predicted.
 - The one-temperature trim (design review R5-1, no row) refuses every part:
   27 C shows neither the OTA offsets nor the hinges that set the drift.
-
 - Crossings of this stage's tree (`doc/crossings.md`): the trim, the
   one-temperature trim and bench headroom ran at all 16 process, passives
   and supply, the skews included. Benches startup, stab, line and
