@@ -230,18 +230,27 @@ class Hinge:
 def load_hinge(path=HINGE_TABLE):
     """Read `temp_c,a_s,s_hot,b_hot,s_cold,b_cold,fp,fc` CSV (# comments
     allowed) into a checked Hinge."""
-    rows = []
-    for n, fields, s in _csv_rows(path, ["temp_c", *HINGE_TERMS]):
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
-    if not rows:
-        raise TrimError(f"{path}: no data")
     try:
-        return Hinge(*np.array(rows).T)
+        return Hinge(*np.array(_float_rows(path, ["temp_c", *HINGE_TERMS])).T)
     except TrimError as e:
         raise TrimError(f"{path}: {e}") from None
+
+
+def _float_rows(path, header, finite=False):
+    """The rows of a CSV table (_csv_rows) as floats; a field that is no
+    number, or with finite one that is not finite, or no row fails."""
+    rows = []
+    for n, fields, s in _csv_rows(path, header):
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
+        if finite and not all(map(math.isfinite, values)):
+            raise TrimError(f"{path}:{n}: not finite: {s!r}")
+        rows.append(values)
+    if not rows:
+        raise TrimError(f"{path}: no data")
+    return rows
 
 
 class _Smooth:
@@ -732,17 +741,7 @@ class Shape:
 
 def load_shape(path):
     """Read `temp_c,fa,fb` CSV (# comments allowed) into a checked Shape."""
-    rows = []
-    for n, fields, s in _csv_rows(path, ["temp_c", "fa", "fb"]):
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise TrimError(f"{path}:{n}: not finite: {s!r}")
-        rows.append(values)
-    if not rows:
-        raise TrimError(f"{path}: no data")
+    rows = _float_rows(path, ["temp_c", "fa", "fb"], finite=True)
     try:
         return Shape(*np.array(rows).T)
     except TrimError as e:
@@ -794,16 +793,8 @@ def load_family(path, envelope):
     """Read `ratio,temp_c,fa,fb` CSV (the shape at each ratio) and the
     envelope `ratio,draws,within,vouched` CSV into a ShapeFamily."""
     rows = {}
-    for n, fields, s in _csv_rows(path, ["ratio", "temp_c", "fa", "fb"]):
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise TrimError(f"{path}:{n}: not numeric: {s!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise TrimError(f"{path}:{n}: not finite: {s!r}")
+    for values in _float_rows(path, ["ratio", "temp_c", "fa", "fb"], finite=True):
         rows.setdefault(values[0], []).append(values[1:])
-    if not rows:
-        raise TrimError(f"{path}: no data")
     vouched = {}
     for n, fields, s in _csv_rows(envelope, ["ratio", "draws", "within", "vouched"]):
         try:

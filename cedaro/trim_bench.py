@@ -206,9 +206,10 @@ def one_temp_guess(at=None, chord=(C1, C2)):
     """The 27 C points that the one-temperature trim will most likely ask
     for, from two chord points already measured (at: {(c, l): A}, AT27
     unless told): code ONE_C1 and its slope code at level L0, and that
-    code at the level the chord predicts and either neighbour. Measuring
-    them in a run of the three-temperature trim saves a run of their own.
-    Nothing is guessed from bad data."""
+    code at the level the chord predicts and either neighbour. Bench
+    trim_chuck measures them in one run after the chord, in place of a run
+    for each point that the trim asks for. Nothing is guessed from bad
+    data."""
     at = AT27 if at is None else at
     c1, c2 = chord
     try:
