@@ -274,7 +274,7 @@ holds them with their figures and reasons.
   and supply, the skews included. Benches startup, stab, line and
   detector were not run at the crossings on this tree, as the host ran
   about half as fast as before: a run of stab and line at the 16 skewed
-  crossings was stopped unfinished, its 7 finished line runs reading
+  crossings (f378ef2, schematic) was stopped unfinished, its 7 finished line runs reading
   0.005-0.103 % (their logs, outside the record). Their last record is of
   5315b6b, without the skews.
 

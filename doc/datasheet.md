@@ -508,5 +508,5 @@ every crossing, the skews included (0.19-0.37 % p-p, make crossings on
 c743573). Benches startup, stab, line and detector did not run at the
 crossings on this stage's tree, as the host ran about half as fast as
 before; a run of stab and line at the 16 skewed crossings was stopped
-unfinished (7 finished line runs read 0.005-0.103 %, from their logs).
+unfinished (f378ef2, schematic; 7 finished line runs read 0.005-0.103 %, from their logs).
 Their last record is of 5315b6b, without the skews.
