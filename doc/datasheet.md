@@ -58,15 +58,18 @@ The diagram shows the leaves of `cells/` and the nets between them.
 ## 3. Pins
 
 The analog block has the pins below; in a chip the code pins come from the
-OTP read path, whose own pins are listed in its datasheet (section 1).
+OTP read path, whose own pins are listed in its datasheet (section 1). A high
+level from another, lower rail leaves the PMOS gates that each code pin drives
+partly on when hot, and the trimmed drift and supply-change rows of section 4
+then fail.
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 | iout | output | sinks the reference current, 0.4 to 1.2 V |
-| s0..s5 | input | slope code c, active high, 1.8 V CMOS, static |
-| l0..l5 | input | level code L, active high, 1.8 V CMOS, static |
+| s0..s5 | input | slope code c, active high, static, CMOS levels of the cell's vdd from logic on that supply |
+| l0..l5 | input | level code L, active high, static, CMOS levels of the cell's vdd from logic on that supply |
 
 ## 4. Electrical characteristics
 
