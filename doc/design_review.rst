@@ -710,12 +710,6 @@ test or run that now covers it.
        and ``mirror_cascode_headroom`` at the three corners, and the
        crossings with sf and fs); the bench on the old circuit at that
        crossing (codes 4/4) gave 4.46 % and 0.33 VT.
-   * - P1
-     - Code pins high from a lower rail leave their PMOS gates
-       partly on when hot, failing the drift and line rows.
-     - high
-     - The pin table asks for CMOS levels of vdd.
-     - none (benches drive the pins from vdd)
 
 R5-3 (power-down) and the start-up overshoot of R4-3 are the next stage's.
 R5-4 (CI time) was met before this stage, and this stage's run is in the
