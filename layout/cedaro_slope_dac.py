@@ -257,8 +257,11 @@ for row in range(GRID_ROWS):
     if 1 <= row <= ROWS:
         vgc_x = vgc_contact(row, COLUMNS)
 
-    # row tap under the vdd rail
+    # psdm on past the last unit to the ring's nsdm: 0.125 around its strip
     y = row * UNIT_Y
+    rect("psdm", WIDTH, y + 0.475, WIDTH + 0.135, y + 8.215)
+
+    # row tap under the vdd rail
     rect("tap", -0.6, y + 8.34, WIDTH + 0.6, y + 8.68)
     rect("nsdm", -0.725, y + 8.215, WIDTH + 0.725, y + 8.805)
     rect("li", -0.6, y + 8.345, WIDTH + 0.6, y + 8.675)
