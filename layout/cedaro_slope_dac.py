@@ -170,8 +170,7 @@ def unit(row, column, stubs):
     else:
         draw("poly", 0.0, MAIN_GATE[0], UNIT_X, MAIN_GATE[1])
 
-    # implants
-    draw("psdm", 0.0, 0.475, UNIT_X, 8.215)
+    # implants (psdm: one strip a row, drawn with the row)
     draw("lvtn", 0.0, 0.42, UNIT_X, 8.215)
 
     # cascode strip contacts: isum, nb, vss
@@ -257,9 +256,9 @@ for row in range(GRID_ROWS):
     if 1 <= row <= ROWS:
         vgc_x = vgc_contact(row, COLUMNS)
 
-    # psdm on past the last unit to the ring's nsdm: 0.125 around its strip
+    # psdm: one strip over the row, on to the ring's nsdm (0.125 past the last diff)
     y = row * UNIT_Y
-    rect("psdm", WIDTH, y + 0.475, WIDTH + 0.135, y + 8.215)
+    rect("psdm", 0.0, y + 0.475, WIDTH + 0.135, y + 8.215)
 
     # row tap under the vdd rail
     rect("tap", -0.6, y + 8.34, WIDTH + 0.6, y + 8.68)

@@ -220,8 +220,8 @@ simulations of the circuit as it then stood, on this machine.
 - **psdm short of the last column.** Each unit's psdm stops at the unit's
   edge, so the right-hand column's cascode strip, 0.08 um from that edge,
   had 0.08 um of psdm around it, where psd.5a needs 0.125 um; the kit's
-  KLayout deck on this machine holds no psd.5a. Fix: psdm runs on past the
-  last column to the ring's nsdm.
+  KLayout deck on this machine holds no psd.5a. Fix: psdm is one strip a
+  row, drawn with the row, from the first unit on to the ring's nsdm.
 - **Via pads and grid.** Square 0.32 um via pads on 0.26 um wires left
   0.01-0.04 um notches (met1 spacing), and vias placed at midpoints fell off
   the 5 nm grid. Fix: pads 0.32 um along the wire and 0.26 um across it,
